@@ -1,0 +1,59 @@
+# GROPA build
+
+CARGO ?= cargo
+PYTHON312 ?= /root/.pyenv/versions/3.12.1/bin/python
+KPEX_VERSION := 0.6.12
+VENV := .venv/kpex
+KPEX := $(VENV)/bin/kpex
+GROPA := target/release/gropa
+BUILD := build
+SOURCES := Cargo.toml Cargo.lock $(shell find src -name '*.rs')
+
+.PHONY: all views committed pex test lock clean
+
+all: views
+
+$(GROPA): $(SOURCES)
+	$(CARGO) build --release --locked
+
+# Write every GDS, LEF and SPICE view of the gallery
+views: $(GROPA)
+	$(GROPA) gallery --out $(BUILD)
+
+# Copy the built LEF and SPICE views over the committed ones after a generator change
+committed: views
+	cp $(BUILD)/lef/*.lef lef/
+	cp $(BUILD)/spice/*.spice spice/
+
+# Create the Python 3.12 environment that KLayout-PEX needs
+$(KPEX):
+	$(PYTHON312) -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet klayout-pex==$(KPEX_VERSION)
+
+# Extract each gallery cell in KLayout with the 2.5D engine
+pex: views $(KPEX)
+	@mkdir -p $(BUILD)/pex
+	@set -e; for gds in $(BUILD)/gds/*.gds; do \
+	  cell=$$(basename $$gds .gds); \
+	  echo "pex: $$cell"; \
+	  $(KPEX) extract --pdk ihp-sg13g2 --2.5D --mode CC --threads 1 \
+	    --gds $$gds --schematic $(BUILD)/spice/$$cell.spice \
+	    --out-dir $(BUILD)/pex/run/$$cell --out-netlist $(BUILD)/pex/$$cell.spice \
+	    > $(BUILD)/pex/$$cell.log 2>&1 || { tail -20 $(BUILD)/pex/$$cell.log; exit 1; }; \
+	done
+
+# Unit tests, then both sign-off runs; every run is printed before the verdict
+test: pex
+	@status=0; \
+	$(CARGO) test --release --locked || status=1; \
+	echo "== signoff/pending"; cat signoff/pending; \
+	signoff run signoff/primitives.toml || status=1; \
+	signoff run signoff/ramp_gen.toml || status=1; \
+	exit $$status
+
+# Copy the locked specification; neither make nor make test runs this
+lock:
+	rsync -rl --exclude pending ../shared/lock/ .
+
+clean:
+	rm -rf $(BUILD)

@@ -1,0 +1,246 @@
+Design review
+=============
+
+Each row is a failing case found in the plan of the ramp generator or in its
+later changes, with its severity, the fix or the reason for none, and the test
+or run that covers it. A cover marked *not yet run* names the part of the work
+that will provide it; until then the case stands in ``signoff/pending``.
+
+Review of the plan
+------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The swing budget left out the amplifier's offset. Every step carries
+       Cs (VH - VL + Vos), so 0.4 % of swing per mV; a 40 um2 pair with a
+       20 um2 load gives 1.83 mV sigma and 2.3 % of swing at 3 sigma.
+     - blocker
+     - Offset targets of 0.8 mV sigma and 0.5 mV systematic, a pair of about
+       150 um2 a device with a long low-gm NMOS load, auto-zero in reset as
+       the fallback, and the offset in the swing budget.
+     - Amplifier offset bench over 40 samples and the swing_mc row
+       (amplifier issue, not yet run); offset term of the study (sizing
+       issue, not yet run).
+   * - 2
+     - With the same amplifier the offset reverses the study's trade: 1.0 V
+       of VH - VL gives 0.51 % swing sigma, 0.25 V gives 0.77 %; 0.25 V wins
+       only below 1.05 mV sigma.
+     - blocker for the study
+     - The study reports the offset term beside the capacitor term for every
+       variant.
+     - Sizing table and its test against a hand calculation (sizing issue,
+       not yet run).
+   * - 3
+     - Top-plate switch injection cancels only when S3 and S4 match: a 1 um
+       S4 beside a 0.3 um S3 moved the step by -7.3 %, a matched 0.3 um pair
+       by -0.15 %.
+     - serious
+     - S3 and S4 are one TransmissionGate cell at one size, orientation and
+       driver; 0.2 % of swing is budgeted.
+     - The minimum gate tgate_hv_n0p3x0p45_p0p3x0p45 is signed off in the
+       gallery with tg_ron and tg_leak; a staircase with real against ideal
+       switches at every corner (staircase bench, not yet run).
+   * - 4
+     - The parasitic rule guarded the wrong nodes. C(A, summing node) of
+       1 fF moves the step by 0.000 %, C(A,B) of 0.28 fF by +1.00 %, and
+       parallel routes of 55 um give 0.55 fF to 1.1 fF.
+     - serious
+     - A and B routed apart with a VSS shield; extracted C(A,B) of 0.1 fF or
+       less.
+     - Extracted C(A,B) against a hand value (capacitor array issue, not yet
+       run); swing row on the extracted block (not yet run).
+   * - 5
+     - The CI time breaks on 2 cores: a toy staircase took 175 s, so about
+       68 staircase runs take 71 min to 164 min.
+     - serious
+     - 60 s a staircase run on one core, maximum step from the clock edges,
+       KLU, tolerances chosen by comparison, timed on the first extracted
+       netlist.
+     - One timed staircase run on the extracted block (not yet run); the CI
+       time of each run is given in its closing note.
+   * - 6
+     - An asynchronous RST release inside P2 cuts step 1 anywhere from 0 to
+       1 LSB, so DNL(1) reaches -1 LSB and steps can read 1023.
+     - serious
+     - The release of RST is retimed to the falling edge of CLK and P2 is
+       held low in reset.
+     - Staircase cases with RST released 5 ns, 25 ns and 45 ns into P2
+       (staircase bench, not yet run).
+   * - 7
+     - settle_us measured against VL fails on offset: with 1.8 mV sigma about
+       24 of 40 samples never come within 1 LSB of VL.
+     - serious
+     - settle_us is measured against the same sample's settled reset level;
+       wake_ramp covers the offset.
+     - Wakeup bench over 40 samples (not yet run).
+   * - 8
+     - The noise bench has no DC operating point: with the reset switch open
+       the summing node floats and an operating point put OUT at -0.49 V.
+     - serious for the study
+     - A 1 MH inductor from OUT to the summing node in the noise deck only,
+       with OUT at VL within 10 mV asserted.
+     - Noise bench, compared once with kT/Cs (not yet run).
+   * - 9
+     - cs_unit_dropped needs a rebuild: without one the fault's copy
+       simulates the old netlist and the swing passes.
+     - minor
+     - The fault's build step regenerates and extracts the layout.
+     - The cs_unit_dropped entry of signoff/ramp_gen.toml carries
+       ``make views pex`` as its build step; its patch waits for the
+       capacitor array (not yet run).
+   * - 10
+     - The study's units ignored the edge capacitance: 1.5 um units give
+       7.23 fF for 7.00 fF (+3.3 %), 2.12 um units +1.2 %.
+     - minor
+     - Units of about 1.475 um and 2.10 um from the full cap_cmim model.
+     - Sizing module test against a hand calculation (sizing issue, not yet
+       run).
+   * - 11
+     - The area budget was short: separate Metal5 plates make the pitch
+       4.44 um and the array 12,321 um2.
+     - minor (stretch row)
+     - Ci units share one Metal5 bottom plate at a 3.6 um pitch; the left
+       column's area is measured early.
+     - The area figure of every signoff run once the block has a layout (not
+       yet run).
+
+Second review of the plan
+-------------------------
+
+These cases were found by reading the plan and the specification. Each held
+for the plan as written. The parts they concern are not built yet, so each
+rule is written into the block description (``doc/ramp_gen.rst``) and each
+case stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 12
+     - A block whose bias never leaves its zero-current state passes both
+       wake rows: OUT stays near VSS, the settled reference is also near VSS,
+       so settle_us and first_ramp_error_lsb read about 0.
+     - serious
+     - Both wakeup figures are refused unless the settled reset level lies
+       within 10 mV of VL, the settled ramp rises by at least 32 ideal steps
+       and both ramps have 64 steps (the 2 % tolerance first proposed was
+       replaced after row 20).
+     - Wakeup bench with a dead-bias case (not yet run); pending row
+       case:wake_dead_bias.
+   * - 13
+     - RST does nothing while CLK is stopped. After 1024 steps OUT is at
+       2.0 V; a RST pulse with CLK stopped low never closes the reset switch,
+       and the next row integrates upward from 2.0 V and clips.
+     - serious
+     - RST sets the internal reset asynchronously; only its release is
+       retimed to the falling edge of CLK.
+     - Staircase case resetting from 2.0 V with CLK stopped (not yet run);
+       pending row case:reset_clock_stopped.
+   * - 14
+     - The noise bench adds slow amplifier noise as if each step were
+       independent. Slow input noise e gives 1024/256 e = 4 e at the output,
+       where the N-times sum gives e / 8, a factor of 32. With 35 uV of slow
+       noise the figure is about 0.16 LSB against the 0.15 LSB row, while the
+       bench would report about 0.08 LSB.
+     - serious (stretch row)
+     - The amplifier's input noise density is weighted by
+       (Cs/Ci)^2 sin^2(pi f N T) / sin^2(pi f T) before it is integrated;
+       the N-times sum is kept for switch noise only.
+     - Noise bench (not yet run); pending row case:noise_slow_amplifier.
+
+Review of the amended rules
+---------------------------
+
+The rules written for rows 12 to 14 were read against the plan and the
+specification alone, with hand calculations and small ngspice decks of ideal
+elements. Every case below holds for the amended rules; the rules in
+``doc/ramp_gen.rst`` now carry the fixes, and the parts are not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 15
+     - A RST pulse too short to discharge Ci is never caught: with a
+       14.1 kOhm reset switch OUT is still 412 LSB high 100 ns after a reset
+       from 2.0 V, and swing, DNL and INL, taken from the end points, pass a
+       ramp that starts up to 0.2 V high.
+     - serious
+     - A minimum RST high time of R Ci ln(1024) at the slowest corner plus
+       margin; the clock-stopped case runs at that width; staircase figures
+       are refused unless the first read after release is within 1 LSB of the
+       run's reset level.
+     - Staircase bench (not yet run); pending row case:reset_pulse_width.
+   * - 16
+     - With CLK stopped low, the retimed release waits for the first falling
+       edge after restart, so 1024 periods give 1023 steps and the latency
+       depends on where CLK stopped.
+     - serious
+     - The first counted step follows the first falling CLK edge after RST
+       falls; the stopped-low case applies 1025 periods.
+     - Staircase bench (not yet run); pending row case:first_step_latency.
+   * - 17
+     - The noise weight applied to a raw input-referred density has no band
+       limit: a flat 20 nV/rtHz density gives 0.026, 0.081 and 0.256 LSB up
+       to 0.1, 1 and 10 GHz, and a log sweep returns 0.007 to 0.044 LSB
+       depending on where its points fall.
+     - serious (stretch row)
+     - Weight the summing-node noise of the amplifier's devices in P2,
+       compute the variance in the time domain from the autocorrelation, and
+       state the frequency limits with a convergence check.
+     - Noise bench (not yet run); pending row case:noise_band_limit.
+   * - 18
+     - The 1 MH inductor resonates with Ci at 59.5 Hz, where the weight is
+       16; a 2 mHz window there alone gives 0.22 LSB, and a 200 points per
+       decade sweep misses it.
+     - serious (stretch row)
+     - Take the amplifier's density from its device contributions, not from
+       the inductor deck.
+     - Noise bench (not yet run); pending row case:noise_inductor_resonance.
+   * - 19
+     - Hold-state noise is correlated with the step sum: slow noise e gives
+       (1 + N Cs/Ci) e = 5 e, where adding the hold term in power gives
+       4.12 e, 18 % low.
+     - minor
+     - Weight by the magnitude squared of the hold term plus the step sum;
+       the N-times sum takes the switch devices only.
+     - Noise bench (not yet run); pending row case:noise_hold_correlation.
+   * - 20
+     - A 2 % gate on the wake ramp refuses good samples at the edge of the
+       swing (0.06 mV left at a 1.019 V swing) and passes a 63-step ramp
+       (1.56 % off).
+     - minor
+     - A rise of at least 32 ideal steps from the first read after release,
+       and 64 steps counted by the staircase rule on both ramps.
+     - Wakeup bench (not yet run); pending row case:wake_gate.
+   * - 21
+     - The phase of the RST release for the wakeup ramps is not defined; a
+       release at a falling edge may land a period early or late at some
+       corners, which reads as 1 LSB at every level when ramps are compared
+       by time.
+     - minor
+     - Release RST 25 ns into a high phase for both ramps and compare them
+       by step index.
+     - Wakeup bench (not yet run); pending row case:wake_release_phase.
+
+Not checked in that review: transistor-level behaviour, metastability of the
+retiming flop, runt P2 pulses near RST edges, the reset switch's size, the
+kit's flicker noise figures, and the hold-state noise of the inductor deck.

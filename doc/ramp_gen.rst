@@ -1,0 +1,120 @@
+Ramp generator
+==============
+
+The ramp generator is the charge-integral ramp of a column-parallel single-slope ADC.
+It is a switched-capacitor integrator: in every period of CLK the charge
+Cs (VH - VL) is moved onto Ci, so the output climbs from VL in steps of
+(Cs / Ci)(VH - VL). With Cs / Ci = 1/256 and VH - VL = 0.25 V, one step is
+0.977 mV and 1024 steps give a swing of 1.00 V.
+
+The block is not built yet. This page holds the rules that its logic and its
+benches must follow, so that they are in place before the circuit is drawn.
+Every row of the specification that is still open is listed in
+``signoff/pending``.
+
+Ports
+-----
+
+======  =========  ===============  ==================================================
+Port    Direction  Level            Function
+======  =========  ===============  ==================================================
+VDD     supply     3.0 V to 3.6 V   Analog and logic supply
+VSS     supply     0 V              Ground and substrate
+VL      input      1.00 V           Ramp start and amplifier reference
+VH      input      VL + 0.25 V      Upper sampling reference
+CLK     input      3.3 V CMOS       Step clock, 10 MHz, one step for each period
+RST     input      3.3 V CMOS       Returns the output to VL while high
+PD      input      3.3 V CMOS       Power-down while high
+OUT     output     1.0 V to 2.0 V   Ramp into the 5 pF column load
+======  =========  ===============  ==================================================
+
+Reset and clock
+---------------
+
+The sample phase P1 runs while CLK is low and the integrate phase P2 while CLK
+is high, with 2 ns of dead time and early copies P1E and P2E that open the
+top-plate switches first.
+
+RST acts at once and is released in step with the clock. A high level on RST
+sets the internal reset asynchronously, closes the reset switch across Ci and
+holds P2 and P2E low. The release of the internal reset is retimed to the
+falling edge of CLK, so the first integrate phase after reset is always a whole
+step. A controller may therefore stop CLK low after the last step of a row,
+pulse RST, and restart CLK.
+
+RST must stay high long enough for Ci to discharge from full swing to within
+1 LSB, that is R Ci ln(1024) with R the reset switch's on-resistance at the
+slowest corner, plus margin. A 14.1 kOhm switch needs 0.69 us and a 50 kOhm
+switch 2.4 us, so the minimum pulse width is stated here once the reset switch
+is sized.
+
+The first counted step follows the first falling edge of CLK after RST falls.
+With CLK stopped low that edge comes one period later than with CLK running,
+so the staircase bench counts steps from that edge and applies 1025 periods in
+the stopped-low case.
+
+The staircase bench refuses its figures unless the first read after release
+lies within 1 LSB of the same run's settled reset level. It includes a reset
+from 2.0 V with CLK stopped low, run with exactly the minimum RST pulse width,
+because swing, DNL and INL are taken from the end points and cannot see a ramp
+that starts high.
+
+Power-down and wake
+-------------------
+
+PD gates CLK, turns off the bias core, closes the reset switch and pulls OUT to
+VSS. When PD falls with RST high, the bias starts and OUT settles to its reset
+level, VL plus the amplifier's offset.
+
+The wakeup bench measures ``settle_us`` against the same sample's settled
+reset level (OUT after 20 us in reset) and ``first_ramp_error_lsb`` as the
+largest difference, step by step, between a 64-step ramp started 2 us after PD
+falls and one started after the block has settled. RST is released 25 ns into
+a high phase of CLK for both ramps, and the ramps are compared by step index,
+not by time.
+
+Both figures are refused, and the run fails, unless
+
+* the settled reset level lies within 10 mV of VL,
+* the settled ramp rises by at least 32 ideal steps (31.3 mV) from its first
+  read after release, and
+* each of the two ramps has 64 steps by the staircase rule.
+
+A sample whose bias never leaves its zero-current state gives a flat output
+near VSS, which would otherwise read as settled at once. The rise is bounded
+below only, because a tolerance as tight as the swing row's would refuse a
+good sample at the edge of the swing.
+
+Noise
+-----
+
+The noise bench runs ``.noise`` with CLK held in each phase. Switch and
+sampling (kT/C) noise is independent from step to step, so its variance after
+N steps is N times the variance that one step adds, taken from the switch
+devices only.
+
+The amplifier's noise is not independent: noise slower than the 102 us ramp
+is nearly the same in every step and adds in amplitude. Its contribution is
+the noise of the summing node in the P2 configuration from the amplifier's own
+devices, which the loop already limits in bandwidth. The output read at step N
+carries that noise once in the hold state and once through every step, so its
+density is weighted by
+
+.. math::
+
+   \left| 1 + \frac{C_s}{C_i} \sum_{k=1}^{N} e^{j 2 \pi f (k T - t_N)} \right|^2
+
+with T the clock period and t_N the read instant. Away from the hold term this
+is (Cs/Ci)^2 sin^2(pi f N T) / sin^2(pi f T). For slow noise e it gives
+(1 + N Cs / Ci) e = 5 e after 1024 steps, where an N-times sum would give
+e / 8. The weight is narrow near every multiple of the clock frequency, so the
+bench computes the variance in the time domain, from the autocorrelation R of
+that noise, as N R(0) + 2 sum over m of (N - m) R(mT), and states its lowest
+and highest frequency with a check that halving the grid step moves the figure
+by less than 1 %.
+
+The 1 MH inductor that closes the loop at DC resonates with Ci near 59 Hz,
+where the weight is largest. The amplifier's density is therefore taken from
+its device contributions, not from the input-referred noise of the inductor
+deck, and the inductor deck serves only the operating point and the switch
+noise.

@@ -1,0 +1,114 @@
+//! Layout generator
+
+use std::path::PathBuf;
+use std::process::ExitCode;
+
+use gropa::cell::Cell;
+use gropa::primitives::guard_ring::RingedMos;
+use gropa::primitives::mos::Mos;
+use gropa::primitives::transmission_gate::TransmissionGate;
+use gropa::tech::Tech;
+use gropa::{gallery, writers, Error, Result};
+
+const USAGE: &str = "usage:
+  gropa gallery [--kit KIT] [--out DIR]
+  gropa list [--kit KIT]
+  gropa mos --device sg13_hv_nmos|sg13_hv_pmos --w UM --l UM [--fingers N] [--kit KIT] [--out DIR]
+  gropa tgate --nw UM --nl UM --pw UM --pl UM [--kit KIT] [--out DIR]";
+
+struct Options {
+    command: String,
+    values: Vec<(String, String)>,
+}
+
+impl Options {
+    fn parse(args: &[String]) -> std::result::Result<Options, String> {
+        let command = args.first().cloned().ok_or("no command given")?;
+        let mut values = Vec::new();
+        let mut rest = args[1..].iter();
+        while let Some(key) = rest.next() {
+            let Some(key) = key.strip_prefix("--") else {
+                return Err(format!("unexpected argument '{key}'"));
+            };
+            let value = rest.next().ok_or(format!("--{key} needs a value"))?;
+            values.push((key.to_string(), value.clone()));
+        }
+        Ok(Options { command, values })
+    }
+
+    fn get(&self, key: &str) -> Option<&str> {
+        self.values.iter().find(|(k, _)| k == key).map(|(_, v)| v.as_str())
+    }
+
+    fn number(&self, key: &'static str) -> Result<f64> {
+        let text = self
+            .get(key)
+            .ok_or_else(|| Error::parameter(&self.command, key, "missing"))?;
+        text.parse::<f64>()
+            .map_err(|_| Error::parameter(&self.command, key, format!("'{text}' is not a number")))
+    }
+}
+
+fn build(options: &Options) -> Result<Vec<Cell>> {
+    let tech = Tech::load(options.get("kit").unwrap_or("ihp-sg13g2"))?;
+    match options.command.as_str() {
+        "gallery" | "list" => gallery::cells(&tech),
+        "mos" => {
+            let device = options.get("device").unwrap_or("");
+            let fingers = match options.get("fingers") {
+                None => 1,
+                Some(text) => text
+                    .parse::<u32>()
+                    .map_err(|_| Error::parameter("mos", "fingers", format!("'{text}' is not a count")))?,
+            };
+            let mos = Mos::new(&tech, device, options.number("w")?, options.number("l")?, fingers)?;
+            Ok(vec![RingedMos::build(&tech, &mos)?.cell])
+        }
+        "tgate" => {
+            let tg = TransmissionGate::new(
+                &tech,
+                options.number("nw")?,
+                options.number("nl")?,
+                options.number("pw")?,
+                options.number("pl")?,
+            )?;
+            Ok(vec![tg.build(&tech)?])
+        }
+        other => Err(Error::parameter("gropa", "command", format!("unknown command '{other}'"))),
+    }
+}
+
+fn main() -> ExitCode {
+    let args: Vec<String> = std::env::args().skip(1).collect();
+    let options = match Options::parse(&args) {
+        Ok(o) => o,
+        Err(message) => {
+            eprintln!("gropa: {message}\n{USAGE}");
+            return ExitCode::from(2);
+        }
+    };
+
+    // Build every cell before writing any file, so bad input leaves nothing behind
+    let cells = match build(&options) {
+        Ok(cells) => cells,
+        Err(e) => {
+            eprintln!("gropa: {e}");
+            return ExitCode::from(1);
+        }
+    };
+    if options.command == "list" {
+        for cell in &cells {
+            println!("{}", cell.name);
+        }
+        return ExitCode::SUCCESS;
+    }
+    let out = PathBuf::from(options.get("out").unwrap_or("build"));
+    if let Err(e) = writers::write_views(&cells, &out) {
+        eprintln!("gropa: {e}");
+        return ExitCode::from(1);
+    }
+    for cell in &cells {
+        println!("gropa: wrote {}", cell.name);
+    }
+    ExitCode::SUCCESS
+}

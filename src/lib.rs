@@ -1,0 +1,11 @@
+//! GROPA layout primitives
+
+pub mod cell;
+pub mod error;
+pub mod gallery;
+pub mod geometry;
+pub mod primitives;
+pub mod tech;
+pub mod writers;
+
+pub use error::{Error, Result};

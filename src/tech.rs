@@ -1,0 +1,211 @@
+//! SG13G2 technology
+
+use crate::error::{Error, Result};
+use crate::geometry::Nm;
+
+/// Drawn layers the primitives use
+#[derive(Clone, Copy, Debug, PartialEq, Eq, Hash, PartialOrd, Ord)]
+pub enum Layer {
+    Activ,
+    GatPoly,
+    Cont,
+    Metal1,
+    Via1,
+    Metal2,
+    PSd,
+    NWell,
+    ThickGateOx,
+}
+
+impl Layer {
+    /// GDS layer and datatype of the drawing purpose
+    pub fn gds(self) -> (i16, i16) {
+        match self {
+            Layer::Activ => (1, 0),
+            Layer::GatPoly => (5, 0),
+            Layer::Cont => (6, 0),
+            Layer::Metal1 => (8, 0),
+            Layer::Via1 => (19, 0),
+            Layer::Metal2 => (10, 0),
+            Layer::PSd => (14, 0),
+            Layer::NWell => (31, 0),
+            Layer::ThickGateOx => (44, 0),
+        }
+    }
+
+    /// GDS layer and datatype of the pin purpose, for routing layers only
+    pub fn pin_gds(self) -> Option<(i16, i16)> {
+        match self {
+            Layer::Metal1 => Some((8, 2)),
+            Layer::Metal2 => Some((10, 2)),
+            _ => None,
+        }
+    }
+
+    /// GDS layer and texttype of net labels
+    pub fn text_gds(self) -> Option<(i16, i16)> {
+        match self {
+            Layer::Metal1 => Some((8, 25)),
+            Layer::Metal2 => Some((10, 25)),
+            _ => None,
+        }
+    }
+
+    /// Layer name in the kit's technology LEF
+    pub fn lef_name(self) -> Option<&'static str> {
+        match self {
+            Layer::Metal1 => Some("Metal1"),
+            Layer::Metal2 => Some("Metal2"),
+            _ => None,
+        }
+    }
+}
+
+/// Layout rules, in nm, each named as in the SG13G2 layout rules document
+#[derive(Clone, Debug)]
+pub struct Rules {
+    /// Act.a
+    pub activ_width: Nm,
+    /// Act.b
+    pub activ_space: Nm,
+    /// Gat.a3, channel length of a 3.3 V NFET
+    pub hv_nmos_l_min: Nm,
+    /// Gat.a4, channel length of a 3.3 V PFET
+    pub hv_pmos_l_min: Nm,
+    /// Gat.b
+    pub poly_space: Nm,
+    /// Gat.b1, unrelated 3.3 V gates over Activ
+    pub hv_gate_space: Nm,
+    /// Gat.c
+    pub poly_endcap: Nm,
+    /// Gat.d
+    pub poly_activ_space: Nm,
+    /// Cnt.a
+    pub cont_size: Nm,
+    /// Cnt.b
+    pub cont_space: Nm,
+    /// Cnt.c
+    pub activ_enc_cont: Nm,
+    /// Cnt.d
+    pub poly_enc_cont: Nm,
+    /// Cnt.e
+    pub poly_cont_activ_space: Nm,
+    /// Cnt.f
+    pub activ_cont_poly_space: Nm,
+    /// M1.a
+    pub metal1_width: Nm,
+    /// M1.b
+    pub metal1_space: Nm,
+    /// M1.c1
+    pub metal1_endcap_cont: Nm,
+    /// M1.d, in nm2
+    pub metal1_area: Nm,
+    /// V1.a
+    pub via1_size: Nm,
+    /// V1.b
+    pub via1_space: Nm,
+    /// V1.c
+    pub metal1_enc_via1: Nm,
+    /// V1.c1
+    pub metal1_endcap_via1: Nm,
+    /// Mn.a
+    pub metal2_width: Nm,
+    /// Mn.b
+    pub metal2_space: Nm,
+    /// Mn.c1
+    pub metal2_endcap_via1: Nm,
+    /// pSD.a
+    pub psd_width: Nm,
+    /// pSD.c1, P+Activ in PWell
+    pub psd_enc_ptap: Nm,
+    /// pSD.i1, PFET gate inside ThickGateOx
+    pub psd_enc_hv_gate: Nm,
+    /// NW.c1, P+Activ inside ThickGateOx
+    pub nwell_enc_hv_pactiv: Nm,
+    /// NW.e, NWell tie outside ThickGateOx
+    pub nwell_enc_ntap: Nm,
+    /// NW.f, substrate tie outside ThickGateOx
+    pub nwell_ptap_space: Nm,
+    /// TGO.a
+    pub tgo_enc_activ: Nm,
+    /// TGO.b
+    pub tgo_activ_space: Nm,
+    /// TGO.c
+    pub tgo_enc_gate: Nm,
+    /// TGO.f
+    pub tgo_width: Nm,
+}
+
+/// One supported process kit and its rules
+#[derive(Clone, Debug)]
+pub struct Tech {
+    pub name: &'static str,
+    pub rules: Rules,
+}
+
+impl Tech {
+    /// Looks a kit up by the name that PDK_ROOT holds it under
+    pub fn load(name: &str) -> Result<Tech> {
+        match name {
+            "ihp-sg13g2" => Ok(Tech {
+                name: "ihp-sg13g2",
+                rules: sg13g2_rules(),
+            }),
+            _ => Err(Error::UnknownKit {
+                name: name.to_string(),
+            }),
+        }
+    }
+}
+
+fn sg13g2_rules() -> Rules {
+    Rules {
+        activ_width: 150,
+        activ_space: 210,
+        hv_nmos_l_min: 450,
+        hv_pmos_l_min: 400,
+        poly_space: 180,
+        hv_gate_space: 250,
+        poly_endcap: 180,
+        poly_activ_space: 70,
+        cont_size: 160,
+        cont_space: 180,
+        activ_enc_cont: 70,
+        poly_enc_cont: 70,
+        poly_cont_activ_space: 140,
+        activ_cont_poly_space: 110,
+        metal1_width: 160,
+        metal1_space: 180,
+        metal1_endcap_cont: 50,
+        metal1_area: 90_000,
+        via1_size: 190,
+        via1_space: 220,
+        metal1_enc_via1: 10,
+        metal1_endcap_via1: 50,
+        metal2_width: 200,
+        metal2_space: 210,
+        metal2_endcap_via1: 50,
+        psd_width: 310,
+        psd_enc_ptap: 30,
+        psd_enc_hv_gate: 400,
+        nwell_enc_hv_pactiv: 620,
+        nwell_enc_ntap: 240,
+        nwell_ptap_space: 240,
+        tgo_enc_activ: 270,
+        tgo_activ_space: 270,
+        tgo_enc_gate: 340,
+        tgo_width: 860,
+    }
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn only_the_installed_kit_loads() {
+        assert!(Tech::load("ihp-sg13g2").is_ok());
+        let err = Tech::load("nokit").unwrap_err();
+        assert!(err.to_string().contains("nokit"));
+    }
+}

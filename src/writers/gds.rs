@@ -1,0 +1,84 @@
+//! GDS writer
+
+use std::path::Path;
+
+use chrono::NaiveDateTime;
+use gds21::{
+    GdsBoundary, GdsDateTimes, GdsElement, GdsLibrary, GdsPoint, GdsStruct, GdsStructRef,
+    GdsTextElem, GdsUnits,
+};
+
+use crate::cell::Cell;
+use crate::error::{Error, Result};
+use crate::geometry::Rect;
+
+/// Builds the library of one cell with every subcell it places.
+/// Pins and labels go into the top cell only, so extraction sees each port once.
+pub fn library(cell: &Cell) -> GdsLibrary {
+    let mut lib = GdsLibrary::new(cell.name.clone());
+    lib.units = GdsUnits::new(1e-3, 1e-9);
+    lib.dates = fixed_dates();
+    for c in cell.hierarchy() {
+        lib.structs.push(structure(c, c.name == cell.name));
+    }
+    lib
+}
+
+pub fn write(cell: &Cell, path: &Path) -> Result<()> {
+    library(cell).save(path).map_err(|e| Error::Io {
+        path: path.display().to_string(),
+        message: format!("{e:?}"),
+    })
+}
+
+// Fixed time stamps keep rebuilt files identical
+fn fixed_dates() -> GdsDateTimes {
+    let epoch = NaiveDateTime::default();
+    GdsDateTimes {
+        modified: epoch,
+        accessed: epoch,
+    }
+}
+
+fn boundary(layer: (i16, i16), r: &Rect) -> GdsElement {
+    let (x0, y0, x1, y1) = (r.x0 as i32, r.y0 as i32, r.x1 as i32, r.y1 as i32);
+    GdsElement::GdsBoundary(GdsBoundary {
+        layer: layer.0,
+        datatype: layer.1,
+        xy: GdsPoint::vec(&[(x0, y0), (x1, y0), (x1, y1), (x0, y1), (x0, y0)]),
+        ..Default::default()
+    })
+}
+
+fn structure(cell: &Cell, top: bool) -> GdsStruct {
+    let mut s = GdsStruct::new(cell.name.clone());
+    s.dates = fixed_dates();
+    for shape in &cell.shapes {
+        s.elems.push(boundary(shape.layer.gds(), &shape.rect));
+    }
+    for inst in &cell.instances {
+        s.elems.push(GdsElement::GdsStructRef(GdsStructRef {
+            name: inst.cell.name.clone(),
+            xy: GdsPoint::new(inst.dx as i32, inst.dy as i32),
+            ..Default::default()
+        }));
+    }
+    if top {
+        for pin in &cell.pins {
+            if let Some(purpose) = pin.layer.pin_gds() {
+                s.elems.push(boundary(purpose, &pin.rect));
+            }
+            if let Some((layer, texttype)) = pin.layer.text_gds() {
+                let (cx, cy) = pin.rect.centre();
+                s.elems.push(GdsElement::GdsTextElem(GdsTextElem {
+                    string: pin.name.clone(),
+                    layer,
+                    texttype,
+                    xy: GdsPoint::new(cx as i32, cy as i32),
+                    ..Default::default()
+                }));
+            }
+        }
+    }
+    s
+}

@@ -1,0 +1,27 @@
+//! View writers
+
+pub mod gds;
+pub mod lef;
+pub mod spice;
+
+use std::path::Path;
+
+use crate::cell::Cell;
+use crate::error::{Error, Result};
+
+/// Writes build/gds, build/lef and build/spice views of each cell under `out`
+pub fn write_views(cells: &[Cell], out: &Path) -> Result<()> {
+    for dir in ["gds", "lef", "spice"] {
+        let path = out.join(dir);
+        std::fs::create_dir_all(&path).map_err(|e| Error::Io {
+            path: path.display().to_string(),
+            message: e.to_string(),
+        })?;
+    }
+    for cell in cells {
+        gds::write(cell, &out.join("gds").join(format!("{}.gds", cell.name)))?;
+        lef::write(cell, &out.join("lef").join(format!("{}.lef", cell.name)))?;
+        spice::write(cell, &out.join("spice").join(format!("{}.spice", cell.name)))?;
+    }
+    Ok(())
+}

@@ -1,0 +1,81 @@
+# GROPA
+
+GROPA is a Rust library of typed layout primitives for IHP SG13G2 and its 3.3 V
+sg13_hv devices, written for the column readouts of an image sensor. Each
+primitive is a struct whose fields are its electrical parameters. Building it
+gives a cell with its shapes, pins, subcells and netlist, and the cell is
+written three ways: a SPICE subcircuit from the parameters, a GDS cell from the
+shapes (gds21) and a LEF abstract (lef21). LVS therefore compares two views
+that were drawn apart. The first block built from the primitives will be the
+charge-integral ramp generator of a single-slope column ADC
+([doc/ramp_gen.rst](doc/ramp_gen.rst)).
+
+The crate uses gds21 0.2.0 and lef21 0.2.0, the versions that the registry
+serves. lef21 0.2.0 ends the MACRO line with a semicolon, which LEF does not
+allow, so the LEF writer removes it.
+
+## Primitives
+
+| Primitive | Parameters | What it draws |
+|---|---|---|
+| `Mos` | sg13_hv_nmos or sg13_hv_pmos, W, L, fingers | Thick-oxide transistor with contacts, Metal1 straps for source, drain and gate, and pins |
+| `GuardRing` | p-tap or n-tap, inner box, net | Closed ring of tap with contacts and Metal1; the n-tap ring carries its well |
+| `RingedMos` | a `Mos` | The transistor in its own ring, which is its body port B |
+| `TransmissionGate` | W and L of each device | HV NMOS and PMOS in parallel between A and B, each in its ring |
+
+Dimensions are given in um and kept in nm, on the kit's 5 nm grid. A bad
+parameter (zero, negative, not a number, off the grid, L under the HV minimum,
+zero fingers, an unknown device or kit) stops the generator with an error that
+names the cell and the parameter, and no file is written.
+
+The gallery in `src/gallery.rs` holds the HV NMOS and PMOS at three sizes each
+(minimum single finger, four fingers, long channel), each in its ring, and the
+minimum transmission gate that the ramp uses for its matched top-plate switches.
+
+## Setting up and running
+
+You need the machine's EDA tools on PATH (ngspice, Magic, Netgen, KLayout),
+the IHP SG13G2 kit under `PDK_ROOT`, Rust, Python 3.12 from pyenv for
+KLayout-PEX, and the `signoff` command. From a fresh clone:
+
+    make         # builds the generator and writes build/gds, build/lef and build/spice
+    make test    # cargo test, extraction, then signoff on the gallery and the ramp
+
+`make pex` creates `.venv/kpex` with klayout-pex 0.6.12 on first use and
+extracts every gallery cell into `build/pex/CELL.spice`. `make lock` copies the
+locked specification into `signoff/`; neither `make` nor `make test` runs it.
+`.ci/run` installs what the job needs and runs both commands.
+
+You can also generate one cell:
+
+    target/release/gropa mos --device sg13_hv_pmos --w 2 --l 0.5 --fingers 2 --out build
+    target/release/gropa tgate --nw 0.3 --nl 0.45 --pw 0.3 --pl 0.45 --out build
+
+## Sign-off
+
+`signoff` is a tool that the project needs; it is installed on the machine and
+is not part of this repository. It runs the kit's DRC, LVS with Magic and
+Netgen, the LEF and extraction checks, the benches over the corners of the
+locked specification, and the planted faults. Only `SIGNOFF PASS` on the last
+line of its output is signed off.
+
+| Configuration | What it signs off |
+|---|---|
+| `signoff/primitives.toml` | The gallery: DRC, LVS, LEF, the KLayout extraction, the transmission-gate rows `tg_ron` and `tg_leak`, the committed views, and the fault `ntap_ring_removed` |
+| `signoff/ramp_gen.toml` | The ramp generator, which has no schematic or layout yet, so it ends in `SIGNOFF OPEN` |
+
+Every figure of the specification that is not met yet, and every cell and
+fault that is not built yet, is a row of `signoff/pending` with its reason.
+`make test` prints the list.
+
+## Layout
+
+| Folder | Contents |
+|---|---|
+| src/ | The library: technology, geometry, cells, writers, primitives, gallery |
+| benches/ | ngspice decks |
+| signoff/ | Configurations, the locked limits copies and the pending list |
+| lef/, spice/ | Committed views, held to the built ones by signoff |
+| doc/ | Gallery datasheet, ramp description and design review |
+| tests/cases/ | Test inputs written for this project |
+| tests/faults/ | Fault patches |
