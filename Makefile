@@ -9,7 +9,7 @@ GROPA := target/release/gropa
 BUILD := build
 SOURCES := Cargo.toml Cargo.lock $(shell find src -name '*.rs')
 
-.PHONY: all views committed pex test lock clean
+.PHONY: all views committed pex test lock clean sizing
 
 all: views
 
@@ -30,13 +30,14 @@ $(KPEX):
 	$(PYTHON312) -m venv $(VENV)
 	$(VENV)/bin/pip install --quiet klayout-pex==$(KPEX_VERSION)
 
-# Extract each gallery cell in KLayout with the 2.5D engine
+# Extract each gallery cell in KLayout with the 2.5D engine.
+# MIM units stay devices, so the capacitance between their plates is the model's alone.
 pex: views $(KPEX)
 	@mkdir -p $(BUILD)/pex
 	@set -e; for gds in $(BUILD)/gds/*.gds; do \
 	  cell=$$(basename $$gds .gds); \
 	  echo "pex: $$cell"; \
-	  $(KPEX) extract --pdk ihp-sg13g2 --2.5D --mode CC --threads 1 \
+	  $(KPEX) extract --pdk ihp-sg13g2 --2.5D --mode CC --threads 1 --blackbox True \
 	    --gds $$gds --schematic $(BUILD)/spice/$$cell.spice \
 	    --out-dir $(BUILD)/pex/run/$$cell --out-netlist $(BUILD)/pex/$$cell.spice \
 	    > $(BUILD)/pex/$$cell.log 2>&1 || { tail -20 $(BUILD)/pex/$$cell.log; exit 1; }; \
@@ -50,6 +51,10 @@ test: pex
 	signoff run signoff/primitives.toml || status=1; \
 	signoff run signoff/ramp_gen.toml || status=1; \
 	exit $$status
+
+# Write the sizing study of the ramp's capacitors to doc/sizing.rst
+sizing: $(GROPA)
+	$(GROPA) sizing --rst doc/sizing.rst
 
 # Copy the locked specification; neither make nor make test runs this
 lock:

@@ -2,6 +2,7 @@
 
 use crate::cell::Cell;
 use crate::error::Result;
+use crate::primitives::cap_array::CapArray;
 use crate::primitives::guard_ring::RingedMos;
 use crate::primitives::mos::Mos;
 use crate::primitives::transmission_gate::TransmissionGate;
@@ -22,6 +23,15 @@ pub fn minimum_gate(tech: &Tech) -> Result<TransmissionGate> {
     TransmissionGate::new(tech, 0.3, 0.45, 0.3, 0.45)
 }
 
+/// Capacitor arrays: the ramp's own, a single Cs unit in a 3 x 3 field, and a Cs pair between dummies
+pub fn arrays(tech: &Tech) -> Result<Vec<CapArray>> {
+    Ok(vec![
+        CapArray::ramp(tech)?,
+        CapArray::new(tech, 3.0, 3, 3, 1, 1)?,
+        CapArray::new(tech, 3.0, 7, 8, 4, 2)?,
+    ])
+}
+
 /// Every gallery cell, built in memory; nothing is written here
 pub fn cells(tech: &Tech) -> Result<Vec<Cell>> {
     let mut out = Vec::new();
@@ -30,5 +40,8 @@ pub fn cells(tech: &Tech) -> Result<Vec<Cell>> {
         out.push(RingedMos::build(tech, &mos)?.cell);
     }
     out.push(minimum_gate(tech)?.build(tech)?);
+    for array in arrays(tech)? {
+        out.push(array.build(tech)?);
+    }
     Ok(out)
 }

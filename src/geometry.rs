@@ -93,6 +93,37 @@ pub fn centred_cuts(lo: Nm, hi: Nm, cut: Nm, space: Nm) -> Vec<Nm> {
     (0..count).map(|i| start + i * (cut + space)).collect()
 }
 
+/// The parts of `base` outside `cut`, as up to four rectangles that do not overlap
+pub fn subtract(base: &Rect, cut: &Rect) -> Vec<Rect> {
+    if !base.overlaps(cut) {
+        return vec![*base];
+    }
+    let mut parts = Vec::new();
+    if cut.y0 > base.y0 {
+        parts.push(Rect::new(base.x0, base.y0, base.x1, cut.y0));
+    }
+    if cut.y1 < base.y1 {
+        parts.push(Rect::new(base.x0, cut.y1, base.x1, base.y1));
+    }
+    let (y0, y1) = (cut.y0.max(base.y0), cut.y1.min(base.y1));
+    if cut.x0 > base.x0 {
+        parts.push(Rect::new(base.x0, y0, cut.x0, y1));
+    }
+    if cut.x1 < base.x1 {
+        parts.push(Rect::new(cut.x1, y0, base.x1, y1));
+    }
+    parts
+}
+
+/// Rectangles covering `base` less every cut
+pub fn subtract_all(base: &Rect, cuts: &[Rect]) -> Vec<Rect> {
+    let mut parts = vec![*base];
+    for cut in cuts {
+        parts = parts.iter().flat_map(|part| subtract(part, cut)).collect();
+    }
+    parts
+}
+
 /// Bounding box of a set of rectangles
 pub fn bounding_box<'a>(rects: impl IntoIterator<Item = &'a Rect>) -> Option<Rect> {
     rects.into_iter().fold(None, |acc: Option<Rect>, r| match acc {
@@ -114,6 +145,26 @@ mod tests {
         let cuts = centred_cuts(0, 185, 160, 180);
         assert_eq!(cuts, vec![10]);
         assert!(centred_cuts(0, 150, 160, 180).is_empty());
+    }
+
+    #[test]
+    fn subtraction_leaves_the_area_outside_the_cut() {
+        let base = Rect::new(0, 0, 100, 100);
+        let parts = subtract(&base, &Rect::new(40, 40, 60, 60));
+        assert_eq!(parts.len(), 4);
+        assert_eq!(parts.iter().map(|p| p.area()).sum::<Nm>(), 100 * 100 - 20 * 20);
+        assert_eq!(subtract(&base, &Rect::new(200, 0, 300, 10)), vec![base]);
+        assert!(subtract(&base, &Rect::new(-10, -10, 110, 110)).is_empty());
+
+        // two cuts, one reaching over the edge
+        let parts = subtract_all(&base, &[Rect::new(-5, 40, 30, 60), Rect::new(70, 70, 100, 100)]);
+        let area: Nm = parts.iter().map(|p| p.area()).sum();
+        assert_eq!(area, 100 * 100 - 30 * 20 - 30 * 30);
+        for (i, a) in parts.iter().enumerate() {
+            for b in &parts[i + 1..] {
+                assert!(!a.overlaps(b), "{a:?} {b:?}");
+            }
+        }
     }
 
     #[test]

@@ -5,6 +5,7 @@ pub mod error;
 pub mod gallery;
 pub mod geometry;
 pub mod primitives;
+pub mod sizing;
 pub mod tech;
 pub mod writers;
 

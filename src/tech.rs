@@ -15,6 +15,13 @@ pub enum Layer {
     PSd,
     NWell,
     ThickGateOx,
+    Metal4,
+    Via4,
+    Metal5,
+    Mim,
+    Vmim,
+    TopVia1,
+    TopMetal1,
 }
 
 impl Layer {
@@ -30,6 +37,13 @@ impl Layer {
             Layer::PSd => (14, 0),
             Layer::NWell => (31, 0),
             Layer::ThickGateOx => (44, 0),
+            Layer::Metal4 => (50, 0),
+            Layer::Via4 => (66, 0),
+            Layer::Metal5 => (67, 0),
+            Layer::Mim => (36, 0),
+            Layer::Vmim => (129, 0),
+            Layer::TopVia1 => (125, 0),
+            Layer::TopMetal1 => (126, 0),
         }
     }
 
@@ -38,6 +52,9 @@ impl Layer {
         match self {
             Layer::Metal1 => Some((8, 2)),
             Layer::Metal2 => Some((10, 2)),
+            Layer::Metal4 => Some((50, 2)),
+            Layer::Metal5 => Some((67, 2)),
+            Layer::TopMetal1 => Some((126, 2)),
             _ => None,
         }
     }
@@ -47,6 +64,9 @@ impl Layer {
         match self {
             Layer::Metal1 => Some((8, 25)),
             Layer::Metal2 => Some((10, 25)),
+            Layer::Metal4 => Some((50, 25)),
+            Layer::Metal5 => Some((67, 25)),
+            Layer::TopMetal1 => Some((126, 25)),
             _ => None,
         }
     }
@@ -56,6 +76,9 @@ impl Layer {
         match self {
             Layer::Metal1 => Some("Metal1"),
             Layer::Metal2 => Some("Metal2"),
+            Layer::Metal4 => Some("Metal4"),
+            Layer::Metal5 => Some("Metal5"),
+            Layer::TopMetal1 => Some("TopMetal1"),
             _ => None,
         }
     }
@@ -134,6 +157,38 @@ pub struct Rules {
     pub tgo_enc_gate: Nm,
     /// TGO.f
     pub tgo_width: Nm,
+    /// Vn.a, Via2 to Via4
+    pub via_n_size: Nm,
+    /// Vn.c1, metal enclosure of Via2 to Via4 at a line end, taken on every side
+    pub metal_n_enc_via: Nm,
+    /// Mn.f, Metal2 to Metal5 space beside a line over 10 um wide with a run over 10 um
+    pub metal_n_wide_space: Nm,
+    /// MIM.a
+    pub mim_width: Nm,
+    /// MIM.b
+    pub mim_space: Nm,
+    /// MIM.c
+    pub metal5_enc_mim: Nm,
+    /// MIM.d, MIM enclosure of the via to its top plate
+    pub mim_enc_vmim: Nm,
+    /// MIM.e
+    pub topmetal1_mim_space: Nm,
+    /// MIM.f, in nm2
+    pub mim_area_min: Nm,
+    /// MIM.g, in nm2
+    pub mim_area_max: Nm,
+    /// TV1.a, also the size of Vmim
+    pub topvia1_size: Nm,
+    /// TV1.c
+    pub metal5_enc_topvia1: Nm,
+    /// TV1.d
+    pub topmetal1_enc_topvia1: Nm,
+    /// TM1.a
+    pub topmetal1_width: Nm,
+    /// TM1.b
+    pub topmetal1_space: Nm,
+    /// Magic's MIM.i: no Via4 within this distance of a MIM, so that none lands under a bottom plate's edge
+    pub via4_mim_space: Nm,
 }
 
 /// One supported process kit and its rules
@@ -195,6 +250,22 @@ fn sg13g2_rules() -> Rules {
         tgo_activ_space: 270,
         tgo_enc_gate: 340,
         tgo_width: 860,
+        via_n_size: 190,
+        metal_n_enc_via: 50,
+        metal_n_wide_space: 600,
+        mim_width: 1140,
+        mim_space: 600,
+        metal5_enc_mim: 600,
+        mim_enc_vmim: 360,
+        topmetal1_mim_space: 600,
+        mim_area_min: 1_300_000,
+        mim_area_max: 5_625_000_000,
+        topvia1_size: 420,
+        metal5_enc_topvia1: 100,
+        topmetal1_enc_topvia1: 420,
+        topmetal1_width: 1640,
+        topmetal1_space: 1640,
+        via4_mim_space: 810,
     }
 }
 

@@ -39,7 +39,7 @@ fn gallery_views_read_back() {
     // Read each GDS back and find its top cell and pins
     let names = gropa().arg("list").output().unwrap();
     let names = String::from_utf8(names.stdout).unwrap();
-    assert_eq!(names.lines().count(), 7);
+    assert_eq!(names.lines().count(), 10);
     for name in names.lines() {
         println!("reading {name}");
         let lib = gds21::GdsLibrary::load(out.join("gds").join(format!("{name}.gds"))).unwrap();

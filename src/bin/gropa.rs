@@ -4,17 +4,20 @@ use std::path::PathBuf;
 use std::process::ExitCode;
 
 use gropa::cell::Cell;
+use gropa::primitives::cap_array::CapArray;
 use gropa::primitives::guard_ring::RingedMos;
 use gropa::primitives::mos::Mos;
 use gropa::primitives::transmission_gate::TransmissionGate;
 use gropa::tech::Tech;
-use gropa::{gallery, writers, Error, Result};
+use gropa::{gallery, sizing, writers, Error, Result};
 
 const USAGE: &str = "usage:
   gropa gallery [--kit KIT] [--out DIR]
   gropa list [--kit KIT]
   gropa mos --device sg13_hv_nmos|sg13_hv_pmos --w UM --l UM [--fingers N] [--kit KIT] [--out DIR]
-  gropa tgate --nw UM --nl UM --pw UM --pl UM [--kit KIT] [--out DIR]";
+  gropa tgate --nw UM --nl UM --pw UM --pl UM [--kit KIT] [--out DIR]
+  gropa array --rows N --cols N --hole N --cs 1|2 [--unit UM] [--kit KIT] [--out DIR]
+  gropa sizing [--offset-mv MV] [--rst FILE]";
 
 struct Options {
     command: String,
@@ -38,6 +41,14 @@ impl Options {
 
     fn get(&self, key: &str) -> Option<&str> {
         self.values.iter().find(|(k, _)| k == key).map(|(_, v)| v.as_str())
+    }
+
+    fn count(&self, key: &'static str) -> Result<usize> {
+        let text = self
+            .get(key)
+            .ok_or_else(|| Error::parameter(&self.command, key, "missing"))?;
+        text.parse::<usize>()
+            .map_err(|_| Error::parameter(&self.command, key, format!("'{text}' is not a count")))
     }
 
     fn number(&self, key: &'static str) -> Result<f64> {
@@ -74,8 +85,48 @@ fn build(options: &Options) -> Result<Vec<Cell>> {
             )?;
             Ok(vec![tg.build(&tech)?])
         }
+        "array" => {
+            let unit = match options.get("unit") {
+                Some(_) => options.number("unit")?,
+                None => sizing::ramp().ci_unit as f64 / 1e3,
+            };
+            let array = CapArray::new(
+                &tech,
+                unit,
+                options.count("rows")?,
+                options.count("cols")?,
+                options.count("hole")?,
+                options.count("cs")?,
+            )?;
+            Ok(vec![array.build(&tech)?])
+        }
         other => Err(Error::parameter("gropa", "command", format!("unknown command '{other}'"))),
     }
+}
+
+fn sizing(options: &Options) -> Result<()> {
+    use gropa::sizing::{CmimModel, Study, DEFAULT_OFFSET_MV};
+
+    // Refuse options that the study does not read
+    if let Some((key, _)) = options.values.iter().find(|(key, _)| key != "offset-mv" && key != "rst") {
+        return Err(Error::parameter("sizing", "option", format!("unknown option --{key}")));
+    }
+
+    let offset_mv = match options.get("offset-mv") {
+        Some(_) => options.number("offset-mv")?,
+        None => DEFAULT_OFFSET_MV,
+    };
+    let study = Study::run(&CmimModel::sg13g2(), offset_mv)?;
+    print!("{}", study.text());
+
+    if let Some(path) = options.get("rst") {
+        std::fs::write(path, study.rst()).map_err(|e| Error::Io {
+            path: path.to_string(),
+            message: e.to_string(),
+        })?;
+        println!("gropa: wrote {path}");
+    }
+    Ok(())
 }
 
 fn main() -> ExitCode {
@@ -87,6 +138,17 @@ fn main() -> ExitCode {
             return ExitCode::from(2);
         }
     };
+
+    // Run the sizing study, which needs no cells
+    if options.command == "sizing" {
+        return match sizing(&options) {
+            Ok(()) => ExitCode::SUCCESS,
+            Err(e) => {
+                eprintln!("gropa: {e}");
+                ExitCode::from(1)
+            }
+        };
+    }
 
     // Build every cell before writing any file, so bad input leaves nothing behind
     let cells = match build(&options) {

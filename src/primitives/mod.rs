@@ -1,5 +1,6 @@
 //! Layout primitives
 
+pub mod cap_array;
 pub mod guard_ring;
 pub mod mos;
 pub mod transmission_gate;
