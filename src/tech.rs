@@ -191,11 +191,26 @@ pub struct Rules {
     pub via4_mim_space: Nm,
 }
 
+/// Coupling coefficients of the kit's Magic extraction tables, used for hand estimates
+#[derive(Clone, Debug)]
+pub struct Coupling {
+    /// TopMetal1 over Metal5, aF/um2
+    pub topmetal1_metal5_area: f64,
+    /// Fringe from a TopMetal1 edge down to Metal5, aF/um
+    pub topmetal1_edge_metal5: f64,
+    /// Fringe from a Metal5 edge up to TopMetal1, aF/um
+    pub metal5_edge_topmetal1: f64,
+    /// Metal5 sidewall, aF/um at a separation s um, divided by (s + offset)
+    pub metal5_sidewall: f64,
+    pub metal5_sidewall_offset: f64,
+}
+
 /// One supported process kit and its rules
 #[derive(Clone, Debug)]
 pub struct Tech {
     pub name: &'static str,
     pub rules: Rules,
+    pub coupling: Coupling,
 }
 
 impl Tech {
@@ -205,11 +220,23 @@ impl Tech {
             "ihp-sg13g2" => Ok(Tech {
                 name: "ihp-sg13g2",
                 rules: sg13g2_rules(),
+                coupling: sg13g2_coupling(),
             }),
             _ => Err(Error::UnknownKit {
                 name: name.to_string(),
             }),
         }
+    }
+}
+
+// Values of the topmetal1->metal5 group and the Metal5 sidewall in ihp-sg13g2-extract.tech
+fn sg13g2_coupling() -> Coupling {
+    Coupling {
+        topmetal1_metal5_area: 42.708,
+        topmetal1_edge_metal5: 65.859,
+        metal5_edge_topmetal1: 36.377,
+        metal5_sidewall: 53.129,
+        metal5_sidewall_offset: 0.021,
     }
 }
 

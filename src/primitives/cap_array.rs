@@ -517,6 +517,31 @@ impl CapArray {
         Ok(cell)
     }
 
+    /// Hand estimate of the wiring capacitance from A to B, in fF, with the kit's Magic coefficients.
+    ///
+    /// B's TopMetal1 strip crosses the A plate outside the MIMs once a Cs unit: over the border
+    /// where it leaves the core, and over each gap between core units. The A plate's edge lies
+    /// under the strip where it leaves, and the B island faces the A plate across the core gap.
+    pub fn hand_coupling_ab(&self, tech: &Tech) -> f64 {
+        let r = &tech.rules;
+        let k = &tech.coupling;
+        let um = |nm: Nm| nm as f64 / 1e3;
+        let crossings = self.cs_units as f64;
+        let crossing = um(r.metal5_enc_mim);
+        let strip = um(r.topmetal1_width);
+        let inset = (self.unit - r.topmetal1_width) / 2;
+        let reach = r.topmetal1_space - inset;
+        let island_near = reach + r.topmetal1_enc_topvia1 + r.topvia1_size + r.metal5_enc_topvia1;
+        let island = um(r.topvia1_size + 2 * r.metal5_enc_topvia1);
+        let separation = um(CORE_GAP - island_near - r.metal5_enc_mim);
+
+        let area = crossings * crossing * strip * k.topmetal1_metal5_area;
+        let strip_edges = crossings * 2.0 * crossing * k.topmetal1_edge_metal5;
+        let plate_edge = strip * k.metal5_edge_topmetal1;
+        let island_side = island * k.metal5_sidewall / (separation + k.metal5_sidewall_offset);
+        (area + strip_edges + plate_edge + island_side) / 1e3
+    }
+
     /// Adds a pin on Metal4; its metal is part of a lane drawn separately
     fn pin(&self, cell: &mut Cell, name: &str, rect: Rect) {
         cell.pin(name, Layer::Metal4, rect);
@@ -609,6 +634,21 @@ mod tests {
             }
             assert!(cell.shapes.iter().all(|s| s.rect.on_grid()), "{} is off the grid", array.name());
         }
+    }
+
+    #[test]
+    fn hand_coupling_of_one_and_two_units() {
+        // one crossing: 0.6 x 1.64 um at 42.708 aF/um2, two 0.6 um strip edges at 65.859 aF/um,
+        // 1.64 um of plate edge at 36.377 aF/um, and a 0.62 um island 1.5 um from the plate
+        let one = 0.984 * 42.708 + 1.2 * 65.859 + 1.64 * 36.377 + 0.62 * 53.129 / 1.521;
+        let single = CapArray::new(&tech(), 3.0, 3, 3, 1, 1).unwrap();
+        assert!((single.hand_coupling_ab(&tech()) * 1e3 - one).abs() < 0.01);
+
+        // a second unit adds the crossing of the gap between them, which has no plate edge
+        let two = one + 0.984 * 42.708 + 1.2 * 65.859;
+        let pair = CapArray::new(&tech(), 3.0, 7, 8, 4, 2).unwrap();
+        assert!((pair.hand_coupling_ab(&tech()) * 1e3 - two).abs() < 0.01);
+        assert!((two - 323.5).abs() < 0.5, "{two}");
     }
 
     #[test]
