@@ -9,7 +9,7 @@ GROPA := target/release/gropa
 BUILD := build
 SOURCES := Cargo.toml Cargo.lock $(shell find src -name '*.rs')
 
-.PHONY: all views committed pex test lock clean sizing
+.PHONY: all views committed pex test lock clean sizing array-report
 
 all: views
 
@@ -52,9 +52,25 @@ test: pex
 	signoff run signoff/ramp_gen.toml || status=1; \
 	exit $$status
 
-# Write the sizing study of the ramp's capacitors to doc/sizing.rst
+# Write the sizing study of the ramp's capacitors to doc/sizing.rst, at the amplifier's offset target
+OFFSET_MV ?= 0.8
 sizing: $(GROPA)
-	$(GROPA) sizing --rst doc/sizing.rst
+	$(GROPA) sizing --offset-mv $(OFFSET_MV) --rst doc/sizing.rst
+
+# Write the extracted capacitance of the gallery arrays to doc/sizing_layout.rst from the last
+# signoff run of the gallery, which must have passed. The page names the run by signoff version,
+# the commit of the tree (dirty if it has changes) and the UTC date of report.json, so run this
+# right after signoff and before you edit anything.
+ARRAY_RUN := $(BUILD)/signoff/primitives
+array-report: $(GROPA)
+	@set -e; \
+	version=$$(sed -n 's/^ *"version": *"\([^"]*\)".*/\1/p' $(ARRAY_RUN)/report.json | head -n 1); \
+	if [ -z "$$version" ]; then echo "array-report: no signoff version in $(ARRAY_RUN)/report.json"; exit 1; fi; \
+	commit=$$(git rev-parse --short HEAD); \
+	if [ -n "$$(git status --porcelain)" ]; then commit=$$commit-dirty; fi; \
+	day=$$(date -u -r $(ARRAY_RUN)/report.json +%F); \
+	$(GROPA) array-report --run-dir $(ARRAY_RUN) --out doc/sizing_layout.rst \
+	  --run "signoff $$version, commit $$commit, $$day UTC"
 
 # Copy the locked specification; neither make nor make test runs this
 lock:

@@ -27,8 +27,9 @@ Review of the plan
        150 um2 a device with a long low-gm NMOS load, auto-zero in reset as
        the fallback, and the offset in the swing budget.
      - Amplifier offset bench over 40 samples and the swing_mc row
-       (amplifier issue, not yet run); offset term of the study (sizing
-       issue, not yet run).
+       (amplifier issue, not yet run); the offset term of the study is in
+       ``doc/sizing.rst``, which shows variant B within 2 % at 3 sigma up to
+       1.56 mV of offset sigma.
    * - 2
      - With the same amplifier the offset reverses the study's trade: 1.0 V
        of VH - VL gives 0.51 % swing sigma, 0.25 V gives 0.77 %; 0.25 V wins
@@ -36,8 +37,9 @@ Review of the plan
      - blocker for the study
      - The study reports the offset term beside the capacitor term for every
        variant.
-     - Sizing table and its test against a hand calculation (sizing issue,
-       not yet run).
+     - ``make sizing`` (``doc/sizing.rst``) gives the offset term of A, M
+       and B and the crossover of 1.078 mV; ``src/sizing.rs`` tests it against
+       a hand calculation.
    * - 3
      - Top-plate switch injection cancels only when S3 and S4 match: a 1 um
        S4 beside a 0.3 um S3 moved the step by -7.3 %, a matched 0.3 um pair
@@ -93,24 +95,28 @@ Review of the plan
        simulates the old netlist and the swing passes.
      - minor
      - The fault's build step regenerates and extracts the layout.
-     - The cs_unit_dropped entry of signoff/ramp_gen.toml carries
-       ``make views pex`` as its build step; its patch waits for the
-       capacitor array (not yet run).
+     - The patch ``tests/faults/cs_unit_dropped.patch`` drops a Cs unit from
+       every array layout. The gallery's entry catches it by lvs in
+       ``signoff run signoff/primitives.toml``; the block's entry, with
+       ``make views pex`` as its build step, waits for the staircase bench.
    * - 10
      - The study's units ignored the edge capacitance: 1.5 um units give
        7.23 fF for 7.00 fF (+3.3 %), 2.12 um units +1.2 %.
      - minor
      - Units of about 1.475 um and 2.10 um from the full cap_cmim model.
-     - Sizing module test against a hand calculation (sizing issue, not yet
-       run).
+     - ``src/sizing.rs`` solves the units from area and edge (1.475 um and
+       2.105 um, step errors +0.127 % and -0.095 % after rounding to the grid)
+       and tests the unit capacitance against a hand calculation.
    * - 11
      - The area budget was short: separate Metal5 plates make the pitch
        4.44 um and the array 12,321 um2.
      - minor (stretch row)
      - Ci units share one Metal5 bottom plate at a 3.6 um pitch; the left
        column's area is measured early.
-     - The area figure of every signoff run once the block has a layout (not
-       yet run).
+     - The ramp's array shares one Ci plate at a 3.6 um pitch and measures
+       11,017 um2 in the gallery's LVS (``doc/primitives.rst``), which leaves
+       about 4,000 um2 for the rest of the block. The block's area row waits
+       for its layout.
 
 Second review of the plan
 -------------------------

@@ -2,7 +2,7 @@ Primitive gallery
 =================
 
 The gallery signs off the primitives at sizes that the ramp does not use, plus
-the minimum transmission gate that it does. Every cell passes the kit's DRC,
+the minimum transmission gate and the capacitor array that it does. Every cell passes the kit's DRC,
 LVS against the netlist written from its parameters, the LEF check and the
 KLayout extraction in ``signoff run signoff/primitives.toml``.
 
@@ -68,3 +68,95 @@ At both common levels the PMOS is nearly off (2.2 MOhm at 1.25 V and about
 ``ron_matches_hand_calculation_at_tt`` in ``tests/tg_bench.rs`` computes
 R_n R_p / (R_n + R_p) from each device's drain current at 5 mV and gets
 8.127 kOhm against the bench's 8.127 kOhm.
+
+Capacitor array
+---------------
+
+``CapArray`` draws square cap_cmim units on a grid inside a ring of dummy
+units. Every unit of the field is a Ci, except for a run in the centre of the
+middle row: the Cs units, with the same number of dummies on either side. The
+number of field rows is odd, so Cs lies point-symmetric about the centre of the
+array and Cs and Ci share a centroid (the test ``cs_and_ci_share_a_centroid``
+checks this on the drawn positions). One Cs unit sits on the centre; two Cs
+units sit side by side across it.
+
+============  ===================  ===================  ====================
+Unit          Top plate            Bottom plate         Where
+============  ===================  ===================  ====================
+Ci            SUM                  OUT                  the field
+Cs            B                    A                    middle of the field
+Dummy         VSS                  VSS                  middle row and ring
+============  ===================  ===================  ====================
+
+Each unit has one via to its top plate at its centre, under a 1.64 um
+TopMetal1 strip. The Ci units share one Metal5 bottom plate, so neighbouring Ci
+units are 0.6 um apart (MIM.b) and the pitch is 3.6 um. The Cs core, each group
+of middle-row dummies and the ring have plates of their own. Where plates
+differ, the gap between units is wider, and it is widened over the whole
+column or row so that the grid stays regular and symmetric about the centre.
+
+===========================  =========  =============================================
+Gap                          Width, um  What it holds
+===========================  =========  =============================================
+Between units of one plate   0.6        nothing
+Either side of the Cs core   4.0        the B island, 1.5 um clear of the A plate
+Ci to a dummy group          2.7        the group's TopVia1 and Via4 ties to VSS
+Above and below middle row   2.0        the A tab and its Via4, below the core
+Field to ring                2.8        the SUM island, the OUT tab, the ring's Via4
+===========================  =========  =============================================
+
+A TopMetal1 strip runs over every column and joins the Ci top plates. The
+strips of the hole's columns are broken at the middle row and joined again by
+straps over the first and last rows. B is a horizontal strip over the Cs core
+that leaves the core on its left, crosses the A plate's border once and drops
+through TopVia1, a Metal5 island and Via4 onto Metal4. A leaves the core plate
+through a tab below it. Both run left on Metal4 under the middle row, B under
+the dummy plates and A under the lower row gap, with VSS lanes between them and
+on either side. No Metal4 of A or B runs under a plate of the other. SUM and OUT
+leave the field in the left ring gap, several rows away from A and B. Every
+TopMetal1 edge outside a MIM stays at least 0.6 um from it (MIM.e), and every
+Via4 and TopVia1 stays at least 0.81 um and 0.9 um from a MIM.
+
+All pins are on Metal4 at the left edge, where the switches and the amplifier of
+the ramp will be placed.
+
+=====  =====================================================
+Pin    Net
+=====  =====================================================
+A      Cs bottom plate
+B      Cs top plate
+SUM    Ci top plates, the amplifier's summing node
+OUT    Ci bottom plates, the amplifier's output
+VSS    dummies, the ring and the shields
+=====  =====================================================
+
+The unit must be at least 3 um, so that the TopMetal1 strips of neighbouring
+units stay 1.64 um apart across a 0.6 um gap (TM1.b). Each unit is written as
+its own cap_cmim in the netlist, top plate first, and the dummies as devices
+with both plates on VSS.
+
+The ramp's array takes its unit size and counts from the sizing study
+(``sizing::ramp()``, see ``doc/sizing.rst``): 512 Ci and 2 Cs units of 3 um.
+The pair of Cs units needs an even number of columns. Of the fields that hold
+512 Ci units and the hole, the generator takes the one with the fewest dummies
+in the middle row whose sides differ by less than a factor of 2, which is 29
+rows by 18 columns with 4 dummies on each side of the pair. Its middle row
+reads, from the left::
+
+    Ci Ci Ci Ci  D D D D  Cs Cs  D D D D  Ci Ci Ci Ci
+
+============================  ===========  ====  =====  ========  ===========
+Cell                          Field        Ci    Cs     Dummies   Area, um2
+============================  ===========  ====  =====  ========  ===========
+cap_array_u3_29x18_cs2_d8     29 x 18      512   2      8 + 98    11017
+cap_array_u3_3x3_cs1_d0       3 x 3        8     1      0 + 16    908
+cap_array_u3_7x8_cs2_d2       7 x 8        52    2      2 + 34    2317
+============================  ===========  ====  =====  ========  ===========
+
+The dummies are given as those in the middle row plus those of the ring. The
+areas are from the LVS check of ``signoff run signoff/primitives.toml``
+(signoff 1.6c, 2026-12-22). The extracted capacitances are in the last section
+of ``doc/sizing.rst``.
+
+The extraction leaves each MIM unit to its model (``kpex --blackbox``), so the
+capacitance between its plates is counted once, in the device.

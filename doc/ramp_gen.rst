@@ -7,8 +7,11 @@ Cs (VH - VL) is moved onto Ci, so the output climbs from VL in steps of
 (Cs / Ci)(VH - VL). With Cs / Ci = 1/256 and VH - VL = 0.25 V, one step is
 0.977 mV and 1024 steps give a swing of 1.00 V.
 
-The block is not built yet. This page holds the rules that its logic and its
-benches must follow, so that they are in place before the circuit is drawn.
+The capacitors are sized in ``doc/sizing.rst`` and drawn as the array
+``cap_array_u3_29x18_cs2_d8`` (``doc/primitives.rst``), which is signed off in
+the gallery. The rest of the block is not built yet. This page holds the rules
+that its logic and its benches must follow, so that they are in place before
+the circuit is drawn.
 Every row of the specification that is still open is listed in
 ``signoff/pending``.
 

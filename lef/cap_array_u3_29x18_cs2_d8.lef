@@ -126,6 +126,15 @@ MACRO cap_array_u3_29x18_cs2_d8
             RECT 0 58.235 45.545 58.635 ; 
             RECT 0 72.84 7.04 73.24 ; 
             RECT 0 48.44 6.735 48.84 ; 
+        LAYER Metal1 ;
+            RECT 6.15 59.34 6.65 59.84 ; 
+            RECT 84.15 59.34 84.65 59.84 ; 
+        LAYER Metal2 ;
+            RECT 6.15 59.34 6.65 59.84 ; 
+            RECT 84.15 59.34 84.65 59.84 ; 
+        LAYER Metal3 ;
+            RECT 6.15 59.34 6.65 59.84 ; 
+            RECT 84.15 59.34 84.65 59.84 ; 
     END 
 END cap_array_u3_29x18_cs2_d8 
 END LIBRARY 

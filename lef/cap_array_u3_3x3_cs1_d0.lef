@@ -95,6 +95,15 @@ MACRO cap_array_u3_3x3_cs1_d0
             RECT 0 11.435 16.445 11.835 ; 
             RECT 0 18.84 7.04 19.24 ; 
             RECT 0 8.84 6.735 9.24 ; 
+        LAYER Metal1 ;
+            RECT 6.15 12.54 6.65 13.04 ; 
+            RECT 25.95 12.54 26.45 13.04 ; 
+        LAYER Metal2 ;
+            RECT 6.15 12.54 6.65 13.04 ; 
+            RECT 25.95 12.54 26.45 13.04 ; 
+        LAYER Metal3 ;
+            RECT 6.15 12.54 6.65 13.04 ; 
+            RECT 25.95 12.54 26.45 13.04 ; 
     END 
 END cap_array_u3_3x3_cs1_d0 
 END LIBRARY 

@@ -110,6 +110,15 @@ MACRO cap_array_u3_7x8_cs2_d2
             RECT 0 18.635 27.545 19.035 ; 
             RECT 0 33.24 7.04 33.64 ; 
             RECT 0 8.84 6.735 9.24 ; 
+        LAYER Metal1 ;
+            RECT 6.15 19.74 6.65 20.24 ; 
+            RECT 48.15 19.74 48.65 20.24 ; 
+        LAYER Metal2 ;
+            RECT 6.15 19.74 6.65 20.24 ; 
+            RECT 48.15 19.74 48.65 20.24 ; 
+        LAYER Metal3 ;
+            RECT 6.15 19.74 6.65 20.24 ; 
+            RECT 48.15 19.74 48.65 20.24 ; 
     END 
 END cap_array_u3_7x8_cs2_d2 
 END LIBRARY 

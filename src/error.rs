@@ -18,6 +18,8 @@ pub enum Error {
     Layout { cell: String, message: String },
     /// A view that could not be written
     Io { path: String, message: String },
+    /// An extracted netlist or signoff report that cannot be read or is not the one meant
+    Extraction { source: String, message: String },
 }
 
 pub type Result<T> = std::result::Result<T, Error>;
@@ -49,6 +51,7 @@ impl fmt::Display for Error {
             }
             Error::Layout { cell, message } => write!(f, "{cell}: layout: {message}"),
             Error::Io { path, message } => write!(f, "{path}: {message}"),
+            Error::Extraction { source, message } => write!(f, "{source}: {message}"),
         }
     }
 }

@@ -2,6 +2,7 @@
 
 pub mod cell;
 pub mod error;
+pub mod extraction;
 pub mod gallery;
 pub mod geometry;
 pub mod primitives;

@@ -2,6 +2,7 @@
 
 use crate::error::{Error, Result};
 use crate::geometry::{Nm, GRID};
+use crate::tech::Tech;
 
 /// Steps in one ramp
 pub const STEPS: u32 = 1024;
@@ -47,8 +48,7 @@ impl CmimModel {
             edge: 0.04,
             // agauss(1, 0.01) over sqrt(l w) in cap_cmim of capacitors_mod_mismatch.lib
             matching: 0.01,
-            // MIM.a of the kit's DRC deck
-            min_width: 1140,
+            min_width: Tech::load("ihp-sg13g2").expect("the kit's rules are built in").rules.mim_width,
         }
     }
 

@@ -1,61 +1,13 @@
 //! Transmission gate bench
 
-use std::collections::BTreeMap;
-use std::env;
-use std::fs;
-use std::path::{Path, PathBuf};
-use std::process::{Command, Stdio};
+mod common;
 
-const KIT: &str = "ihp-sg13g2";
+use std::path::Path;
+
+use common::{assert_close, kit_ngspice, project, read, Run};
+
 const CELL_NETLIST: &str = "spice/tgate_hv_n0p3x0p45_p0p3x0p45.spice";
 const BENCH: &str = "benches/tg.sp";
-
-/// One finished ngspice run
-struct Run {
-    exited_cleanly: bool,
-    log: String,
-    figures: BTreeMap<String, f64>,
-}
-
-impl Run {
-    /// True only when ngspice exited cleanly and printed both judged figures
-    fn passed(&self) -> bool {
-        self.exited_cleanly && self.figures.contains_key("ron_kohm") && self.figures.contains_key("leak_pa")
-    }
-
-    fn figure(&self, name: &str) -> f64 {
-        match self.figures.get(name) {
-            Some(value) => *value,
-            None => panic!("no figure {name} in the run's log:\n{}", self.log),
-        }
-    }
-}
-
-fn project(path: &str) -> PathBuf {
-    Path::new(env!("CARGO_MANIFEST_DIR")).join(path)
-}
-
-fn read(path: &Path) -> String {
-    fs::read_to_string(path).unwrap_or_else(|error| panic!("cannot read {}: {error}", path.display()))
-}
-
-fn pdk_root() -> PathBuf {
-    PathBuf::from(env::var("PDK_ROOT").unwrap_or_else(|_| "/opt/pdk".to_string()))
-}
-
-/// The kit's ngspice folder, checked so that a missing kit fails the test
-fn kit_ngspice() -> PathBuf {
-    let folder = pdk_root().join(KIT).join("libs.tech/ngspice");
-    for needed in [".spiceinit", "models/cornerMOShv.lib", "osdi/psp103.osdi"] {
-        let path = folder.join(needed);
-        assert!(
-            path.is_file(),
-            "{KIT} is incomplete: {} is missing",
-            path.display()
-        );
-    }
-    folder
-}
 
 /// Model section, supply and temperature of the typical corner
 fn header(cell: Option<&Path>) -> String {
@@ -70,80 +22,23 @@ fn header(cell: Option<&Path>) -> String {
     text
 }
 
-/// Parse every "name = number" line that holds a finite number
-fn parse_figures(log: &str) -> BTreeMap<String, f64> {
-    let mut figures = BTreeMap::new();
-    for line in log.lines() {
-        let Some((name, value)) = line.trim().split_once(" = ") else {
-            continue;
-        };
-        let is_name = !name.is_empty() && name.chars().all(|c| c.is_ascii_alphanumeric() || c == '_');
-        if let (true, Ok(value)) = (is_name, value.trim().parse::<f64>()) {
-            if value.is_finite() {
-                figures.insert(name.to_string(), value);
-            }
-        }
-    }
-    figures
+/// True only when both judged figures were printed
+fn passed(run: &Run) -> bool {
+    run.printed(&["ron_kohm", "leak_pa"])
 }
 
-/// Run a deck in its own folder, with the header after its title line
 fn simulate(label: &str, deck: &str, cell: Option<&Path>) -> Run {
-    let ngspice_folder = kit_ngspice();
-    let folder = env::temp_dir().join(format!("gropa-tg-{label}-{}", std::process::id()));
-    let _ = fs::remove_dir_all(&folder);
-    fs::create_dir_all(&folder).expect("cannot create the run folder");
-
-    // copy the kit's init, which loads the OSDI models
-    fs::copy(ngspice_folder.join(".spiceinit"), folder.join(".spiceinit")).expect("cannot copy .spiceinit");
-
-    // put the header below the deck's title line
-    let (title, body) = deck.split_once('\n').unwrap_or((deck, ""));
-    let text = format!("{title}\n{}{body}", header(cell));
-    fs::write(folder.join("run.sp"), text).expect("cannot write run.sp");
-
-    println!("{label}: running ngspice in {}", folder.display());
-    let output = Command::new("ngspice")
-        .args(["-b", "run.sp"])
-        .current_dir(&folder)
-        .env("PDK_ROOT", pdk_root())
-        .env("PDK", KIT)
-        .stdin(Stdio::null())
-        .output();
-    let _ = fs::remove_dir_all(&folder);
-    let output = output.unwrap_or_else(|error| panic!("ngspice could not be started: {error}"));
-    let log = format!(
-        "{}{}",
-        String::from_utf8_lossy(&output.stdout),
-        String::from_utf8_lossy(&output.stderr)
-    );
-
-    let figures = parse_figures(&log);
-    println!("{label}: {}, figures {figures:?}", output.status);
-    Run {
-        exited_cleanly: output.status.success(),
-        log,
-        figures,
-    }
+    common::simulate(label, deck, &header(cell))
 }
 
 fn bench() -> String {
     read(&project(BENCH))
 }
 
-fn assert_close(measured: f64, expected: f64, tolerance: f64, what: &str) {
-    let error = (measured - expected).abs() / expected;
-    assert!(
-        error <= tolerance,
-        "{what}: {measured} against {expected}, off by {:.2} %",
-        error * 100.0
-    );
-}
-
 /// Run the bench on a stub and check that ron_kohm is the larger level
 fn check_pick(label: &str, stub: &str, at_1v00: f64, at_1v25: f64) {
     let run = simulate(label, &bench(), Some(&project(stub)));
-    assert!(run.passed(), "{label} did not pass:\n{}", run.log);
+    assert!(passed(&run), "{label} did not pass:\n{}", run.log);
     assert_close(run.figure("ron_1v00_kohm"), at_1v00, 1e-3, "ron at 1.00 V");
     assert_close(run.figure("ron_1v25_kohm"), at_1v25, 1e-3, "ron at 1.25 V");
     assert_close(run.figure("ron_kohm"), at_1v00.max(at_1v25), 1e-3, "ron_kohm");
@@ -173,7 +68,7 @@ fn ron_picks_the_1v25_level_when_larger() {
 #[test]
 fn missing_cell_fails() {
     let run = simulate("missing-cell", &bench(), None);
-    assert!(!run.passed(), "a bench without its cell passed:\n{}", run.log);
+    assert!(!passed(&run), "a bench without its cell passed:\n{}", run.log);
     assert!(!run.exited_cleanly, "ngspice exited cleanly without the cell");
     assert!(
         run.log.contains("unknown subckt"),
@@ -190,7 +85,7 @@ fn open_gate_fails() {
         &bench(),
         Some(&project("tests/cases/tg_stub_open.spice")),
     );
-    assert!(!run.passed(), "a gate that conducts nothing passed:\n{}", run.log);
+    assert!(!passed(&run), "a gate that conducts nothing passed:\n{}", run.log);
     assert!(!run.exited_cleanly, "ngspice exited cleanly on an open gate");
     assert!(
         !run.figures.contains_key("ron_kohm"),
@@ -210,7 +105,7 @@ fn truncated_deck_fails() {
     let lines: Vec<&str> = deck.lines().collect();
     let truncated = lines[..lines.len() / 2].join("\n");
     let run = simulate("truncated", &truncated, Some(&project(CELL_NETLIST)));
-    assert!(!run.passed(), "a truncated bench passed:\n{}", run.log);
+    assert!(!passed(&run), "a truncated bench passed:\n{}", run.log);
     assert!(
         !run.figures.contains_key("ron_kohm"),
         "a truncated bench printed ron_kohm"
@@ -249,7 +144,7 @@ fn ron_matches_hand_calculation_at_tt() {
     }
 
     let run = simulate("hand-bench", &bench(), Some(&project(CELL_NETLIST)));
-    assert!(run.passed(), "the bench failed on the schematic:\n{}", run.log);
+    assert!(passed(&run), "the bench failed on the schematic:\n{}", run.log);
     let measured = run.figure("ron_kohm");
     println!("hand: bench ron_kohm {measured:.3} kOhm, hand {expected_kohm:.3} kOhm");
     assert_close(
@@ -263,7 +158,7 @@ fn ron_matches_hand_calculation_at_tt() {
 /// Run the bench on a stub and check that leak_pa is the larger of the two currents
 fn check_leak_pick(label: &str, stub: &str, into_a: f64, into_b: f64) {
     let run = simulate(label, &bench(), Some(&project(stub)));
-    assert!(run.passed(), "{label} did not pass:\n{}", run.log);
+    assert!(passed(&run), "{label} did not pass:\n{}", run.log);
     assert_close(run.figure("leak_a_pa"), into_a, 1e-2, "current into A");
     assert_close(run.figure("leak_b_pa"), into_b, 1e-2, "current into B");
     assert_close(run.figure("leak_pa"), into_a.max(into_b), 1e-2, "leak_pa");

@@ -17,7 +17,8 @@ const USAGE: &str = "usage:
   gropa mos --device sg13_hv_nmos|sg13_hv_pmos --w UM --l UM [--fingers N] [--kit KIT] [--out DIR]
   gropa tgate --nw UM --nl UM --pw UM --pl UM [--kit KIT] [--out DIR]
   gropa array --rows N --cols N --hole N --cs 1|2 [--unit UM] [--kit KIT] [--out DIR]
-  gropa sizing [--offset-mv MV] [--rst FILE]";
+  gropa sizing [--offset-mv MV] [--rst FILE]
+  gropa array-report --run-dir DIR --run TEXT [--kit KIT] [--out FILE]";
 
 struct Options {
     command: String,
@@ -129,6 +130,60 @@ fn sizing(options: &Options) -> Result<()> {
     Ok(())
 }
 
+fn array_report(options: &Options) -> Result<()> {
+    use gropa::extraction;
+
+    // Refuse options that the report does not read
+    if let Some((key, _)) = options
+        .values
+        .iter()
+        .find(|(key, _)| !["run-dir", "run", "kit", "out"].contains(&key.as_str()))
+    {
+        return Err(Error::parameter("array-report", "option", format!("unknown option --{key}")));
+    }
+    let run_dir = options
+        .get("run-dir")
+        .ok_or_else(|| Error::parameter("array-report", "run-dir", "missing"))?;
+    let run = options
+        .get("run")
+        .filter(|text| !text.trim().is_empty())
+        .ok_or_else(|| Error::parameter("array-report", "run", "missing"))?;
+    let tech = Tech::load(options.get("kit").unwrap_or("ihp-sg13g2"))?;
+
+    // Measure every array before writing, so a bad run leaves the page as it was
+    let (report, figures) = extraction::measure_gallery(&tech, std::path::Path::new(run_dir))?;
+    if report.verdict != "PASS" {
+        return Err(Error::parameter(
+            "array-report",
+            "run-dir",
+            format!("{} gives the verdict {}, and only a passed run is reported", report.source, report.verdict),
+        ));
+    }
+    if !run.contains(&report.version) {
+        return Err(Error::parameter(
+            "array-report",
+            "run",
+            format!("'{run}' does not name signoff {}, which made {}", report.version, report.source),
+        ));
+    }
+    for array in &figures {
+        println!("{}", array.summary());
+    }
+
+    let page = extraction::rst(&figures, run);
+    match options.get("out") {
+        Some(path) => {
+            std::fs::write(path, page).map_err(|e| Error::Io {
+                path: path.to_string(),
+                message: e.to_string(),
+            })?;
+            println!("gropa: wrote {path}");
+        }
+        None => print!("{page}"),
+    }
+    Ok(())
+}
+
 fn main() -> ExitCode {
     let args: Vec<String> = std::env::args().skip(1).collect();
     let options = match Options::parse(&args) {
@@ -139,9 +194,14 @@ fn main() -> ExitCode {
         }
     };
 
-    // Run the sizing study, which needs no cells
-    if options.command == "sizing" {
-        return match sizing(&options) {
+    // Run the sizing study and the array report, which write no cells
+    if options.command == "sizing" || options.command == "array-report" {
+        let outcome = if options.command == "sizing" {
+            sizing(&options)
+        } else {
+            array_report(&options)
+        };
+        return match outcome {
             Ok(()) => ExitCode::SUCCESS,
             Err(e) => {
                 eprintln!("gropa: {e}");

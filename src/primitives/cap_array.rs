@@ -497,6 +497,11 @@ impl CapArray {
                 self.pin(&mut cell, "VSS", Rect::new(left, y.y0, left + PIN_LENGTH, y.y1));
             }
         }
+        // Tie the substrate to VSS at both ends of the middle shield, so that it is no floating node
+        for x in [ring_inner_left + RING_GAP / 2, ring_inner_right - RING_GAP / 2] {
+            self.substrate_tie(tech, &mut cell, x, row_y + 250);
+        }
+
         let b_lane = lane(by);
         let b_shape = Rect::new(left, b_lane.y0, b_via.x1 + enc4, b_lane.y1);
         cell.add(Layer::Metal4, b_shape);
@@ -540,6 +545,22 @@ impl CapArray {
         let plate_edge = strip * k.metal5_edge_topmetal1;
         let island_side = island * k.metal5_sidewall / (separation + k.metal5_sidewall_offset);
         (area + strip_edges + plate_edge + island_side) / 1e3
+    }
+
+    /// A p-tap under a stack of vias up to a Metal4 lane that passes over (x, y)
+    fn substrate_tie(&self, tech: &Tech, cell: &mut Cell, x: Nm, y: Nm) {
+        let r = &tech.rules;
+        let pad = 500;
+        let activ = Rect::centred(x, y, pad, pad);
+        cell.add(Layer::Activ, activ);
+        cell.add(Layer::PSd, activ.grow(r.psd_enc_ptap));
+        cell.add(Layer::Cont, Rect::centred(x, y, r.cont_size, r.cont_size));
+        for metal in [Layer::Metal1, Layer::Metal2, Layer::Metal3] {
+            cell.add(metal, Rect::centred(x, y, pad, pad));
+        }
+        for via in [Layer::Via1, Layer::Via2, Layer::Via3] {
+            cell.add(via, Rect::centred(x, y, r.via_n_size, r.via_n_size));
+        }
     }
 
     /// Adds a pin on Metal4; its metal is part of a lane drawn separately
@@ -633,6 +654,33 @@ mod tests {
                 );
             }
             assert!(cell.shapes.iter().all(|s| s.rect.on_grid()), "{} is off the grid", array.name());
+        }
+    }
+
+    #[test]
+    fn vias_keep_clear_of_every_mim() {
+        let t = tech();
+        for array in [CapArray::ramp(&t).unwrap(), CapArray::new(&t, 3.0, 3, 3, 1, 1).unwrap()] {
+            let cell = array.build(&t).unwrap();
+            let of = |layer: Layer| -> Vec<Rect> {
+                cell.shapes.iter().filter(|s| s.layer == layer).map(|s| s.rect).collect()
+            };
+            let mims = of(Layer::Mim);
+            let distance = |a: &Rect, b: &Rect| -> f64 {
+                let dx = (b.x0 - a.x1).max(a.x0 - b.x1).max(0) as f64;
+                let dy = (b.y0 - a.y1).max(a.y0 - b.y1).max(0) as f64;
+                (dx * dx + dy * dy).sqrt()
+            };
+            for (layer, least) in [(Layer::Via4, t.rules.via4_mim_space), (Layer::TopVia1, TOPVIA1_MIM_SPACE)] {
+                let vias = of(layer);
+                assert!(!vias.is_empty());
+                let nearest = vias
+                    .iter()
+                    .flat_map(|v| mims.iter().map(move |m| distance(v, m)))
+                    .fold(f64::INFINITY, f64::min);
+                println!("{}: nearest {layer:?} to a MIM {nearest} nm", array.name());
+                assert!(nearest >= least as f64, "{layer:?} {nearest} nm from a MIM");
+            }
         }
     }
 

@@ -1,0 +1,125 @@
+//! Shared ngspice harness of the bench tests
+
+#![allow(dead_code)]
+
+use std::collections::BTreeMap;
+use std::env;
+use std::fs;
+use std::path::{Path, PathBuf};
+use std::process::{Command, Stdio};
+
+pub const KIT: &str = "ihp-sg13g2";
+
+/// One finished ngspice run
+pub struct Run {
+    pub exited_cleanly: bool,
+    pub log: String,
+    pub figures: BTreeMap<String, f64>,
+}
+
+impl Run {
+    /// True only when ngspice exited cleanly and printed every figure named
+    pub fn printed(&self, names: &[&str]) -> bool {
+        self.exited_cleanly && names.iter().all(|name| self.figures.contains_key(*name))
+    }
+
+    pub fn figure(&self, name: &str) -> f64 {
+        match self.figures.get(name) {
+            Some(value) => *value,
+            None => panic!("no figure {name} in the run's log:\n{}", self.log),
+        }
+    }
+}
+
+pub fn project(path: &str) -> PathBuf {
+    Path::new(env!("CARGO_MANIFEST_DIR")).join(path)
+}
+
+pub fn read(path: &Path) -> String {
+    fs::read_to_string(path).unwrap_or_else(|error| panic!("cannot read {}: {error}", path.display()))
+}
+
+pub fn pdk_root() -> PathBuf {
+    PathBuf::from(env::var("PDK_ROOT").unwrap_or_else(|_| "/opt/pdk".to_string()))
+}
+
+/// The kit's ngspice folder, checked so that a missing kit fails the test
+pub fn kit_ngspice() -> PathBuf {
+    let folder = pdk_root().join(KIT).join("libs.tech/ngspice");
+    for needed in [".spiceinit", "models/cornerMOShv.lib", "osdi/psp103.osdi"] {
+        let path = folder.join(needed);
+        assert!(
+            path.is_file(),
+            "{KIT} is incomplete: {} is missing",
+            path.display()
+        );
+    }
+    folder
+}
+
+/// Parse every "name = number" line that holds a finite number
+pub fn parse_figures(log: &str) -> BTreeMap<String, f64> {
+    let mut figures = BTreeMap::new();
+    for line in log.lines() {
+        let Some((name, value)) = line.trim().split_once(" = ") else {
+            continue;
+        };
+        let is_name = !name.is_empty() && name.chars().all(|c| c.is_ascii_alphanumeric() || c == '_');
+        if let (true, Ok(value)) = (is_name, value.trim().parse::<f64>()) {
+            if value.is_finite() {
+                figures.insert(name.to_string(), value);
+            }
+        }
+    }
+    figures
+}
+
+/// Run a deck in its own folder, with the header after its title line
+pub fn simulate(label: &str, deck: &str, header: &str) -> Run {
+    let ngspice_folder = kit_ngspice();
+    let folder = env::temp_dir().join(format!("gropa-bench-{label}-{}", std::process::id()));
+    let _ = fs::remove_dir_all(&folder);
+    fs::create_dir_all(&folder).expect("cannot create the run folder");
+
+    // copy the kit's init, which loads the OSDI models
+    fs::copy(ngspice_folder.join(".spiceinit"), folder.join(".spiceinit")).expect("cannot copy .spiceinit");
+
+    // put the header below the deck's title line
+    let (title, body) = deck.split_once('\n').unwrap_or((deck, ""));
+    let text = format!("{title}\n{header}{body}");
+    fs::write(folder.join("run.sp"), text).expect("cannot write run.sp");
+
+    println!("{label}: running ngspice in {}", folder.display());
+    let output = Command::new("ngspice")
+        .args(["-b", "run.sp"])
+        .current_dir(&folder)
+        .env("PDK_ROOT", pdk_root())
+        .env("PDK", KIT)
+        .stdin(Stdio::null())
+        .output();
+    let _ = fs::remove_dir_all(&folder);
+    let output = output.unwrap_or_else(|error| panic!("ngspice could not be started: {error}"));
+    let log = format!(
+        "{}{}",
+        String::from_utf8_lossy(&output.stdout),
+        String::from_utf8_lossy(&output.stderr)
+    );
+
+    let figures = parse_figures(&log);
+    println!("{label}: {}, figures {figures:?}", output.status);
+    Run {
+        exited_cleanly: output.status.success(),
+        log,
+        figures,
+    }
+}
+
+pub fn assert_close(measured: f64, expected: f64, tolerance: f64, what: &str) {
+    let error = (measured - expected).abs() / expected;
+    assert!(
+        error <= tolerance,
+        "{what}: {measured} against {expected}, off by {:.2} %",
+        error * 100.0
+    );
+}
+

@@ -22,6 +22,7 @@ allow, so the LEF writer removes it.
 | `GuardRing` | p-tap or n-tap, inner box, net | Closed ring of tap with contacts and Metal1; the n-tap ring carries its well |
 | `RingedMos` | a `Mos` | The transistor in its own ring, which is its body port B |
 | `TransmissionGate` | W and L of each device | HV NMOS and PMOS in parallel between A and B, each in its ring |
+| `CapArray` | unit side, rows, columns, Cs units, dummies beside them | cap_cmim units with a shared Ci bottom plate, a common-centroid Cs core, a dummy ring and shielded A and B lanes |
 
 Dimensions are given in um and kept in nm, on the kit's 5 nm grid. A bad
 parameter (zero, negative, not a number, off the grid, L under the HV minimum,
@@ -29,8 +30,16 @@ zero fingers, an unknown device or kit) stops the generator with an error that
 names the cell and the parameter, and no file is written.
 
 The gallery in `src/gallery.rs` holds the HV NMOS and PMOS at three sizes each
-(minimum single finger, four fingers, long channel), each in its ring, and the
-minimum transmission gate that the ramp uses for its matched top-plate switches.
+(minimum single finger, four fingers, long channel), each in its ring, the
+minimum transmission gate that the ramp uses for its matched top-plate switches,
+the ramp's capacitor array and two smaller arrays
+([doc/primitives.rst](doc/primitives.rst)).
+
+The capacitors of the ramp are sized in `src/sizing.rs`, from equations (5),
+(19) and (20) of the charge-integral ramp paper and the kit's cap_cmim model.
+`make sizing` prints the trade study and writes
+[doc/sizing.rst](doc/sizing.rst); the array generator reads its unit size and
+counts from the same module.
 
 ## Setting up and running
 
@@ -42,7 +51,9 @@ KLayout-PEX, and the `signoff` command. From a fresh clone:
     make test    # cargo test, extraction, then signoff on the gallery and the ramp
 
 `make pex` creates `.venv/kpex` with klayout-pex 0.6.12 on first use and
-extracts every gallery cell into `build/pex/CELL.spice`. `make lock` copies the
+extracts every gallery cell into `build/pex/CELL.spice`, with each MIM unit left
+to its model. After a sign-off run of the gallery, `make array-report` writes
+the arrays' extracted capacitances into `doc/sizing_layout.rst`. `make lock` copies the
 locked specification into `signoff/`; neither `make` nor `make test` runs it.
 `.ci/run` installs what the job needs and runs both commands.
 
@@ -50,6 +61,7 @@ You can also generate one cell:
 
     target/release/gropa mos --device sg13_hv_pmos --w 2 --l 0.5 --fingers 2 --out build
     target/release/gropa tgate --nw 0.3 --nl 0.45 --pw 0.3 --pl 0.45 --out build
+    target/release/gropa array --rows 5 --cols 6 --hole 4 --cs 2 --out build
 
 ## Sign-off
 
@@ -61,7 +73,7 @@ line of its output is signed off.
 
 | Configuration | What it signs off |
 |---|---|
-| `signoff/primitives.toml` | The gallery: DRC, LVS, LEF, the KLayout extraction, the transmission-gate rows `tg_ron` and `tg_leak`, the committed views, and the fault `ntap_ring_removed` |
+| `signoff/primitives.toml` | The gallery: DRC, LVS, LEF, the KLayout extraction, the transmission-gate rows `tg_ron` and `tg_leak`, the committed views, and the faults `ntap_ring_removed` and `cs_unit_dropped` |
 | `signoff/ramp_gen.toml` | The ramp generator, which has no schematic or layout yet, so it ends in `SIGNOFF OPEN` |
 
 Every figure of the specification that is not met yet, and every cell and
