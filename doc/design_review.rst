@@ -57,8 +57,14 @@ Review of the plan
      - serious
      - A and B routed apart with a VSS shield; extracted C(A,B) of 0.1 fF or
        less.
-     - Extracted C(A,B) against a hand value (capacitor array issue, not yet
-       run); swing row on the extracted block (not yet run).
+     - ``make array-report`` (``doc/sizing_layout.rst``) gives the ramp
+       array's C(A,B) as 0.44 fF in KLayout, 0.42 fF in Magic and 0.32 fF by
+       hand, over the 0.1 fF budget and listed in ``signoff/pending``. The
+       7 x 8 array with the same Cs core gives the same figure, so the
+       shielded routes add nothing measurable, and C(SUM,OUT) matches it in
+       proportion (unmatched -0.027 fF). The gallery row array_ratio measures
+       Cs/Ci on the extracted array at every corner; the swing row on the
+       extracted block is not yet run.
    * - 5
      - The CI time breaks on 2 cores: a toy staircase took 175 s, so about
        68 staircase runs take 71 min to 164 min.

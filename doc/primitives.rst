@@ -159,4 +159,37 @@ areas are from the LVS check of ``signoff run signoff/primitives.toml``
 of ``doc/sizing.rst``.
 
 The extraction leaves each MIM unit to its model (``kpex --blackbox``), so the
-capacitance between its plates is counted once, in the device.
+capacitance between its plates is counted once, in the device. A p-tap under a
+via stack at each end of the middle VSS lane ties the substrate to VSS, so the
+extracted netlist has no floating substrate node.
+
+The bench ``benches/cap_array.sp`` holds every terminal of the ramp's array at
+0 V, drives A and then OUT with an AC source, and reads the currents into B and
+SUM. It therefore measures Cs and Ci together with the wiring capacitance that
+joins their own plates, and prints ``cs_ff``, ``ci_ff`` and
+``ratio_error_pct``, which is 100 (256 Cs / Ci - 1). The row array_ratio holds
+that error within 0.36 % at every corner, the share of swing that the plan
+gives the array's parasitics. The stretch row array_ratio_mc gives its sigma
+over 40 mismatch samples. The figures below are from ``signoff run
+signoff/primitives.toml`` (signoff 1.6c, 2026-12-22) on the KLayout-extracted
+netlist.
+
+=========================  =================
+Corner                     Cs/Ci error, %
+=========================  =================
+tt                         -0.094
+ss_hot                     -0.085
+ff_cold                    -0.103
+ff_hot                     -0.103
+Sigma of 40 samples, tt    0.226
+Limit                      within 0.36
+=========================  =================
+
+The extracted Cs of 28.40 fF at tt is the 27.96 fF of two units plus the
+0.44 fF of C(A,B), and Ci of 7277.1 fF is 512 units plus 119.3 fF of
+C(SUM,OUT). The sigma of 0.226 % over 40 samples compares with 0.236 % from
+equation (19) of the ramp paper in ``doc/sizing.rst``. With 40 samples a
+sampled sigma has a relative spread of about 11 %, so the two agree. The test
+``ratio_of_the_schematic_is_that_of_the_units`` in
+``tests/cap_array_bench.rs`` runs the bench on the schematic and finds the
+13.98 fF unit of the hand calculation.

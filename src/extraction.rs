@@ -4,6 +4,7 @@ use std::path::Path;
 
 use crate::error::{Error, Result};
 use crate::primitives::cap_array::CapArray;
+use crate::report::{paragraph, Table};
 use crate::sizing::CmimModel;
 use crate::tech::Tech;
 
@@ -485,50 +486,6 @@ pub fn measure_gallery(tech: &Tech, run_dir: &Path) -> Result<(RunReport, Vec<Ar
     Ok((report, figures))
 }
 
-/// Wraps text at 79 columns and ends it with a blank line
-fn paragraph(text: &str) -> String {
-    let mut out = String::new();
-    let mut width = 0;
-    for word in text.split_whitespace() {
-        if width > 0 && width + 1 + word.len() > 79 {
-            out.push('\n');
-            width = 0;
-        } else if width > 0 {
-            out.push(' ');
-            width += 1;
-        }
-        out += word;
-        width += word.len();
-    }
-    out + "\n\n"
-}
-
-/// A simple reStructuredText table
-fn table(head: &[&str], rows: &[Vec<String>]) -> String {
-    let mut widths: Vec<usize> = head.iter().map(|cell| cell.len()).collect();
-    for row in rows {
-        for (width, cell) in widths.iter_mut().zip(row) {
-            *width = (*width).max(cell.len());
-        }
-    }
-    let line = |cells: Vec<String>| -> String {
-        let padded: Vec<String> = widths
-            .iter()
-            .zip(&cells)
-            .map(|(width, cell)| format!("{cell:<width$}"))
-            .collect();
-        padded.join("  ").trim_end().to_string() + "\n"
-    };
-    let border = line(widths.iter().map(|width| "=".repeat(*width)).collect());
-    let mut out = border.clone();
-    out += &line(head.iter().map(|cell| cell.to_string()).collect());
-    out += &border;
-    for row in rows {
-        out += &line(row.clone());
-    }
-    out + &border
-}
-
 /// The layout section of the sizing page; `run` names the signoff run
 pub fn rst(figures: &[ArrayFigures], run: &str) -> String {
     let unit = CmimModel::sg13g2().unit_ff(crate::sizing::ramp().cs_unit);
@@ -602,7 +559,11 @@ pub fn rst(figures: &[ArrayFigures], run: &str) -> String {
             ]
         })
         .collect();
-    page += &table(&head, &rows);
+    let mut table = Table::new(&head);
+    for row in rows {
+        table.row(row);
+    }
+    page += &table.rst();
     page += "\n";
 
     // Name every array over the budget

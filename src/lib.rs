@@ -6,6 +6,7 @@ pub mod extraction;
 pub mod gallery;
 pub mod geometry;
 pub mod primitives;
+pub mod report;
 pub mod sizing;
 pub mod tech;
 pub mod writers;

@@ -4,7 +4,7 @@ mod common;
 
 use std::path::Path;
 
-use common::{assert_close, kit_ngspice, project, read, Run};
+use common::{assert_close, first_half, kit_ngspice, project, read, Run};
 
 const CELL_NETLIST: &str = "spice/cap_array_u3_29x18_cs2_d8.spice";
 const BENCH: &str = "benches/cap_array.sp";
@@ -107,10 +107,7 @@ fn missing_cell_fails() {
 
 #[test]
 fn truncated_deck_fails() {
-    let deck = bench();
-    let lines: Vec<&str> = deck.lines().collect();
-    let truncated = lines[..lines.len() / 2].join("\n");
-    let run = simulate("truncated", &truncated, Some(&project(CELL_NETLIST)));
+    let run = simulate("truncated", &first_half(&bench()), Some(&project(CELL_NETLIST)));
     assert!(!run.figures.contains_key("ratio_error_pct"), "a truncated bench printed a ratio");
     println!("truncated: no ratio, as expected");
 }

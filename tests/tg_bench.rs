@@ -4,7 +4,7 @@ mod common;
 
 use std::path::Path;
 
-use common::{assert_close, kit_ngspice, project, read, Run};
+use common::{assert_close, first_half, kit_ngspice, project, read, Run};
 
 const CELL_NETLIST: &str = "spice/tgate_hv_n0p3x0p45_p0p3x0p45.spice";
 const BENCH: &str = "benches/tg.sp";
@@ -101,10 +101,7 @@ fn open_gate_fails() {
 
 #[test]
 fn truncated_deck_fails() {
-    let deck = bench();
-    let lines: Vec<&str> = deck.lines().collect();
-    let truncated = lines[..lines.len() / 2].join("\n");
-    let run = simulate("truncated", &truncated, Some(&project(CELL_NETLIST)));
+    let run = simulate("truncated", &first_half(&bench()), Some(&project(CELL_NETLIST)));
     assert!(!passed(&run), "a truncated bench passed:\n{}", run.log);
     assert!(
         !run.figures.contains_key("ron_kohm"),

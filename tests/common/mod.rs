@@ -123,3 +123,8 @@ pub fn assert_close(measured: f64, expected: f64, tolerance: f64, what: &str) {
     );
 }
 
+/// The first half of a deck's lines, as a run cut short would leave it
+pub fn first_half(deck: &str) -> String {
+    let lines: Vec<&str> = deck.lines().collect();
+    lines[..lines.len() / 2].join("\n")
+}
