@@ -256,3 +256,119 @@ elements. Every case below holds for the amended rules; the rules in
 Not checked in that review: transistor-level behaviour, metastability of the
 retiming flop, runt P2 pulses near RST edges, the reset switch's size, the
 kit's flicker noise figures, and the hold-state noise of the inductor deck.
+
+Review of the capacitor array
+-----------------------------
+
+The array departs from the plan's sizing table (``doc/ramp_gen.rst``, section
+Capacitor array). Its description was read against the plan and the
+specification alone, with a three-dimensional field solve of the Cs core, a
+two-dimensional solve of the lanes and of the unit edges, and a small ngspice
+deck. The KLayout and Magic figures below are from the gallery's sign-off run
+in ``doc/sizing.rst``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 22
+     - C(A,B) is far over the 0.1 fF budget: the field solve gives 0.33 fF,
+       KLayout 0.44 fF, Magic 0.42 fF and the hand estimate 0.32 fF. Two bare
+       1.64 um TopMetal1 pads already give 0.17 fF, so no pair of units
+       contacted on TopMetal1 meets 0.1 fF. The field solve also finds only
+       58 aF of C(SUM,OUT) a Ci unit, where KLayout gives 233 aF and Magic
+       216 aF, so the swing may move by +0.8 % on silicon where the
+       extraction gives -0.09 %.
+     - blocker
+     - None in this change. The figure stands in ``signoff/pending`` with
+       both readings. A TopMetal2 exit over the core would give about
+       0.21 fF by the field solve; the budget itself cannot be met by two
+       contacted units.
+     - ``make array-report``, the gallery row array_ratio, and the swing row
+       on the extracted block (not yet run).
+   * - 23
+     - The A and B lanes couple below their VSS shield, where nothing lies:
+       1 aF to 2 aF a micron by the two-dimensional solve, up to 85 aF over
+       the 40 um run.
+     - serious
+     - A Metal3 VSS floor under A and the middle shield, stitched to it.
+     - Not shown by either extraction, which finds the same C(A,B) on the
+       ramp's array and on the 7 x 8 array with short lanes.
+   * - 24
+     - The capacitance of node B to anything but SUM adds to Cs in the offset
+       term: the step carries Cs (VH - VL + Vos) + C_B Vos. KLayout gives
+       C_B = 7.0 fF (B to VSS, OUT and A), so the offset term grows by 1.25
+       and the random total from 0.40 % to about 0.47 % sigma.
+     - serious
+     - B's lane is 0.3 um wide. The rest is the block's: S3 and S4 close to
+       the core, or an offset target near 0.65 mV.
+     - ``doc/sizing.rst`` states the term; the swing_mc row on the block
+       (not yet run).
+   * - 25
+     - Each Cs unit has open edges where most Ci units share 0.6 um gaps. The
+       edge solve gives Cs 0.54 % and Ci 0.18 % larger, +0.36 % of swing on
+       silicon, which the kit's fixed edge term and the black-box extraction
+       cannot show.
+     - serious
+     - None in this change. A white-box KLayout extraction of the 7 x 8 array
+       gives Cs/Ci within 0.03 % of the black-box one, so the kit's tools do
+       not model the term. Shorted dummy units on the A plate around the core
+       would give Cs the Ci units' surroundings.
+     - Not covered.
+   * - 26
+     - The sizing page used a 1.8 mV offset and a 3-sigma test, where the plan
+       targets 0.8 mV and holds 4 sigma plus the systematic terms to 2 %, and
+       it called B both the design and a failure.
+     - serious
+     - ``make sizing`` runs at the 0.8 mV target and gives the 4-sigma error
+       and the 0.41 % it leaves for the systematic terms.
+     - ``doc/sizing.rst`` and the tests of ``src/sizing.rs``.
+   * - 27
+     - C(SUM,OUT), about -0.4 % of swing by the field solve, has no line in the
+       budget.
+     - minor
+     - The gallery row array_ratio holds the extracted Cs/Ci error, both
+       parasitics together, within 0.36 %.
+     - array_ratio at every corner.
+   * - 28
+     - The 29 x 18 field is 34 % more sensitive to a bowl-shaped gradient than
+       the plan's 23 x 23 array.
+     - minor
+     - None: there is no gradient data. A squarer field with dummies outside
+       the middle row is the fix if such data asks for one.
+     - Not covered.
+   * - 29
+     - The description of the A route contradicted itself.
+     - minor
+     - Reworded in ``doc/primitives.rst``.
+     - The page.
+   * - 30
+     - The array's area did not follow from the gaps given.
+     - minor
+     - The area is the bounding box with the pin stubs and the ring's ties;
+       the page now says so.
+     - The area figure of every gallery run.
+   * - 31
+     - The area was quoted from the gallery, and the plan's array row was not
+       updated.
+     - minor
+     - The ramp's array is signed off as a gallery cell until the block
+       exists; ``doc/ramp_gen.rst`` gives the array that replaces the plan's
+       row.
+     - The block's area row (not yet run).
+   * - 32
+     - TM1.b alone does not set the 3 um unit.
+     - minor
+     - The generator refuses units under 3 um with the real reason, the
+       B island's clearance to the A plate.
+     - The test ``smallest_unit_is_3_um``.
+
+Not checked in that review: an extraction by KLayout-PEX, etch bias, gradient
+data, the amplifier's offset, the parasitics of S3 and S4, and the 0.81 um and
+0.9 um clearances of Via4 and TopVia1 to the MIMs, which the kit's KLayout deck
+does not hold (the test ``vias_keep_clear_of_every_mim`` checks them).

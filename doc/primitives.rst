@@ -110,9 +110,12 @@ strips of the hole's columns are broken at the middle row and joined again by
 straps over the first and last rows. B is a horizontal strip over the Cs core
 that leaves the core on its left, crosses the A plate's border once and drops
 through TopVia1, a Metal5 island and Via4 onto Metal4. A leaves the core plate
-through a tab below it. Both run left on Metal4 under the middle row, B under
-the dummy plates and A under the lower row gap, with VSS lanes between them and
-on either side. No Metal4 of A or B runs under a plate of the other. SUM and OUT
+through a tab below it. Both run left on Metal4: B under the dummy plates of
+the middle row and A under the gap below it. A VSS lane runs between them and
+one on either side, and a Metal3 VSS floor under A and the middle lane closes
+the path below the shield. No Metal4 of A or B runs under a plate of the other.
+B's lane is 0.3 um wide, because every femtofarad on B adds to Cs in the offset
+term. SUM and OUT
 leave the field in the left ring gap, several rows away from A and B. Every
 TopMetal1 edge outside a MIM stays at least 0.6 um from it (MIM.e), and every
 Via4 and TopVia1 stays at least 0.81 um and 0.9 um from a MIM.
@@ -130,8 +133,10 @@ OUT    Ci bottom plates, the amplifier's output
 VSS    dummies, the ring and the shields
 =====  =====================================================
 
-The unit must be at least 3 um, so that the TopMetal1 strips of neighbouring
-units stay 1.64 um apart across a 0.6 um gap (TM1.b). Each unit is written as
+The gaps are drawn for units from 3 um. A smaller unit widens the TopMetal1
+reach into the gaps, because its strip has less inset, and the B island would
+come closer than 1.5 um to the A plate. Units of 3, 3.5, 4 and 5 um on a 5 x 6
+field have passed the kit's DRC and LVS in hand runs. Each unit is written as
 its own cap_cmim in the netlist, top plate first, and the dummies as devices
 with both plates on VSS.
 
@@ -154,7 +159,8 @@ cap_array_u3_7x8_cs2_d2       7 x 8        52    2      2 + 34    2317
 ============================  ===========  ====  =====  ========  ===========
 
 The dummies are given as those in the middle row plus those of the ring. The
-areas are from the LVS check of ``signoff run signoff/primitives.toml``
+areas are bounding boxes, the Metal4 pin stubs and the ring's ties included,
+from the LVS check of ``signoff run signoff/primitives.toml``
 (signoff 1.6c, 2026-12-22). The extracted capacitances are in the last section
 of ``doc/sizing.rst``.
 
@@ -177,10 +183,10 @@ netlist.
 =========================  =================
 Corner                     Cs/Ci error, %
 =========================  =================
-tt                         -0.094
-ss_hot                     -0.085
-ff_cold                    -0.103
-ff_hot                     -0.103
+tt                         -0.097
+ss_hot                     -0.089
+ff_cold                    -0.107
+ff_hot                     -0.107
 Sigma of 40 samples, tt    0.226
 Limit                      within 0.36
 =========================  =================

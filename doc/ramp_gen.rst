@@ -15,6 +15,20 @@ the circuit is drawn.
 Every row of the specification that is still open is listed in
 ``signoff/pending``.
 
+Capacitor array
+---------------
+
+The array differs from the plan's sizing table. The plan gives 23 x 23 units
+with 15 inner dummies at a uniform 3.6 um pitch. The two Cs units sit side by
+side across the centre, so the field needs an even number of columns. The
+field is 29 rows by 18 columns, whose middle row holds the Cs pair between two
+groups of four dummies. Cs, the dummy groups and the ring have Metal5 plates of
+their own, which must lie 0.6 um apart (Mn.f), so the gaps around them are
+wider than 0.6 um. They are widened over whole rows and columns, symmetric
+about the centre, so Cs and Ci keep one centroid. The extracted array and its
+figures are in ``doc/sizing.rst``, and the review of this change is in
+``doc/design_review.rst``.
+
 Ports
 -----
 

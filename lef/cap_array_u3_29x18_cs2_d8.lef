@@ -16,7 +16,7 @@ MACRO cap_array_u3_29x18_cs2_d8
         DIRECTION INOUT ; 
         PORT 
             LAYER Metal4 ;
-                RECT 0 60.64 0.5 61.04 ; 
+                RECT 0 60.69 0.5 60.99 ; 
         END 
     END B 
     PIN A 
@@ -69,10 +69,10 @@ MACRO cap_array_u3_29x18_cs2_d8
             RECT 68.22 59.145 83.6 61.45 ; 
             RECT 6.75 72.84 7.2 73.24 ; 
             RECT 6.28 48.33 6.9 48.95 ; 
-            RECT 5.6 61.94 6.05 62.34 ; 
-            RECT 84.75 61.94 85.2 62.34 ; 
             RECT 5.6 59.39 6.05 59.79 ; 
             RECT 84.75 59.39 85.2 59.79 ; 
+            RECT 5.6 61.94 6.05 62.34 ; 
+            RECT 84.75 61.94 85.2 62.34 ; 
             RECT 5.6 56.94 6.05 57.34 ; 
             RECT 84.75 56.94 85.2 57.34 ; 
         LAYER TopMetal1 ;
@@ -119,10 +119,10 @@ MACRO cap_array_u3_29x18_cs2_d8
             RECT 8.48 111.82 82.32 113.46 ; 
             RECT 5.96 47.82 10.12 49.46 ; 
         LAYER Metal4 ;
-            RECT 5.76 61.94 85.04 62.34 ; 
             RECT 0 59.39 85.04 59.79 ; 
+            RECT 5.76 61.94 85.04 62.34 ; 
             RECT 5.76 56.94 85.04 57.34 ; 
-            RECT 0 60.64 39.835 61.04 ; 
+            RECT 0 60.69 39.835 60.99 ; 
             RECT 0 58.235 45.545 58.635 ; 
             RECT 0 72.84 7.04 73.24 ; 
             RECT 0 48.44 6.735 48.84 ; 
@@ -135,6 +135,7 @@ MACRO cap_array_u3_29x18_cs2_d8
         LAYER Metal3 ;
             RECT 6.15 59.34 6.65 59.84 ; 
             RECT 84.15 59.34 84.65 59.84 ; 
+            RECT 2 57.835 45.895 60.19 ; 
     END 
 END cap_array_u3_29x18_cs2_d8 
 END LIBRARY 

@@ -16,7 +16,7 @@ MACRO cap_array_u3_3x3_cs1_d0
         DIRECTION INOUT ; 
         PORT 
             LAYER Metal4 ;
-                RECT 0 13.84 0.5 14.24 ; 
+                RECT 0 13.89 0.5 14.19 ; 
         END 
     END B 
     PIN A 
@@ -64,10 +64,10 @@ MACRO cap_array_u3_3x3_cs1_d0
             RECT 19 11.34 25.4 16.74 ; 
             RECT 6.75 18.84 7.2 19.24 ; 
             RECT 6.28 8.73 6.9 9.35 ; 
-            RECT 5.6 15.14 6.05 15.54 ; 
-            RECT 26.55 15.14 27 15.54 ; 
             RECT 5.6 12.59 6.05 12.99 ; 
             RECT 26.55 12.59 27 12.99 ; 
+            RECT 5.6 15.14 6.05 15.54 ; 
+            RECT 26.55 15.14 27 15.54 ; 
             RECT 5.6 10.14 6.05 10.54 ; 
             RECT 26.55 10.14 27 10.54 ; 
         LAYER TopMetal1 ;
@@ -88,10 +88,10 @@ MACRO cap_array_u3_3x3_cs1_d0
             RECT 8.48 18.22 24.12 19.86 ; 
             RECT 5.96 8.22 10.12 9.86 ; 
         LAYER Metal4 ;
-            RECT 5.76 15.14 26.84 15.54 ; 
             RECT 0 12.59 26.84 12.99 ; 
+            RECT 5.76 15.14 26.84 15.54 ; 
             RECT 5.76 10.14 26.84 10.54 ; 
-            RECT 0 13.84 12.535 14.24 ; 
+            RECT 0 13.89 12.535 14.19 ; 
             RECT 0 11.435 16.445 11.835 ; 
             RECT 0 18.84 7.04 19.24 ; 
             RECT 0 8.84 6.735 9.24 ; 
@@ -104,6 +104,7 @@ MACRO cap_array_u3_3x3_cs1_d0
         LAYER Metal3 ;
             RECT 6.15 12.54 6.65 13.04 ; 
             RECT 25.95 12.54 26.45 13.04 ; 
+            RECT 2 11.035 16.795 13.39 ; 
     END 
 END cap_array_u3_3x3_cs1_d0 
 END LIBRARY 

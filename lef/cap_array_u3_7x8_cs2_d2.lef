@@ -16,7 +16,7 @@ MACRO cap_array_u3_7x8_cs2_d2
         DIRECTION INOUT ; 
         PORT 
             LAYER Metal4 ;
-                RECT 0 21.04 0.5 21.44 ; 
+                RECT 0 21.09 0.5 21.39 ; 
         END 
     END B 
     PIN A 
@@ -69,10 +69,10 @@ MACRO cap_array_u3_7x8_cs2_d2
             RECT 39.42 19.545 47.6 21.85 ; 
             RECT 6.75 33.24 7.2 33.64 ; 
             RECT 6.28 8.73 6.9 9.35 ; 
-            RECT 5.6 22.34 6.05 22.74 ; 
-            RECT 48.75 22.34 49.2 22.74 ; 
             RECT 5.6 19.79 6.05 20.19 ; 
             RECT 48.75 19.79 49.2 20.19 ; 
+            RECT 5.6 22.34 6.05 22.74 ; 
+            RECT 48.75 22.34 49.2 22.74 ; 
             RECT 5.6 17.34 6.05 17.74 ; 
             RECT 48.75 17.34 49.2 17.74 ; 
         LAYER TopMetal1 ;
@@ -103,10 +103,10 @@ MACRO cap_array_u3_7x8_cs2_d2
             RECT 8.48 32.62 46.32 34.26 ; 
             RECT 5.96 8.22 10.12 9.86 ; 
         LAYER Metal4 ;
-            RECT 5.76 22.34 49.04 22.74 ; 
             RECT 0 19.79 49.04 20.19 ; 
+            RECT 5.76 22.34 49.04 22.74 ; 
             RECT 5.76 17.34 49.04 17.74 ; 
-            RECT 0 21.04 21.835 21.44 ; 
+            RECT 0 21.09 21.835 21.39 ; 
             RECT 0 18.635 27.545 19.035 ; 
             RECT 0 33.24 7.04 33.64 ; 
             RECT 0 8.84 6.735 9.24 ; 
@@ -119,6 +119,7 @@ MACRO cap_array_u3_7x8_cs2_d2
         LAYER Metal3 ;
             RECT 6.15 19.74 6.65 20.24 ; 
             RECT 48.15 19.74 48.65 20.24 ; 
+            RECT 2 18.235 27.895 20.59 ; 
     END 
 END cap_array_u3_7x8_cs2_d2 
 END LIBRARY 

@@ -416,6 +416,7 @@ impl Study {
             "Combined (LSB)",
             "Combined (%)",
             "3 sigma (%)",
+            "4 sigma (%)",
             "Within 2 %",
             "Offset limit (mV)",
         ]);
@@ -430,6 +431,7 @@ impl Study {
                 format!("{:.2}", f.random_sigma * steps),
                 format!("{:.3}", f.random_sigma * 100.0),
                 format!("{:.2}", 3.0 * f.random_sigma * 100.0),
+                format!("{:.2}", 4.0 * f.random_sigma * 100.0),
                 if f.within_budget() { "pass" } else { "fail" }.to_string(),
                 match f.design.offset_limit_mv(&self.model) {
                     Some(limit) => format!("{limit:.2}"),
@@ -675,16 +677,26 @@ impl Study {
         page += &paragraph(
             &match (product.within_budget(), design.offset_limit_mv(model)) {
                 (true, Some(offset)) => format!(
-                    "B stays within the {limit} % budget at this offset, and would up to \
+                    "At 3 sigma B stays within {limit} % at this offset, and would up to \
                  {offset:.2} mV sigma."
                 ),
                 (false, Some(offset)) => format!(
-                    "B exceeds the {limit} % budget at this offset. You must hold the amplifier's \
+                    "At 3 sigma B exceeds {limit} % at this offset. You must hold the amplifier's \
                  offset sigma under {offset:.2} mV for B to pass."
                 ),
                 (_, None) => format!("The capacitors of B alone exceed the {limit} % budget."),
             },
         );
+        page += &paragraph(&format!(
+            "Every sample of the swing_mc row must hold, so the block is held to a stricter rule \
+             than 3 sigma: 4 sigma of the random error plus the measured systematic terms must \
+             stay within {limit} %. At this offset B's random error is {:.2} % at 4 sigma, which \
+             leaves {:.2} % for the systematic terms. The parasitic capacitance of node B to \
+             anything but SUM adds to Cs in the offset term only, so it raises that term by \
+             1 + C_B / Cs. Neither effect is in the tables above.",
+            4.0 * product.random_sigma * 100.0,
+            limit - 4.0 * product.random_sigma * 100.0,
+        ));
         page += &paragraph(&format!(
             "The noise at Cs falls from {:.3} LSB for {} to {:.3} LSB for {}, while the noise \
              at the output rises from {:.4} LSB to {:.4} LSB.",

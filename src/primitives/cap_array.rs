@@ -21,9 +21,39 @@ const TAB_SPACE: Nm = 300;
 const TOPVIA1_MIM_SPACE: Nm = 900;
 /// Width of the Metal4 lanes and lines
 const LINE: Nm = 400;
+const B_LINE: Nm = 300;
+/// Margin of the Metal3 floor around A and the shield, and the pitch of its vias to the shield
+const FLOOR_MARGIN: Nm = 400;
+const STITCH: Nm = 5000;
 /// Length of Metal4 left of the ring, where the pins are
 const PIN_REACH: Nm = 2000;
 const PIN_LENGTH: Nm = 500;
+
+/// Least space from the B island to the A plate
+const A_ISLAND_SPACE: Nm = 1500;
+
+/// How far TopMetal1, its TopVia1 and the island under it lie from the MIM that a gap's strip faces
+struct Reach {
+    /// TopMetal1 in a gap stops this far from the MIM it faces, so that it clears that unit's strip (TM1.b)
+    /// and the MIM itself (MIM.e)
+    gap: Nm,
+    topvia1_near: Nm,
+    island_near: Nm,
+}
+
+impl Reach {
+    fn of(tech: &Tech, unit: Nm) -> Reach {
+        let r = &tech.rules;
+        let inset = (unit - r.topmetal1_width) / 2;
+        let gap = (r.topmetal1_space - inset).max(r.topmetal1_mim_space);
+        let topvia1_near = gap + r.topmetal1_enc_topvia1;
+        Reach {
+            gap,
+            topvia1_near,
+            island_near: topvia1_near + r.topvia1_size + r.metal5_enc_topvia1,
+        }
+    }
+}
 
 /// What a unit of the array is connected to
 #[derive(Clone, Copy, Debug, PartialEq, Eq)]
@@ -98,6 +128,19 @@ impl CapArray {
                     "{} um is too small: TopMetal1 strips of neighbouring units would be closer than {} um (TM1.b)",
                     unit as f64 / 1e3,
                     r.topmetal1_space as f64 / 1e3
+                ),
+            ));
+        }
+        let reach = Reach::of(tech, unit);
+        if CORE_GAP - reach.island_near - r.metal5_enc_mim < A_ISLAND_SPACE {
+            return Err(Error::parameter(
+                &cell,
+                "unit",
+                format!(
+                    "{} um is too small: the gaps are drawn for units from 3 um, and a smaller unit brings the B island \
+                     closer than {} um to the A plate",
+                    unit as f64 / 1e3,
+                    A_ISLAND_SPACE as f64 / 1e3
                 ),
             ));
         }
@@ -296,23 +339,13 @@ impl CapArray {
         let enc4 = r.metal_n_enc_via;
         let plate = r.metal5_enc_mim;
 
-        // TopMetal1 in a gap stops this far from the MIM it faces, so that it clears that unit's strip
-        let reach = r.topmetal1_space - inset;
-        if reach < r.topmetal1_mim_space {
-            return Err(Error::Layout {
-                cell: self.name(),
-                message: "TopMetal1 would come within 0.6 um of a MIM (MIM.e)".to_string(),
-            });
-        }
-        let topvia1_near = reach + r.topmetal1_enc_topvia1;
+        let Reach {
+            gap: reach,
+            topvia1_near,
+            island_near,
+        } = Reach::of(tech, u);
         let island_far = topvia1_near - r.metal5_enc_topvia1;
-        let island_near = topvia1_near + via + r.metal5_enc_topvia1;
-        if CORE_GAP - island_near - plate < 1500 || TIE_GAP - topvia1_near - via < TOPVIA1_MIM_SPACE {
-            return Err(Error::Layout {
-                cell: self.name(),
-                message: "the gaps are too narrow for the islands and ties".to_string(),
-            });
-        }
+        debug_assert!(TIE_GAP - topvia1_near - via >= TOPVIA1_MIM_SPACE);
 
         // Every unit: MIM and one via to its top plate at the centre
         let mut sites: Vec<(i64, i64)> = Vec::new();
@@ -471,21 +504,17 @@ impl CapArray {
         cell.add(Layer::Metal5, sum_topvia1.grow(r.metal5_enc_topvia1));
         cell.add(Layer::Via4, sum_via);
 
-        // Metal4: A and B lanes under the middle row with VSS shields between and around them
+        // Metal4: A and B lanes under the middle row with a VSS shield between them
         let left = ring_mims.x0 - PIN_REACH;
         let ring_inner_left = ring_edge;
         let ring_inner_right = field.x1 + RING_GAP;
-        let lane = |centre: Nm| Rect::new(0, centre - LINE / 2, 0, centre + LINE / 2);
-        let shields = [
-            (row_y + u - LINE / 2, false),
-            (row_y + 250, true),
-            (row_y - ROW_GAP - LINE / 2, false),
-        ];
-        for (centre, pinned) in shields {
-            let y = lane(centre);
-            let start = if pinned { left } else { ring_inner_left + r.via4_mim_space - enc4 };
-            let shape = Rect::new(start, y.y0, ring_inner_right - r.via4_mim_space + enc4, y.y1);
-            cell.add(Layer::Metal4, shape);
+        let lane = |centre: Nm, width: Nm| Rect::new(0, centre - width / 2, 0, centre + width / 2);
+        let shield_y = row_y + 250;
+        let shield = lane(shield_y, LINE);
+        for centre in [shield_y, row_y + u - LINE / 2, row_y - ROW_GAP - LINE / 2] {
+            let y = lane(centre, LINE);
+            let start = if centre == shield_y { left } else { ring_inner_left + r.via4_mim_space - enc4 };
+            cell.add(Layer::Metal4, Rect::new(start, y.y0, ring_inner_right - r.via4_mim_space + enc4, y.y1));
             for (via_x0, tab_x0, tab_x1) in [
                 (ring_inner_left + r.via4_mim_space, ring_inner_left + plate, ring_inner_left + r.via4_mim_space + via4 + enc4),
                 (ring_inner_right - r.via4_mim_space - via4, ring_inner_right - r.via4_mim_space - via4 - enc4, ring_inner_right - plate),
@@ -493,26 +522,39 @@ impl CapArray {
                 cell.add(Layer::Via4, Rect::new(via_x0, centre - via4 / 2, via_x0 + via4, centre - via4 / 2 + via4));
                 cell.add(Layer::Metal5, Rect::new(tab_x0, y.y0, tab_x1, y.y1));
             }
-            if pinned {
-                self.pin(&mut cell, "VSS", Rect::new(left, y.y0, left + PIN_LENGTH, y.y1));
-            }
         }
-        // Tie the substrate to VSS at both ends of the middle shield, so that it is no floating node
+        self.pin(&mut cell, "VSS", Rect::new(left, shield.y0, left + PIN_LENGTH, shield.y1));
+
+        // Tie the substrate to VSS at both ends of the shield, so that it is no floating node
         for x in [ring_inner_left + RING_GAP / 2, ring_inner_right - RING_GAP / 2] {
-            self.substrate_tie(tech, &mut cell, x, row_y + 250);
+            self.substrate_tie(tech, &mut cell, x, shield_y);
         }
 
-        let b_lane = lane(by);
+        // B's lane is narrow and has no shield above it, to keep B's own capacitance low
+        let b_lane = lane(by, B_LINE);
         let b_shape = Rect::new(left, b_lane.y0, b_via.x1 + enc4, b_lane.y1);
         cell.add(Layer::Metal4, b_shape);
         self.pin(&mut cell, "B", Rect::new(left, b_lane.y0, left + PIN_LENGTH, b_lane.y1));
-        let a_lane = lane(a_via.centre().1);
+        let a_lane = lane(a_via.centre().1, LINE);
         cell.add(Layer::Metal4, Rect::new(left, a_lane.y0, a_via.x1 + enc4, a_lane.y1));
         self.pin(&mut cell, "A", Rect::new(left, a_lane.y0, left + PIN_LENGTH, a_lane.y1));
 
+        // A Metal3 floor under A and the shield, stitched to the shield, closes the path below the shield
+        let floor = Rect::new(ring_mims.x0, a_lane.y0 - FLOOR_MARGIN, a_via.x1 + FLOOR_MARGIN, shield.y1 + FLOOR_MARGIN);
+        cell.add(Layer::Metal3, floor);
+        let tie_via = Rect::centred(ring_inner_left + RING_GAP / 2, shield_y, via4, via4);
+        let mut stitch = floor.x0 + FLOOR_MARGIN;
+        while stitch + via4 <= floor.x1 - FLOOR_MARGIN {
+            let via = Rect::new(stitch, shield_y - via4 / 2, stitch + via4, shield_y - via4 / 2 + via4);
+            if !via.grow(STITCH / 5).overlaps(&tie_via) {
+                cell.add(Layer::Via3, via);
+            }
+            stitch += STITCH;
+        }
+
         // Metal4 lines of OUT and SUM
         for (name, line_via) in [("OUT", out_via), ("SUM", sum_via)] {
-            let y = lane(line_via.centre().1);
+            let y = lane(line_via.centre().1, LINE);
             cell.add(Layer::Metal4, Rect::new(left, y.y0, line_via.x1 + enc4, y.y1));
             self.pin(&mut cell, name, Rect::new(left, y.y0, left + PIN_LENGTH, y.y1));
         }
@@ -534,9 +576,7 @@ impl CapArray {
         let crossings = self.cs_units as f64;
         let crossing = um(r.metal5_enc_mim);
         let strip = um(r.topmetal1_width);
-        let inset = (self.unit - r.topmetal1_width) / 2;
-        let reach = r.topmetal1_space - inset;
-        let island_near = reach + r.topmetal1_enc_topvia1 + r.topvia1_size + r.metal5_enc_topvia1;
+        let island_near = Reach::of(tech, self.unit).island_near;
         let island = um(r.topvia1_size + 2 * r.metal5_enc_topvia1);
         let separation = um(CORE_GAP - island_near - r.metal5_enc_mim);
 
@@ -700,6 +740,13 @@ mod tests {
     }
 
     #[test]
+    fn smallest_unit_is_3_um() {
+        assert!(CapArray::new(&tech(), 3.0, 3, 3, 1, 1).unwrap().build(&tech()).is_ok());
+        assert!(CapArray::new(&tech(), 2.99, 3, 3, 1, 1).is_err());
+        assert!(CapArray::new(&tech(), 4.0, 3, 3, 1, 1).unwrap().build(&tech()).is_ok());
+    }
+
+    #[test]
     fn bad_arrangements_fail() {
         let t = tech();
         let cases: Vec<(f64, usize, usize, usize, usize, &str)> = vec![
@@ -711,6 +758,7 @@ mod tests {
             (3.0, 3, 3, 3, 1, "hole"),
             (3.0, 3, 4, 3, 2, "hole"),
             (2.1, 3, 3, 1, 1, "unit"),
+            (2.99, 3, 3, 1, 1, "unit"),
             (1.0, 3, 3, 1, 1, "unit"),
             (3.005, 3, 3, 1, 1, "unit"),
             (f64::NAN, 3, 3, 1, 1, "unit"),
