@@ -62,7 +62,7 @@ Review of the plan
        hand, over the 0.1 fF budget and listed in ``signoff/pending``. The
        7 x 8 array with the same Cs core gives the same figure, so the
        shielded routes add nothing measurable, and C(SUM,OUT) matches it in
-       proportion (unmatched -0.027 fF). The gallery row array_ratio measures
+       proportion (unmatched -0.028 fF). The gallery row array_ratio measures
        Cs/Ci on the extracted array at every corner; the swing row on the
        extracted block is not yet run.
    * - 5
