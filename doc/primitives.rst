@@ -161,7 +161,7 @@ cap_array_u3_7x8_cs2_d2       7 x 8        52    2      2 + 34    2317
 The dummies are given as those in the middle row plus those of the ring. The
 areas are bounding boxes, the Metal4 pin stubs and the ring's ties included,
 from the LVS check of ``signoff run signoff/primitives.toml``
-(signoff 1.6c, 2026-12-22). The extracted capacitances are in the last section
+(signoff 1.6c, commit b2f667d, 2026-12-22). The extracted capacitances are in the last section
 of ``doc/sizing.rst``.
 
 The extraction leaves each MIM unit to its model (``kpex --blackbox``), so the
@@ -177,7 +177,7 @@ joins their own plates, and prints ``cs_ff``, ``ci_ff`` and
 that error within 0.36 % at every corner, the share of swing that the plan
 gives the array's parasitics. The stretch row array_ratio_mc gives its sigma
 over 40 mismatch samples. The figures below are from ``signoff run
-signoff/primitives.toml`` (signoff 1.6c, 2026-12-22) on the KLayout-extracted
+signoff/primitives.toml`` (signoff 1.6c, commit b2f667d, 2026-12-22) on the KLayout-extracted
 netlist.
 
 =========================  =================

@@ -73,7 +73,7 @@ line of its output is signed off.
 
 | Configuration | What it signs off |
 |---|---|
-| `signoff/primitives.toml` | The gallery: DRC, LVS, LEF, the KLayout extraction, the transmission-gate rows `tg_ron` and `tg_leak`, the committed views, and the faults `ntap_ring_removed` and `cs_unit_dropped` |
+| `signoff/primitives.toml` | The gallery: DRC, LVS, LEF, the KLayout extraction, the transmission-gate rows `tg_ron` and `tg_leak`, the ramp array's rows `array_ratio` and `array_ratio_mc` (stretch), the committed views, and the faults `ntap_ring_removed` and `cs_unit_dropped` |
 | `signoff/ramp_gen.toml` | The ramp generator, which has no schematic or layout yet, so it ends in `SIGNOFF OPEN` |
 
 Every figure of the specification that is not met yet, and every cell and
