@@ -348,16 +348,8 @@ impl CapArray {
         debug_assert!(TIE_GAP - topvia1_near - via >= TOPVIA1_MIM_SPACE);
 
         // Every unit: MIM and one via to its top plate at the centre
-        let mut sites: Vec<(i64, i64)> = Vec::new();
-        for row in -1..=rows {
-            for col in -1..=cols {
-                let ring = row < 0 || row == rows || col < 0 || col == cols;
-                if ring || (0..rows).contains(&row) {
-                    sites.push((row, col));
-                }
-            }
-        }
-        for &(row, col) in &sites {
+        let sites = (-1..=rows).flat_map(|row| (-1..=cols).map(move |col| (row, col)));
+        for (row, col) in sites {
             let mim = grid.mim(row, col);
             cell.add(Layer::Mim, mim);
             let (cx, cy) = mim.centre();
