@@ -190,8 +190,10 @@ impl CapArray {
                     continue;
                 }
                 let hole = total - ci;
-                let fits = hole >= cs && (hole - cs) % 2 == 0 && (cols - hole.min(cols)) % 2 == 0 && hole + 2 <= cols;
-                if !fits || rows > 2 * cols || cols > 2 * rows {
+                if hole < cs || hole + 2 > cols || (hole - cs) % 2 != 0 || (cols - hole) % 2 != 0 {
+                    continue;
+                }
+                if rows > 2 * cols || cols > 2 * rows {
                     continue;
                 }
                 if best.map_or(true, |(_, _, h)| hole < h) {
@@ -496,7 +498,7 @@ impl CapArray {
         cell.add(Layer::Metal5, sum_topvia1.grow(r.metal5_enc_topvia1));
         cell.add(Layer::Via4, sum_via);
 
-        // Metal4: A and B lanes under the middle row with a VSS shield between them
+        // Metal4: A and B lanes under the middle row, with VSS shields between and around them
         let left = ring_mims.x0 - PIN_REACH;
         let ring_inner_left = ring_edge;
         let ring_inner_right = field.x1 + RING_GAP;
@@ -522,7 +524,7 @@ impl CapArray {
             self.substrate_tie(tech, &mut cell, x, shield_y);
         }
 
-        // B's lane is narrow and has no shield above it, to keep B's own capacitance low
+        // B's lane is narrow, to keep B's own capacitance low
         let b_lane = lane(by, B_LINE);
         let b_shape = Rect::new(left, b_lane.y0, b_via.x1 + enc4, b_lane.y1);
         cell.add(Layer::Metal4, b_shape);
