@@ -9,16 +9,34 @@ GROPA := target/release/gropa
 BUILD := build
 SOURCES := Cargo.toml Cargo.lock $(shell find src -name '*.rs')
 
-.PHONY: all views committed pex test lock clean sizing array-report
+PDK_ROOT ?= /opt/pdk
+XSCHEM ?= xschem
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+SCHEMATICS := $(patsubst design/%.sch,$(BUILD)/schematic/%.spice,$(wildcard design/*.sch))
 
-all: views
+.PHONY: all views schematics committed pex test lock clean sizing array-report
+
+all: views schematics
 
 $(GROPA): $(SOURCES)
 	$(CARGO) build --release --locked
 
-# Write every GDS, LEF and SPICE view of the gallery
+# Write every GDS, LEF and SPICE view of the gallery and of the ramp's cells
 views: $(GROPA)
 	$(GROPA) gallery --out $(BUILD)
+	$(GROPA) ramp --out $(BUILD)
+
+# Netlist the xschem schematics, which the ramp's cells are held to in LVS.
+# xschem needs a writable ~/.xschem, so it runs with a home folder of its own, and it
+# exits 0 even when it writes nothing, so the subcircuit is looked for afterwards.
+schematics: $(SCHEMATICS)
+
+$(BUILD)/schematic/%.spice: design/%.sch
+	@mkdir -p $(BUILD)/schematic $(BUILD)/xschem-home/.xschem
+	HOME=$(abspath $(BUILD)/xschem-home) PDK_ROOT=$(PDK_ROOT) PDK=ihp-sg13g2 $(XSCHEM) -n -s -q -x \
+	  --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
+	  -o $(abspath $(BUILD)/schematic) -N $*.spice $< > $(BUILD)/schematic/$*.log 2>&1
+	@grep -q '^\.subckt $* ' $@ || { echo "schematics: no subcircuit $* in $@"; exit 1; }
 
 # Copy the built LEF and SPICE views over the committed ones after a generator change
 committed: views
@@ -30,21 +48,25 @@ $(KPEX):
 	$(PYTHON312) -m venv $(VENV)
 	$(VENV)/bin/pip install --quiet klayout-pex==$(KPEX_VERSION)
 
-# Extract each gallery cell in KLayout with the 2.5D engine.
+# Extract each cell in KLayout with the 2.5D engine, from a flattened copy of its GDS.
 # MIM units stay devices, so the capacitance between their plates is the model's alone.
+# A hierarchical extraction puts the coupling to a subcell's inner nets on loose nodes of the
+# top cell, which float at DC, and orders a shared subcell's pins afresh for each top cell,
+# so two netlists in one deck disagree; the flat netlist has neither fault.
 pex: views $(KPEX)
-	@mkdir -p $(BUILD)/pex
+	@mkdir -p $(BUILD)/pex/flat
 	@set -e; for gds in $(BUILD)/gds/*.gds; do \
 	  cell=$$(basename $$gds .gds); \
 	  echo "pex: $$cell"; \
+	  $(VENV)/bin/python scripts/flatten_gds.py $$gds $$cell $(BUILD)/pex/flat/$$cell.gds > /dev/null; \
 	  $(KPEX) extract --pdk ihp-sg13g2 --2.5D --mode CC --threads 1 --blackbox True \
-	    --gds $$gds --schematic $(BUILD)/spice/$$cell.spice \
+	    --gds $(BUILD)/pex/flat/$$cell.gds --schematic $(BUILD)/spice/$$cell.spice \
 	    --out-dir $(BUILD)/pex/run/$$cell --out-netlist $(BUILD)/pex/$$cell.spice \
 	    > $(BUILD)/pex/$$cell.log 2>&1 || { tail -20 $(BUILD)/pex/$$cell.log; exit 1; }; \
 	done
 
 # Unit tests, then both sign-off runs; every run is printed before the verdict
-test: pex
+test: pex schematics
 	@status=0; \
 	$(CARGO) test --release --locked || status=1; \
 	echo "== signoff/pending"; cat signoff/pending; \

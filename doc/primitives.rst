@@ -4,7 +4,8 @@ Primitive gallery
 The gallery signs off the primitives at sizes that the ramp does not use, plus
 the minimum transmission gate and the capacitor array that it does. Every cell passes the kit's DRC,
 LVS against the netlist written from its parameters, the LEF check and the
-KLayout extraction in ``signoff run signoff/primitives.toml``.
+extraction check in ``signoff run signoff/primitives.toml``. The extraction is
+KLayout's for every cell but the resistors, which are signed off on Magic's.
 
 Drawing rules
 -------------
@@ -199,3 +200,218 @@ sampled sigma has a relative spread of about 11 %, so the two agree. The test
 ``ratio_of_the_schematic_is_that_of_the_units`` in
 ``tests/cap_array_bench.rs`` runs the bench on the schematic and finds the
 13.98 fF unit of the hand calculation.
+
+Matched rows
+------------
+
+``Mirror`` and ``Pair`` are drawn from rows of units. A unit is two fingers
+around its own drain column, so every drain is inner and every source column
+is shared with the next unit. The fingers keep the pitch, contacts, thick
+oxide, pSD and n-well of ``Mos``. A dummy finger closes each end of a row, with
+its gate contacted below the Activ and tied with both its sides to the source
+strap. The dummies are written into the netlist as shorted kit devices, which
+LVS drops on both sides.
+
+The sources join on a Metal1 strap below the row. Above the row, each drain
+net has its own horizontal Metal2 track, and each drain column rises on Metal1
+to a Via1 on the track of its own net only. The gates of a unit join in a poly
+bar above the drain tracks. Where every unit has the same gate, one bar and one
+Metal1 strap join them all. Otherwise each unit has a Metal1 riser from its bar
+to a Via1 on the Metal2 track of its gate net.
+
+Every row lies inside a guard ring on the port B, placed as a subcell of its
+own: a p-tap ring for NMOS and an n-tap ring for PMOS. The n-tap ring is the
+only tie of the PMOS well, so a cell without its ring fails LVS. The built
+cell (``MirrorCell``, ``PairCell``) gives its bounding box, its pins and the
+centre of every unit in its own coordinates, so that a larger cell can place
+it and route to it.
+
+Counts are in units of two fingers, and W is the width of one finger. Bad
+input stops the generator with an error that names the parameter: W or L off
+the grid, W under 0.3 um, L under the HV minimum, zero units, a ratio of 0, an
+empty list of outputs, an odd count for the common centroid, or more than 64
+units in a cell.
+
+Mirror
+------
+
+``Mirror`` draws a reference of r units and one or more outputs of n units
+each in one row. The reference is diode-connected in the cell: its drain
+columns rise past the IN track into the gate strap. Each output has its own
+drain track.
+
+=========  ===================================================Parameter  Meaning
+=========  ==========================================================
+device     sg13_hv_nmos or sg13_hv_pmos
+W          width of one finger, um
+L          channel length, um
+ref        units of the reference
+outputs    units of each output, so OUTk carries n_k / r times IN
+=========  ==========================================================
+
+=====  =============  ==============================================
+Port   Layer          Net
+=====  =============  ==============================================
+IN     Metal2         reference drain and the common gate
+OUTk   Metal2         drain of output k
+S      Metal1         shared source
+B      Metal1         the ring, which is the body
+=====  =============  ==============================================
+
+The units are placed so that each device's centroid lies on the centre of the
+row. A device with an odd count puts one unit on the positions nearest the
+centre, the smallest device nearest. The other units go in pairs of positions
+mirrored about the centre, from the ends inwards, each pair to the device with
+the most pairs left. Every centroid is then exact unless more than one device
+has an odd count. The test ``outputs_share_the_reference_centroid`` checks on
+the drawn units that each output's centroid lies within one finger pitch of
+the reference's.
+
+The name lists the output counts joined by x, so
+``mirror_pmos_w2_l0p5_r2_o2x4`` has outputs of 2 and 4 units. You can build
+one mirror with::
+
+    target/release/gropa mirror --device sg13_hv_nmos --w 2 --l 4 --ref 1 --outputs 1,2 --out build
+
+Pair
+----
+
+``Pair`` draws two devices A and B of the same number of units with a shared
+source. In the pattern ``abba`` they share one row, read A B B A A B B A from
+the left. In the pattern ``cc`` (common centroid) half of each device is in
+each of two rows, A B B A over B A A B, so the count must be even. The rows
+are joined on Metal1 at the ends: the sources on the left and the four tracks
+on the right. With an even count the centroids of A and B coincide, and with an
+odd count u in ``abba`` they lie 1/u of a unit apart (the test
+``a_and_b_share_a_centroid``).
+
+=====  =============  ==============================================
+Port   Layer          Net
+=====  =============  ==============================================
+DA     Metal2         drain of A
+DB     Metal2         drain of B
+GA     Metal2         gate of A
+GB     Metal2         gate of B
+S      Metal1         shared source
+B      Metal1         the ring, which is the body
+=====  =============  ==============================================
+
+The pins of a ``cc`` pair are on its lower row. You can build one pair with::
+
+    target/release/gropa pair --device sg13_hv_pmos --w 4 --l 5 --units 4 --pattern cc --out build
+
+Matched cells of the gallery
+----------------------------
+
+The gallery draws the matched cells at sizes that the amplifier of the ramp
+does not use. Each pattern is drawn at two sizes, and with NMOS and PMOS. The
+order gives the units from the left, between the dummies (D).
+
+=============================  ==========  ===================================  =========  ==========
+Cell                           W / L, um   Order                                Area, um2  Wiring, fF
+=============================  ==========  ===================================  =========  ==========
+mirror_nmos_w1_l1_r1_o2        1 / 1       D OUT1 IN OUT1 D                     61.54      6.81
+mirror_pmos_w2_l0p5_r2_o2x4    2 / 0.5     D OUT2 IN OUT1 OUT2 OUT2 OUT1 IN     121.24     16.71
+                                           OUT2 D
+pair_nmos_w1_l0p5_u2_abba      1 / 0.5     D A B B A D                          61.49      8.00
+pair_pmos_w2_l2_u4_abba        2 / 2       D A B B A A B B A D                  319.44     39.49
+pair_nmos_w2_l2_u4_cc          2 / 2       D A B B A D over D B A A B D         337.80     42.59
+pair_pmos_w1_l0p5_u2_cc        1 / 0.5     D A B D over D B A D                 104.42     14.29
+=============================  ==========  ===================================  =========  ==========
+
+The areas are those of the LVS check and the wiring capacitance that of the
+KLayout extraction, both from ``signoff run signoff/primitives.toml`` (signoff
+1.6c, base commit 55a5bad with these primitives, 2026-12-22), which ended in
+SIGNOFF PASS with every cell clean in DRC, LVS, LEF and extraction.
+=======
+Poly resistor
+-------------
+
+``Resistor`` draws the kit's rppd as straight segments of width w and length l,
+side by side at a pitch of w + 0.18 um (Gat.b). Segment i is joined to segment
+i + 1 on Metal1 at the top for even i and at the bottom for odd i, so no body is
+ever bent and each segment is one rppd in the netlist. Every body is drawn on
+PolyRes (128/0), exactly w by l, under one SalBlock that reaches 0.2 um beyond
+the outer bodies (Sal.c). The GatPoly heads are 0.43 um long and hold a row of
+contacts exactly 0.2 um from the SalBlock edge (Rppd.c). One rectangle of pSD
+and one of EXTBlock (111/0) cover the device with 0.2 um of margin, which meets
+Rppd.b and Rppd.d. Both the kit's LVS deck and Magic need all five layers to
+recognise the device. A p-tap ring, its own subcell, lies 0.4 um outside the
+implant, so that its pSD keeps 0.37 um from the resistor's pSD and EXTBlock
+(pSD.b, EXTB.c). The ring is the bulk node of every segment.
+
+=====  ===========================================================
+Pin    Where
+=====  ===========================================================
+A      Metal1 over the lower head of the first segment
+B      Metal1 over the free head of the last segment, at the top for an odd
+       count and at the bottom for an even one
+SUB    Metal1 of the ring's lower side
+=====  ===========================================================
+
+The least w is 0.5 um (Rppd.a) and the least l is 0.5 um (Rppd.e). At tt, a
+segment has
+
+    R = 260 l / (w + 0.012) + 2 x 35 / w   (ohm, w and l in um)
+
+from rsh_rppd of ``cornerRES.lib`` and rzspec of ``resistors_mod.lib``. The
+width grows by 6 nm in the rppd subcircuit and by another 6 nm (xw) in r3_cmc.
+The unit test ``segment_resistance_by_hand`` computes this from the netlist's
+parameters, and ``tests/resistor_model.rs`` runs the committed netlists in
+ngspice at tt and 27 C.
+
+===================  ========  ===========  ===========  ==========  ===========
+Cell                 Segments  Per segment  By hand      ngspice     Area, um2
+===================  ========  ===========  ===========  ==========  ===========
+rppd_w0p5_l5_s2      2         2679.1       5358.1       5358.2      23.47
+rppd_w1_l10_s5       5         2639.2       13195.8      13195.9     96.42
+===================  ========  ===========  ===========  ==========  ===========
+
+Resistances are in ohm. Note that signoff's LVS merges the series segments into
+one resistor and does not compare resistor bodies. It therefore holds the ports,
+the path from A to B through rppd devices and the ring on SUB, but not w, l,
+the number of segments or the bulk terminal. These are held by the unit test
+``segments_agree_in_shapes_and_netlist``. In the sign-off run, Magic's
+extraction also lists each segment as its own rppd with the drawn w and l, as
+does the KLayout extraction in ``build/pex``.
+
+The rppd model holds the capacitance of each body to its bulk (0.58 fF for a
+0.5 um by 5 um segment in ngspice), and KLayout-PEX leaves that to the model.
+Magic puts the same capacitance on a floating node of each body and counts it
+as wiring, so the KLayout netlist holds under half of Magic's wiring and the
+pex check refuses it. The two resistors are therefore signed off on Magic's
+netlist (``extracted = ""`` in ``signoff/primitives.toml``).
+
+MIM capacitor
+-------------
+
+``MimCap`` draws one cap_cmim of width w and length l. TopMetal1 covers the MIM
+exactly and reaches the top plate through an array of 0.42 um Vmim cuts at
+0.42 um space, 0.42 um inside the plate edge (TV1.d, which is stricter there
+than MIM.d). The Metal5 bottom plate encloses the MIM by 0.6 um (MIM.c) and
+runs on 1.2 um to the left as a tab. Two columns of Via4 take the tab down to
+Metal4, at least 0.81 um from the MIM. The least w and l are 1.64 um, so that
+the TopMetal1 over the plate meets TM1.a, and the area may not exceed
+5625 um2 (MIM.g). The netlist holds one cap_cmim with the top plate first.
+
+=====  =================================================================
+Pin    Where
+=====  =================================================================
+TOP    TopMetal1 over the whole plate
+BOT    Metal5 plate with its tab, and Metal4 under the tab
+=====  =================================================================
+
+A larger cell can reach TOP anywhere on TopMetal1 and BOT on Metal5 or, from
+below, on the Metal4 of the tab. The model capacitance at tt is 1.5 fF/um2 of
+area plus 0.04 fF/um of edge.
+
+=============  ============  ==========  ==========  ===========
+Cell           W x L, um     Model, fF   Wiring, fF  Area, um2
+=============  ============  ==========  ==========  ===========
+mim_w10_l10    10 x 10       151.6       5.44        138.88
+mim_w20_l30    20 x 30       904.0       15.99       698.88
+=============  ============  ==========  ==========  ===========
+
+The wiring is the KLayout-PEX capacitance outside the device. Most of it runs
+from BOT to the substrate, which the extracted netlist names ``sub!``, and
+about 1.1 fF (10 x 10 um) runs from TOP to BOT around the plate edge.

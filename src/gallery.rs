@@ -4,7 +4,11 @@ use crate::cell::Cell;
 use crate::error::Result;
 use crate::primitives::cap_array::CapArray;
 use crate::primitives::guard_ring::RingedMos;
+use crate::primitives::mim_cap::MimCap;
+use crate::primitives::mirror::Mirror;
 use crate::primitives::mos::Mos;
+use crate::primitives::pair::Pair;
+use crate::primitives::resistor::Resistor;
 use crate::primitives::transmission_gate::TransmissionGate;
 use crate::tech::Tech;
 
@@ -32,6 +36,30 @@ pub fn arrays(tech: &Tech) -> Result<Vec<CapArray>> {
     ])
 }
 
+/// Mirrors at sizes that the amplifier does not use: an NMOS 1:2 and a PMOS with outputs of 1 and 2 times IN
+pub fn mirrors(tech: &Tech) -> Result<Vec<Mirror>> {
+    Ok(vec![
+        Mirror::new(tech, "sg13_hv_nmos", 1.0, 1.0, 1, &[2])?,
+        Mirror::new(tech, "sg13_hv_pmos", 2.0, 0.5, 2, &[2, 4])?,
+    ])
+}
+
+/// Pairs at two sizes; each pattern is drawn at both sizes and with both devices
+pub fn pairs(tech: &Tech) -> Result<Vec<Pair>> {
+    Ok(vec![
+        Pair::new(tech, "sg13_hv_nmos", 1.0, 0.5, 2, "abba")?,
+        Pair::new(tech, "sg13_hv_pmos", 2.0, 2.0, 4, "abba")?,
+        Pair::new(tech, "sg13_hv_nmos", 2.0, 2.0, 4, "cc")?,
+        Pair::new(tech, "sg13_hv_pmos", 1.0, 0.5, 2, "cc")?,
+    ])
+}
+
+/// Resistors as w, l and segments: the narrowest body in two segments, and a wider one in five
+pub const RESISTORS: [(f64, f64, u32); 2] = [(0.5, 5.0, 2), (1.0, 10.0, 5)];
+
+/// MIM capacitors as w and l
+pub const CAPACITORS: [(f64, f64); 2] = [(10.0, 10.0), (20.0, 30.0)];
+
 /// Every gallery cell, built in memory; nothing is written here
 pub fn cells(tech: &Tech) -> Result<Vec<Cell>> {
     let mut out = Vec::new();
@@ -42,6 +70,18 @@ pub fn cells(tech: &Tech) -> Result<Vec<Cell>> {
     out.push(minimum_gate(tech)?.build(tech)?);
     for array in arrays(tech)? {
         out.push(array.build(tech)?);
+    }
+    for mirror in mirrors(tech)? {
+        out.push(mirror.build(tech)?.cell);
+    }
+    for pair in pairs(tech)? {
+        out.push(pair.build(tech)?.cell);
+    }
+    for (w, l, segments) in RESISTORS {
+        out.push(Resistor::new(tech, w, l, segments)?.build(tech)?.cell);
+    }
+    for (w, l) in CAPACITORS {
+        out.push(MimCap::new(tech, w, l)?.build(tech)?.cell);
     }
     Ok(out)
 }

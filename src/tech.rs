@@ -25,6 +25,9 @@ pub enum Layer {
     Vmim,
     TopVia1,
     TopMetal1,
+    SalBlock,
+    ExtBlock,
+    PolyRes,
 }
 
 impl Layer {
@@ -50,6 +53,9 @@ impl Layer {
             Layer::Vmim => (129, 0),
             Layer::TopVia1 => (125, 0),
             Layer::TopMetal1 => (126, 0),
+            Layer::SalBlock => (28, 0),
+            Layer::ExtBlock => (111, 0),
+            Layer::PolyRes => (128, 0),
         }
     }
 
@@ -194,6 +200,26 @@ pub struct Rules {
     pub topmetal1_width: Nm,
     /// TM1.b
     pub topmetal1_space: Nm,
+    /// TV1.b, also the space of Vmim cuts
+    pub topvia1_space: Nm,
+    /// Vn.b, Via2 to Via4
+    pub via_n_space: Nm,
+    /// Rppd.a
+    pub rppd_width: Nm,
+    /// Rppd.b
+    pub psd_enc_rppd: Nm,
+    /// Rppd.c, exactly this space from the SalBlock edge to the head contacts
+    pub salblock_cont_space: Nm,
+    /// Rppd.d
+    pub extblock_enc_rppd: Nm,
+    /// Rppd.e
+    pub salblock_length: Nm,
+    /// Sal.c
+    pub salblock_enc_poly: Nm,
+    /// pSD.b
+    pub psd_space: Nm,
+    /// EXTB.c
+    pub extblock_psd_space: Nm,
     /// Magic's MIM.i: no Via4 within this distance of a MIM, so that none lands under a bottom plate's edge
     pub via4_mim_space: Nm,
 }
@@ -299,6 +325,16 @@ fn sg13g2_rules() -> Rules {
         topmetal1_enc_topvia1: 420,
         topmetal1_width: 1640,
         topmetal1_space: 1640,
+        topvia1_space: 420,
+        via_n_space: 220,
+        rppd_width: 500,
+        psd_enc_rppd: 180,
+        salblock_cont_space: 200,
+        extblock_enc_rppd: 180,
+        salblock_length: 500,
+        salblock_enc_poly: 200,
+        psd_space: 310,
+        extblock_psd_space: 310,
         via4_mim_space: 810,
     }
 }

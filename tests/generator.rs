@@ -39,7 +39,7 @@ fn gallery_views_read_back() {
     // Read each GDS back and find its top cell and pins
     let names = gropa().arg("list").output().unwrap();
     let names = String::from_utf8(names.stdout).unwrap();
-    assert_eq!(names.lines().count(), 10);
+    assert_eq!(names.lines().count(), 20);
     for name in names.lines() {
         println!("reading {name}");
         let lib = gds21::GdsLibrary::load(out.join("gds").join(format!("{name}.gds"))).unwrap();
@@ -50,6 +50,28 @@ fn gallery_views_read_back() {
         assert!(spice.contains(&format!(".subckt {name} ")));
     }
     std::fs::remove_dir_all(&out).unwrap();
+}
+
+#[test]
+fn passive_cells_are_written() {
+    let cases: Vec<(Vec<&str>, &str, &str)> = vec![
+        (
+            vec!["rppd", "--w", "0.5", "--l", "10", "--segments", "4"],
+            "rppd_w0p5_l10_s4",
+            "XR4 N3 B SUB rppd w=0.5u l=10u",
+        ),
+        (vec!["mim", "--w", "20", "--l", "20"], "mim_w20_l20", "XC1 TOP BOT cap_cmim w=20u l=20u"),
+    ];
+    for (args, name, line) in cases {
+        let out = scratch(name);
+        let result = gropa().args(&args).arg("--out").arg(&out).output().unwrap();
+        println!("{}: {}", args.join(" "), String::from_utf8_lossy(&result.stdout).trim());
+        assert!(result.status.success(), "{args:?} failed");
+        assert_eq!(files_under(&out), 3);
+        let spice = std::fs::read_to_string(out.join(format!("spice/{name}.spice"))).unwrap();
+        assert!(spice.contains(line), "{name}: no '{line}' in\n{spice}");
+        std::fs::remove_dir_all(&out).unwrap();
+    }
 }
 
 #[test]
@@ -66,6 +88,17 @@ fn bad_input_writes_nothing() {
         vec!["mos", "--device", "sg13_hv_nmos", "--l", "0.45"],
         vec!["gallery", "--kit", "nokit"],
         vec!["tgate", "--nw", "0.3", "--nl", "0.45", "--pw", "0.3"],
+        vec!["mirror", "--device", "sg13_hv_nmos", "--w", "1", "--l", "1", "--ref", "1", "--outputs", "2,0"],
+        vec!["mirror", "--device", "sg13_hv_nmos", "--w", "1", "--l", "1", "--ref", "1", "--outputs", ""],
+        vec!["mirror", "--device", "sg13_hv_pmos", "--w", "1", "--l", "0.3", "--ref", "1", "--outputs", "2"],
+        vec!["pair", "--device", "sg13_hv_pmos", "--w", "1", "--l", "0.5", "--units", "3", "--pattern", "cc"],
+        vec!["pair", "--device", "sg13_hv_pmos", "--w", "1", "--l", "0.5", "--units", "0", "--pattern", "abba"],
+        vec!["pair", "--device", "sg13_hv_nmos", "--w", "1.001", "--l", "0.5", "--units", "2", "--pattern", "abba"],
+        vec!["rppd", "--w", "0.4", "--l", "5"],
+        vec!["rppd", "--w", "0.5", "--l", "5", "--segments", "0"],
+        vec!["rppd", "--w", "0.5", "--l", "-5"],
+        vec!["mim", "--w", "10", "--l", "1"],
+        vec!["mim", "--w", "10.001", "--l", "10"],
     ];
     for (i, args) in cases.iter().enumerate() {
         let out = scratch(&format!("bad{i}"));
@@ -75,6 +108,23 @@ fn bad_input_writes_nothing() {
         assert!(!result.status.success(), "{args:?} should fail");
         assert!(message.contains("gropa:"), "{args:?} gave no message");
         assert_eq!(files_under(&out), 0, "{args:?} wrote files");
+    }
+}
+
+#[test]
+fn mirror_and_pair_are_written() {
+    for (args, name) in [
+        (vec!["mirror", "--device", "sg13_hv_nmos", "--w", "2", "--l", "4", "--ref", "1", "--outputs", "1,2"], "mirror_nmos_w2_l4_r1_o1x2"),
+        (vec!["pair", "--device", "sg13_hv_pmos", "--w", "4", "--l", "5", "--units", "4", "--pattern", "cc"], "pair_pmos_w4_l5_u4_cc"),
+    ] {
+        let out = scratch(name);
+        let result = gropa().args(&args).arg("--out").arg(&out).output().unwrap();
+        println!("{}: {}", args.join(" "), String::from_utf8_lossy(&result.stdout).trim());
+        assert!(result.status.success(), "{args:?}");
+        assert_eq!(files_under(&out), 3);
+        let spice = std::fs::read_to_string(out.join(format!("spice/{name}.spice"))).unwrap();
+        assert!(spice.contains(&format!(".subckt {name} ")));
+        std::fs::remove_dir_all(&out).unwrap();
     }
 }
 

@@ -6,17 +6,26 @@ use std::process::ExitCode;
 use gropa::cell::Cell;
 use gropa::primitives::cap_array::CapArray;
 use gropa::primitives::guard_ring::RingedMos;
+use gropa::primitives::mim_cap::MimCap;
+use gropa::primitives::mirror::Mirror;
 use gropa::primitives::mos::Mos;
+use gropa::primitives::pair::Pair;
+use gropa::primitives::resistor::Resistor;
 use gropa::primitives::transmission_gate::TransmissionGate;
 use gropa::tech::Tech;
-use gropa::{gallery, sizing, writers, Error, Result};
+use gropa::{gallery, ramp, sizing, writers, Error, Result};
 
 const USAGE: &str = "usage:
   gropa gallery [--kit KIT] [--out DIR]
   gropa list [--kit KIT]
+  gropa ramp [--kit KIT] [--out DIR]
   gropa mos --device sg13_hv_nmos|sg13_hv_pmos --w UM --l UM [--fingers N] [--kit KIT] [--out DIR]
   gropa tgate --nw UM --nl UM --pw UM --pl UM [--kit KIT] [--out DIR]
+  gropa mirror --device DEVICE --w UM --l UM --ref N --outputs N[,N...] [--kit KIT] [--out DIR]
+  gropa pair --device DEVICE --w UM --l UM --units N --pattern abba|cc [--kit KIT] [--out DIR]
   gropa array --rows N --cols N --hole N --cs 1|2 [--unit UM] [--kit KIT] [--out DIR]
+  gropa rppd --w UM --l UM [--segments N] [--kit KIT] [--out DIR]
+  gropa mim --w UM --l UM [--kit KIT] [--out DIR]
   gropa sizing [--offset-mv MV] [--rst FILE]
   gropa array-report --run-dir DIR --run TEXT [--kit KIT] [--out FILE]";
 
@@ -65,6 +74,7 @@ fn build(options: &Options) -> Result<Vec<Cell>> {
     let tech = Tech::load(options.get("kit").unwrap_or("ihp-sg13g2"))?;
     match options.command.as_str() {
         "gallery" | "list" => gallery::cells(&tech),
+        "ramp" => Ok(vec![ramp::amplifier::build(&tech)?, ramp::bias::build(&tech)?]),
         "mos" => {
             let device = options.get("device").unwrap_or("");
             let fingers = match options.get("fingers") {
@@ -86,6 +96,38 @@ fn build(options: &Options) -> Result<Vec<Cell>> {
             )?;
             Ok(vec![tg.build(&tech)?])
         }
+        "mirror" => {
+            let text = options.get("outputs").unwrap_or("");
+            let outputs = text
+                .split(',')
+                .filter(|part| !part.is_empty())
+                .map(|part| {
+                    part.trim()
+                        .parse::<usize>()
+                        .map_err(|_| Error::parameter("mirror", "outputs", format!("'{part}' is not a count")))
+                })
+                .collect::<Result<Vec<usize>>>()?;
+            let mirror = Mirror::new(
+                &tech,
+                options.get("device").unwrap_or(""),
+                options.number("w")?,
+                options.number("l")?,
+                options.count("ref")?,
+                &outputs,
+            )?;
+            Ok(vec![mirror.build(&tech)?.cell])
+        }
+        "pair" => {
+            let pair = Pair::new(
+                &tech,
+                options.get("device").unwrap_or(""),
+                options.number("w")?,
+                options.number("l")?,
+                options.count("units")?,
+                options.get("pattern").unwrap_or(""),
+            )?;
+            Ok(vec![pair.build(&tech)?.cell])
+        }
         "array" => {
             let unit = match options.get("unit") {
                 Some(_) => options.number("unit")?,
@@ -100,6 +142,20 @@ fn build(options: &Options) -> Result<Vec<Cell>> {
                 options.count("cs")?,
             )?;
             Ok(vec![array.build(&tech)?])
+        }
+        "rppd" => {
+            let segments = match options.get("segments") {
+                None => 1,
+                Some(text) => text
+                    .parse::<u32>()
+                    .map_err(|_| Error::parameter("rppd", "segments", format!("'{text}' is not a count")))?,
+            };
+            let resistor = Resistor::new(&tech, options.number("w")?, options.number("l")?, segments)?;
+            Ok(vec![resistor.build(&tech)?.cell])
+        }
+        "mim" => {
+            let cap = MimCap::new(&tech, options.number("w")?, options.number("l")?)?;
+            Ok(vec![cap.build(&tech)?.cell])
         }
         other => Err(Error::parameter("gropa", "command", format!("unknown command '{other}'"))),
     }
@@ -194,7 +250,7 @@ fn main() -> ExitCode {
         }
     };
 
-    // Run the sizing study and the array report, which write no cells
+    // Run the commands that write no cells
     if options.command == "sizing" || options.command == "array-report" {
         let outcome = if options.command == "sizing" {
             sizing(&options)

@@ -1,8 +1,13 @@
 //! Layout primitives
 
 pub mod cap_array;
+pub mod finger_row;
 pub mod guard_ring;
+pub mod mim_cap;
+pub mod mirror;
 pub mod mos;
+pub mod pair;
+pub mod resistor;
 pub mod transmission_gate;
 
 use crate::error::{Error, Result};

@@ -1,0 +1,10 @@
+* pair_nmos_w1_l0p5_u2_abba
+
+.subckt pair_nmos_w1_l0p5_u2_abba DA DB GA GB S B
+XA1 DA GA S B sg13_hv_nmos w=2u l=0.5u ng=2
+XB1 DB GB S B sg13_hv_nmos w=2u l=0.5u ng=2
+XB2 DB GB S B sg13_hv_nmos w=2u l=0.5u ng=2
+XA2 DA GA S B sg13_hv_nmos w=2u l=0.5u ng=2
+XD1 S S S B sg13_hv_nmos w=1u l=0.5u ng=1
+XD2 S S S B sg13_hv_nmos w=1u l=0.5u ng=1
+.ends pair_nmos_w1_l0p5_u2_abba

@@ -1,0 +1,109 @@
+//! Cells of the ramp generator
+
+pub mod amplifier;
+pub mod bias;
+
+use std::collections::BTreeMap;
+use std::rc::Rc;
+
+use crate::cell::{Cell, Element, Netlist};
+use crate::error::{Error, Result};
+use crate::geometry::Nm;
+use crate::route::Router;
+use crate::tech::Tech;
+
+/// Space between neighbouring subcells of a row; it clears every well, implant and oxide rule
+pub const GAP: Nm = 2000;
+/// Space between a row and the nearest track of a channel
+const CHANNEL_GAP: Nm = 1500;
+
+/// Subcells in one row, bottoms aligned, with a routing channel below and one above
+pub struct RowBlock {
+    cell: Cell,
+    next_x: Nm,
+    connections: Vec<Vec<(String, String)>>,
+}
+
+impl RowBlock {
+    pub fn new(name: &str) -> RowBlock {
+        RowBlock {
+            cell: Cell::new(name),
+            next_x: 0,
+            connections: Vec::new(),
+        }
+    }
+
+    /// Places a subcell right of the last one; `nets` maps each of its ports to a net
+    pub fn add(&mut self, sub: Cell, nets: &[(&str, &str)]) -> Result<()> {
+        for port in &sub.netlist.ports {
+            if !nets.iter().any(|(p, _)| p == port) {
+                return Err(Error::Layout {
+                    cell: self.cell.name.clone(),
+                    message: format!("port {port} of {} has no net", sub.name),
+                });
+            }
+        }
+        if let Some((port, _)) = nets.iter().find(|(p, _)| !sub.netlist.ports.iter().any(|q| q == p)) {
+            return Err(Error::Layout {
+                cell: self.cell.name.clone(),
+                message: format!("{} has no port {port}", sub.name),
+            });
+        }
+        let b = sub.bbox();
+        let (dx, dy) = (self.next_x - b.x0, -b.y0);
+        self.next_x += b.width() + GAP;
+        self.cell.place(Rc::new(sub), dx, dy);
+        self.connections
+            .push(nets.iter().map(|(p, n)| (p.to_string(), n.to_string())).collect());
+        Ok(())
+    }
+
+    /// Routes every connection; nets in `lower` run below the row and all others above.
+    /// Ports get pins at the left end of their tracks, in the order given.
+    pub fn finish(mut self, tech: &Tech, lower: &[&str], ports: &[&str]) -> Result<Cell> {
+        let name = self.cell.name.clone();
+        let row = self.cell.bbox();
+
+        // Every net that some pin joins, in first-seen order
+        let mut upper: Vec<String> = Vec::new();
+        for nets in &self.connections {
+            for (_, net) in nets {
+                if !lower.contains(&net.as_str()) && !upper.contains(net) {
+                    upper.push(net.clone());
+                }
+            }
+        }
+        let upper_refs: Vec<&str> = upper.iter().map(|s| s.as_str()).collect();
+        let mut tracks = Router::band(&upper_refs, row.y1 + CHANNEL_GAP);
+        let lower_y0 = row.y0 - CHANNEL_GAP - Router::height(lower.len());
+        tracks.extend(Router::band(lower, lower_y0));
+        let mut router = Router::new(&name, &tracks)?;
+
+        for (index, nets) in self.connections.iter().enumerate() {
+            for (pin, net) in nets {
+                router.connect(index, pin, net);
+            }
+        }
+        router.route(tech, &mut self.cell)?;
+        let left = row.x0 - GAP;
+        router.finish(&mut self.cell, ports, left)?;
+
+        // The netlist: one subcircuit line a subcell, its nodes in its own port order
+        let mut elements = Vec::new();
+        for (index, nets) in self.connections.iter().enumerate() {
+            let sub = &self.cell.instances[index].cell;
+            let lookup: BTreeMap<&str, &str> = nets.iter().map(|(p, n)| (p.as_str(), n.as_str())).collect();
+            elements.push(Element::Subcell {
+                name: format!("{}", index + 1),
+                cell: sub.name.clone(),
+                nodes: sub.netlist.ports.iter().map(|p| lookup[p.as_str()].to_string()).collect(),
+            });
+        }
+        self.cell.netlist = Netlist {
+            ports: ports.iter().map(|s| s.to_string()).collect(),
+            elements,
+        };
+        self.cell.normalise();
+        Ok(self.cell)
+    }
+}

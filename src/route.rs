@@ -1,0 +1,376 @@
+//! Channel routing between placed subcells
+
+use std::collections::BTreeMap;
+
+use crate::cell::Cell;
+use crate::error::{Error, Result};
+use crate::geometry::{Nm, Rect, GRID};
+use crate::tech::{Layer, Tech};
+
+/// Width of a Metal4 track
+pub const TRACK: Nm = 300;
+/// Centre-to-centre distance of two Metal4 tracks
+pub const PITCH: Nm = 1000;
+/// Width of a Metal3 riser; it also encloses Via2 and Via3 by 55 nm
+pub const RISER: Nm = 300;
+/// Length of the landing pad on Metal2 (or Metal4) over a pin, along the riser; it meets Mn.d
+const PAD: Nm = 500;
+/// Step between the access points tried along a pin
+const STEP: Nm = 10 * GRID;
+
+/// One Metal4 track a net, with a Metal3 riser from every pin up or down to it.
+/// A riser may cross any subcell, because the primitives draw nothing on Metal3 or Metal4.
+pub struct Router {
+    cell_name: String,
+    tracks: BTreeMap<String, Nm>,
+    spans: BTreeMap<String, (Nm, Nm)>,
+    risers: Vec<(String, Rect)>,
+    pads: Vec<(String, Rect)>,
+    requests: Vec<(usize, String, String)>,
+}
+
+impl Router {
+    /// Tracks at the given centres; see `band` for a channel of them
+    pub fn new(cell_name: &str, tracks: &[(String, Nm)]) -> Result<Router> {
+        let mut map = BTreeMap::new();
+        for (net, y) in tracks {
+            if map.insert(net.clone(), *y).is_some() {
+                return Err(Error::parameter(cell_name, "nets", format!("{net} has two tracks")));
+            }
+        }
+        let tracks = map;
+        Ok(Router {
+            cell_name: cell_name.to_string(),
+            tracks,
+            spans: BTreeMap::new(),
+            risers: Vec::new(),
+            pads: Vec::new(),
+            requests: Vec::new(),
+        })
+    }
+
+    /// Height of a channel from the lower edge of its first track to the upper edge of its last
+    pub fn height(count: usize) -> Nm {
+        (count as Nm - 1) * PITCH + TRACK
+    }
+
+    /// A channel of tracks in the given order, the lower edge of the first at y0
+    pub fn band(nets: &[&str], y0: Nm) -> Vec<(String, Nm)> {
+        nets.iter()
+            .enumerate()
+            .map(|(index, net)| (net.to_string(), y0 + TRACK / 2 + index as Nm * PITCH))
+            .collect()
+    }
+
+    pub fn track(&self, net: &str) -> Option<Nm> {
+        self.tracks.get(net).copied()
+    }
+
+    /// Asks for a pin of the instance at `index` to be joined to the track of `net`
+    pub fn connect(&mut self, index: usize, pin: &str, net: &str) {
+        self.requests.push((index, pin.to_string(), net.to_string()));
+    }
+
+    /// Joins every pin asked for, the shortest pins first, since they have the fewest places for a riser
+    pub fn route(&mut self, tech: &Tech, cell: &mut Cell) -> Result<()> {
+        let mut requests = std::mem::take(&mut self.requests);
+        let length = |request: &(usize, String, String)| -> Nm {
+            cell.instances
+                .get(request.0)
+                .and_then(|instance| instance.cell.pin_named(&request.1))
+                .map(|pin| pin.rect.width().max(pin.rect.height()))
+                .unwrap_or(0)
+        };
+        requests.sort_by_key(|request| length(request));
+
+        // Each riser is drawn as near as its pin allows to the middle of its net's pins, to keep tracks short
+        let mut sums: BTreeMap<String, (Nm, Nm)> = BTreeMap::new();
+        for (index, pin, net) in &requests {
+            if let Some(rect) = cell
+                .instances
+                .get(*index)
+                .and_then(|instance| instance.cell.pin_named(pin).map(|p| p.rect.translate(instance.dx, instance.dy)))
+            {
+                let sum = sums.entry(net.clone()).or_insert((0, 0));
+                sum.0 += rect.centre().0;
+                sum.1 += 1;
+            }
+        }
+        for (index, pin, net) in requests {
+            let target = sums.get(&net).map(|(total, count)| total / count);
+            self.join(tech, cell, index, &pin, &net, target)?;
+        }
+        Ok(())
+    }
+
+    fn join(&mut self, tech: &Tech, cell: &mut Cell, index: usize, pin: &str, net: &str, target: Option<Nm>) -> Result<()> {
+        let r = &tech.rules;
+        let track = self
+            .track(net)
+            .ok_or_else(|| Error::parameter(&self.cell_name, "net", format!("{net} has no track")))?;
+        let instance = cell
+            .instances
+            .get(index)
+            .ok_or_else(|| Error::parameter(&self.cell_name, "instance", format!("no instance {index}")))?;
+        let sub = instance.cell.clone();
+        let (dx, dy) = (instance.dx, instance.dy);
+        if sub.pin_named(pin).is_none() {
+            return Err(Error::Layout {
+                cell: self.cell_name.clone(),
+                message: format!("{} has no pin {pin}", sub.name),
+            });
+        }
+        let reachable = |layer: Layer| matches!(layer, Layer::Metal1 | Layer::Metal2 | Layer::Metal3 | Layer::Metal4);
+        let found = sub
+            .pins
+            .iter()
+            .find(|p| p.name == pin && reachable(p.layer))
+            .ok_or_else(|| Error::Layout {
+                cell: self.cell_name.clone(),
+                message: format!("no pin {pin} of {} lies on a layer that the router reaches", sub.name),
+            })?;
+        let layer = found.layer;
+        let rect = found.rect.translate(dx, dy);
+
+        // Metal2 of the subcell that a pad must keep clear of
+        let shapes = sub.flat_shapes();
+        let foreign_metal2: Vec<Rect> = shapes
+            .iter()
+            .filter(|s| s.layer == Layer::Metal2)
+            .map(|s| s.rect.translate(dx, dy))
+            .filter(|s| layer == Layer::Metal1 || !s.overlaps(&rect))
+            .collect();
+        let foreign_metal3: Vec<Rect> = shapes
+            .iter()
+            .filter(|s| s.layer == Layer::Metal3)
+            .map(|s| s.rect.translate(dx, dy))
+            .collect();
+
+        // Try access points outward from the pin's centre along its long side
+        let horizontal = rect.width() >= rect.height();
+        let (lo, hi) = if horizontal { (rect.x0, rect.x1) } else { (rect.y0, rect.y1) };
+        let margin = RISER / 2;
+        if hi - lo < 2 * margin {
+            return Err(Error::Layout {
+                cell: self.cell_name.clone(),
+                message: format!("pin {pin} of {} is too short for a via", sub.name),
+            });
+        }
+        let preferred = match (horizontal, target) {
+            (true, Some(x)) => x.clamp(lo + margin, hi - margin),
+            _ => (lo + hi) / 2,
+        };
+        let centre = (preferred / GRID) * GRID;
+        let mut offsets = vec![0];
+        let mut step = STEP;
+        while centre - step >= lo + margin || centre + step <= hi - margin {
+            offsets.push(step);
+            offsets.push(-step);
+            step += STEP;
+        }
+        for offset in offsets {
+            let along = centre + offset;
+            if along < lo + margin || along > hi - margin {
+                continue;
+            }
+            let (x, y) = if horizontal {
+                (along, ((rect.y0 + rect.y1) / 2 / GRID) * GRID)
+            } else {
+                (((rect.x0 + rect.x1) / 2 / GRID) * GRID, along)
+            };
+            // The pad runs along the riser, so that it keeps clear of pads beside it
+            let pad = Rect::centred(x, y, RISER, PAD);
+            let riser = Rect::new(x - RISER / 2, y.min(track) - RISER / 2, x + RISER / 2, y.max(track) + RISER / 2);
+
+            // Keep the pad and the riser clear of every other net
+            // A Metal2 pin of 0.2 um or more holds Via2 as it is (V2.c, V2.c1 along the pin)
+            let needs_pad = layer == Layer::Metal1;
+            if needs_pad && foreign_metal2.iter().any(|s| spaced(s, &pad) < r.metal2_space) {
+                continue;
+            }
+            // Pads and risers keep the space rule from their own net's too, so that no notch forms
+            if needs_pad && self.pads.iter().any(|(_, s)| spaced(s, &pad) < r.metal2_space) {
+                continue;
+            }
+            if foreign_metal3.iter().any(|s| spaced(s, &riser) < r.metal2_space) {
+                continue;
+            }
+            if self.risers.iter().any(|(_, s)| spaced(s, &riser) < r.metal2_space) {
+                continue;
+            }
+
+            // Via stack from the pin up to Metal3, the riser, and Via3 onto the track
+            let via = |cx: Nm, cy: Nm| Rect::centred(cx, cy, r.via_n_size, r.via_n_size);
+            match layer {
+                Layer::Metal1 => {
+                    cell.add(Layer::Via1, Rect::centred(x, y, r.via1_size, r.via1_size));
+                    cell.add(Layer::Metal2, pad);
+                    cell.add(Layer::Via2, via(x, y));
+                }
+                Layer::Metal2 => {
+                    cell.add(Layer::Via2, via(x, y));
+                }
+                Layer::Metal4 => {
+                    cell.add(Layer::Metal4, pad);
+                    cell.add(Layer::Via3, via(x, y));
+                }
+                _ => {}
+            }
+            if needs_pad {
+                self.pads.push((net.to_string(), pad));
+            }
+            cell.add(Layer::Metal3, riser);
+            cell.add(Layer::Via3, via(x, track));
+            self.risers.push((net.to_string(), riser));
+            let span = self.spans.entry(net.to_string()).or_insert((x, x));
+            span.0 = span.0.min(x);
+            span.1 = span.1.max(x);
+            return Ok(());
+        }
+        Err(Error::Layout {
+            cell: self.cell_name.clone(),
+            message: format!("no clear access to pin {pin} of {} for net {net}", sub.name),
+        })
+    }
+
+    /// Draws every track, and a pin at the left end of each port's track
+    pub fn finish(self, cell: &mut Cell, ports: &[&str], left: Nm) -> Result<()> {
+        if !self.requests.is_empty() {
+            return Err(Error::Layout {
+                cell: self.cell_name.clone(),
+                message: "finish called before route".to_string(),
+            });
+        }
+        let half = RISER / 2;
+        for port in ports {
+            if !self.spans.contains_key(*port) {
+                return Err(Error::Layout {
+                    cell: self.cell_name.clone(),
+                    message: format!("port {port} has no connection"),
+                });
+            }
+        }
+        for (net, (x0, x1)) in &self.spans {
+            let y = self.tracks[net];
+            let is_port = ports.contains(&net.as_str());
+            let start = if is_port { left } else { x0 - half };
+            let track = Rect::new(start, y - TRACK / 2, x1 + half, y + TRACK / 2);
+            cell.add(Layer::Metal4, track);
+            if is_port {
+                let pin = Rect::new(left, track.y0, left + 2 * RISER, track.y1);
+                cell.pin(net, Layer::Metal4, pin);
+            }
+        }
+        Ok(())
+    }
+}
+
+/// Edge-to-edge distance of two rectangles; negative when they overlap
+fn spaced(a: &Rect, b: &Rect) -> Nm {
+    let dx = (b.x0 - a.x1).max(a.x0 - b.x1);
+    let dy = (b.y0 - a.y1).max(a.y0 - b.y1);
+    if dx < 0 && dy < 0 {
+        return dx.max(dy);
+    }
+    if dx < 0 {
+        return dy;
+    }
+    if dy < 0 {
+        return dx;
+    }
+    // Corner to corner: the larger of the two gaps is a safe lower bound for the rules used here
+    dx.max(dy)
+}
+
+#[cfg(test)]
+mod tests {
+    use std::rc::Rc;
+
+    use super::*;
+    use crate::primitives::guard_ring::RingedMos;
+    use crate::primitives::mos::Mos;
+
+    fn tech() -> Tech {
+        Tech::load("ihp-sg13g2").unwrap()
+    }
+
+    fn two_devices() -> Cell {
+        let t = tech();
+        let n = RingedMos::build(&t, &Mos::new(&t, "sg13_hv_nmos", 2.0, 0.5, 2).unwrap()).unwrap();
+        let p = RingedMos::build(&t, &Mos::new(&t, "sg13_hv_pmos", 2.0, 0.5, 2).unwrap()).unwrap();
+        let mut cell = Cell::new("pair_of_devices");
+        let gap = 3000;
+        let px = n.cell.bbox().x1 + gap;
+        cell.place(Rc::new(n.cell), 0, 0);
+        cell.place(Rc::new(p.cell), px, 0);
+        cell
+    }
+
+    #[test]
+    fn risers_reach_their_tracks_and_ports_get_pins() {
+        let t = tech();
+        let mut cell = two_devices();
+        let b = cell.bbox();
+        let mut tracks = Router::band(&["A", "G"], b.y1 + 2000);
+        tracks.extend(Router::band(&["VSS"], b.y0 - 2000 - TRACK));
+        let mut router = Router::new("pair_of_devices", &tracks).unwrap();
+        router.connect(0, "D", "A");
+        router.connect(1, "D", "A");
+        router.connect(0, "G", "G");
+        router.connect(1, "G", "G");
+        router.connect(0, "S", "VSS");
+        router.connect(0, "B", "VSS");
+        router.route(&t, &mut cell).unwrap();
+        router.finish(&mut cell, &["A", "G", "VSS"], -1000).unwrap();
+        println!("routed {} shapes", cell.shapes.len());
+
+        let risers: Vec<_> = cell.shapes.iter().filter(|s| s.layer == Layer::Metal3).map(|s| s.rect).collect();
+        assert_eq!(risers.len(), 6);
+        for (i, a) in risers.iter().enumerate() {
+            for b in &risers[i + 1..] {
+                assert!(spaced(a, b) >= 210 || a.overlaps(b), "{a:?} {b:?}");
+            }
+        }
+        let names: Vec<_> = cell.pins.iter().map(|p| p.name.as_str()).collect();
+        assert_eq!(names, vec!["A", "G", "VSS"]);
+        assert!(cell.pins.iter().all(|p| p.rect.x0 == -1000 && p.layer == Layer::Metal4));
+    }
+
+    #[test]
+    fn risers_of_different_nets_never_touch() {
+        let t = tech();
+        let mut cell = two_devices();
+        let top = cell.bbox().y1 + 2000;
+        let mut router = Router::new("pair_of_devices", &Router::band(&["D", "S"], top)).unwrap();
+        // the drain and source straps of one device lie one above the other
+        router.connect(0, "S", "S");
+        router.connect(0, "D", "D");
+        router.route(&t, &mut cell).unwrap();
+        let risers: Vec<_> = cell.shapes.iter().filter(|s| s.layer == Layer::Metal3).map(|s| s.rect).collect();
+        assert_eq!(risers.len(), 2);
+        assert!(spaced(&risers[0], &risers[1]) >= 210);
+    }
+
+    #[test]
+    fn bad_requests_fail() {
+        let t = tech();
+        let mut cell = two_devices();
+        let tracks = Router::band(&["A"], 50_000);
+        for (index, pin, net) in [(0, "D", "NOPE"), (0, "Q", "A"), (7, "D", "A")] {
+            let mut router = Router::new("pair_of_devices", &tracks).unwrap();
+            router.connect(index, pin, net);
+            assert!(router.route(&t, &mut cell).is_err(), "{index} {pin} {net}");
+        }
+        assert!(Router::new("x", &Router::band(&["A", "A"], 0)).is_err());
+        let router = Router::new("pair_of_devices", &tracks).unwrap();
+        assert!(router.finish(&mut cell, &["A"], 0).is_err());
+    }
+
+    #[test]
+    fn spacing_of_rectangles() {
+        let a = Rect::new(0, 0, 100, 100);
+        assert_eq!(spaced(&a, &Rect::new(300, 0, 400, 100)), 200);
+        assert_eq!(spaced(&a, &Rect::new(0, 250, 100, 300)), 150);
+        assert!(spaced(&a, &Rect::new(50, 50, 150, 150)) < 0);
+    }
+}

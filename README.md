@@ -22,17 +22,23 @@ allow, so the LEF writer removes it.
 | `GuardRing` | p-tap or n-tap, inner box, net | Closed ring of tap with contacts and Metal1; the n-tap ring carries its well |
 | `RingedMos` | a `Mos` | The transistor in its own ring, which is its body port B |
 | `TransmissionGate` | W and L of each device | HV NMOS and PMOS in parallel between A and B, each in its ring |
+| `Mirror` | sg13_hv_nmos or sg13_hv_pmos, finger W and L, reference units, units of each output | Diode-connected reference and its outputs interdigitated about a common centroid in one row, with dummies and a ring on B |
+| `Pair` | sg13_hv_nmos or sg13_hv_pmos, finger W and L, units of each device, abba or cc | Matched pair in one ABBA row or two common-centroid rows, with dummies and a ring on B |
 | `CapArray` | unit side, rows, columns, Cs units, dummies beside them | cap_cmim units with a shared Ci bottom plate, a common-centroid Cs core, a dummy ring and shielded A and B lanes |
+| `Resistor` | w, l, segments | Straight rppd segments in series through Metal1 at alternate ends, in a p-tap ring on SUB |
+| `MimCap` | w, l | One cap_cmim with TOP on TopMetal1 and BOT on Metal5, tapped down to Metal4 |
 
 Dimensions are given in um and kept in nm, on the kit's 5 nm grid. A bad
 parameter (zero, negative, not a number, off the grid, L under the HV minimum,
-zero fingers, an unknown device or kit) stops the generator with an error that
+a resistor or MIM side under its minimum, zero fingers or segments, an unknown
+device or kit) stops the generator with an error that
 names the cell and the parameter, and no file is written.
 
 The gallery in `src/gallery.rs` holds the HV NMOS and PMOS at three sizes each
 (minimum single finger, four fingers, long channel), each in its ring, the
 minimum transmission gate that the ramp uses for its matched top-plate switches,
-the ramp's capacitor array and two smaller arrays
+the ramp's capacitor array and two smaller arrays, two current mirrors, four
+matched pairs, two rppd resistors and two MIM capacitors
 ([doc/primitives.rst](doc/primitives.rst)).
 
 The capacitors of the ramp are sized in `src/sizing.rs`, from equations (5),
@@ -62,6 +68,8 @@ You can also generate one cell:
     target/release/gropa mos --device sg13_hv_pmos --w 2 --l 0.5 --fingers 2 --out build
     target/release/gropa tgate --nw 0.3 --nl 0.45 --pw 0.3 --pl 0.45 --out build
     target/release/gropa array --rows 5 --cols 6 --hole 4 --cs 2 --out build
+    target/release/gropa mirror --device sg13_hv_nmos --w 2 --l 4 --ref 1 --outputs 1,2 --out build
+    target/release/gropa pair --device sg13_hv_pmos --w 4 --l 5 --units 4 --pattern cc --out build
 
 ## Sign-off
 
