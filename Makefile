@@ -14,7 +14,7 @@ XSCHEM ?= xschem
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 SCHEMATICS := $(patsubst design/%.sch,$(BUILD)/schematic/%.spice,$(wildcard design/*.sch))
 
-.PHONY: all views schematics committed pex test lock clean sizing array-report
+.PHONY: all views schematics committed pex test lock clean sizing array-report amp-report
 
 all: views schematics
 
@@ -93,6 +93,19 @@ array-report: $(GROPA)
 	day=$$(date -u -r $(ARRAY_RUN)/report.json +%F); \
 	$(GROPA) array-report --run-dir $(ARRAY_RUN) --out doc/sizing_layout.rst \
 	  --run "signoff $$version, commit $$commit, $$day UTC"
+
+# Write the amplifier's datasheet tables to doc/amplifier_figures.rst from the last signoff run
+# of the ramp, named as array-report names its run; run it right after signoff
+RAMP_RUN := $(BUILD)/signoff/ramp_gen
+amp-report: $(GROPA)
+	@set -e; \
+	version=$$(sed -n 's/^ *"version": *"\([^"]*\)".*/\1/p' $(RAMP_RUN)/report.json | head -n 1); \
+	if [ -z "$$version" ]; then echo "amp-report: no signoff version in $(RAMP_RUN)/report.json"; exit 1; fi; \
+	commit=$$(git rev-parse --short HEAD); \
+	if [ -n "$$(git status --porcelain)" ]; then commit=$$commit-dirty; fi; \
+	day=$$(date -u -r $(RAMP_RUN)/report.json +%F); \
+	$(GROPA) amp-report --values $(RAMP_RUN)/spec/values.csv --config signoff/ramp_gen.toml \
+	  --out doc/amplifier_figures.rst --run "signoff $$version, commit $$commit, $$day UTC"
 
 # Copy the locked specification; neither make nor make test runs this
 lock:

@@ -9,7 +9,9 @@ Cs (VH - VL) is moved onto Ci, so the output climbs from VL in steps of
 
 The capacitors are sized in ``doc/sizing.rst`` and drawn as the array
 ``cap_array_u3_29x18_cs2_d8`` (``doc/primitives.rst``), which is signed off in
-the gallery. The rest of the block is not built yet. This page holds the rules
+the gallery. The amplifier and its bias are cells of their own
+(``doc/amplifier.rst``), signed off with ``signoff/ramp_gen.toml``. The rest of
+the block is not built yet. This page holds the rules
 that its logic and its benches must follow, so that they are in place before
 the circuit is drawn.
 Every row of the specification that is still open is listed in
@@ -27,6 +29,20 @@ their own, which must lie 0.6 um apart (Mn.f), so the gaps around them are
 wider than 0.6 um. They are widened over whole rows and columns, symmetric
 about the centre, so Cs and Ci keep one centroid. The extracted array and its
 figures are in ``doc/sizing.rst``, and the review of this change is in
+``doc/design_review.rst``.
+
+Amplifier and bias
+------------------
+
+The amplifier follows the plan's topology and targets, with two differences.
+Its current is split about 28.5 uA in the first stage and 124 uA in the second
+at tt, where the plan gives 20 uA and 180 uA, and its input devices are 225 um2
+each where the plan gives about 150 um2. The larger pair and the larger share
+of the first stage buy 20 MHz of loop bandwidth at ss_hot, and the second stage
+still holds 60 degrees of phase margin at ff_cold. The bias is a cell of its
+own, to be placed at the block's far left, and feeds the amplifier a current of
+about 9.5 uA into its bias diode rather than a voltage. Both take PD and PDB
+from the block's logic. The review of these cells is in
 ``doc/design_review.rst``.
 
 Ports

@@ -1,6 +1,7 @@
 //! GROPA layout primitives
 
 pub mod cell;
+pub mod datasheet;
 pub mod error;
 pub mod extraction;
 pub mod gallery;

@@ -353,6 +353,8 @@ pub fn least_random_sigma(figures: &[Figures]) -> Option<&Figures> {
 pub struct Study {
     pub model: CmimModel,
     pub offset_mv: f64,
+    /// Where the offset sigma comes from, for the page
+    pub offset_source: Option<String>,
     pub figures: Vec<Figures>,
     /// Offset sigma in mV below which B beats A
     pub crossover_mv: Option<f64>,
@@ -370,6 +372,7 @@ impl Study {
         Ok(Study {
             model: *model,
             offset_mv,
+            offset_source: None,
             figures,
             crossover_mv,
         })
@@ -622,6 +625,9 @@ impl Study {
              gives the largest offset sigma that keeps a variant within it.",
             self.offset_mv,
         ));
+        if let Some(source) = &self.offset_source {
+            page += &paragraph(&format!("The offset sigma of {} mV is {source}.", self.offset_mv));
+        }
         page += &self.swing_table().rst();
         page += "\n";
 

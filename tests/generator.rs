@@ -142,3 +142,24 @@ fn good_single_cell_is_written() {
     assert!(spice.contains("sg13_hv_pmos w=2u l=0.5u ng=2"));
     std::fs::remove_dir_all(&out).unwrap();
 }
+
+#[test]
+fn ramp_cells_are_written_with_their_ports() {
+    let out = scratch("ramp");
+    let result = gropa().args(["ramp", "--out"]).arg(&out).output().unwrap();
+    println!("ramp: {}", String::from_utf8_lossy(&result.stdout).trim());
+    assert!(result.status.success());
+    assert_eq!(files_under(&out), 6);
+    for (cell, ports) in [
+        ("amplifier", "INP INN OUT IBIAS PD PDB VDD VSS"),
+        ("bias", "IBIAS PD PDB VDD VSS"),
+    ] {
+        let spice = std::fs::read_to_string(out.join(format!("spice/{cell}.spice"))).unwrap();
+        assert!(spice.contains(&format!(".subckt {cell} {ports}\n")), "{cell}: ports");
+        let lef = std::fs::read_to_string(out.join(format!("lef/{cell}.lef"))).unwrap();
+        for port in ports.split(' ') {
+            assert!(lef.contains(&format!("PIN {port}")), "{cell}: no LEF pin {port}");
+        }
+    }
+    std::fs::remove_dir_all(&out).unwrap();
+}

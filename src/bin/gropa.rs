@@ -26,8 +26,9 @@ const USAGE: &str = "usage:
   gropa array --rows N --cols N --hole N --cs 1|2 [--unit UM] [--kit KIT] [--out DIR]
   gropa rppd --w UM --l UM [--segments N] [--kit KIT] [--out DIR]
   gropa mim --w UM --l UM [--kit KIT] [--out DIR]
-  gropa sizing [--offset-mv MV] [--rst FILE]
-  gropa array-report --run-dir DIR --run TEXT [--kit KIT] [--out FILE]";
+  gropa sizing [--offset-mv MV] [--offset-source TEXT] [--rst FILE]
+  gropa array-report --run-dir DIR --run TEXT [--kit KIT] [--out FILE]
+  gropa amp-report --values CSV --config TOML --run TEXT [--out FILE]";
 
 struct Options {
     command: String,
@@ -165,7 +166,11 @@ fn sizing(options: &Options) -> Result<()> {
     use gropa::sizing::{CmimModel, Study, DEFAULT_OFFSET_MV};
 
     // Refuse options that the study does not read
-    if let Some((key, _)) = options.values.iter().find(|(key, _)| key != "offset-mv" && key != "rst") {
+    if let Some((key, _)) = options
+        .values
+        .iter()
+        .find(|(key, _)| !["offset-mv", "offset-source", "rst"].contains(&key.as_str()))
+    {
         return Err(Error::parameter("sizing", "option", format!("unknown option --{key}")));
     }
 
@@ -173,7 +178,8 @@ fn sizing(options: &Options) -> Result<()> {
         Some(_) => options.number("offset-mv")?,
         None => DEFAULT_OFFSET_MV,
     };
-    let study = Study::run(&CmimModel::sg13g2(), offset_mv)?;
+    let mut study = Study::run(&CmimModel::sg13g2(), offset_mv)?;
+    study.offset_source = options.get("offset-source").map(str::to_string);
     print!("{}", study.text());
 
     if let Some(path) = options.get("rst") {
@@ -240,6 +246,58 @@ fn array_report(options: &Options) -> Result<()> {
     Ok(())
 }
 
+/// Rows of the amplifier and its bias in signoff/ramp_gen.toml, in the datasheet's order
+const AMPLIFIER_ROWS: [&str; 12] = [
+    "amp_gain",
+    "amp_gain_3v0",
+    "amp_out_low",
+    "amp_out_high",
+    "amp_ugf",
+    "amp_pm",
+    "amp_supply",
+    "amp_pd_current",
+    "amp_startup",
+    "amp_settle",
+    "amp_offset",
+    "amp_offset_mc",
+];
+
+fn amp_report(options: &Options) -> Result<()> {
+    if let Some((key, _)) = options
+        .values
+        .iter()
+        .find(|(key, _)| !["values", "config", "run", "out"].contains(&key.as_str()))
+    {
+        return Err(Error::parameter("amp-report", "option", format!("unknown option --{key}")));
+    }
+    let path = |key: &'static str| -> Result<String> {
+        let path = options
+            .get(key)
+            .ok_or_else(|| Error::parameter("amp-report", key, "missing"))?;
+        std::fs::read_to_string(path).map_err(|e| Error::Io {
+            path: path.to_string(),
+            message: e.to_string(),
+        })
+    };
+    let run = options
+        .get("run")
+        .filter(|text| !text.trim().is_empty())
+        .ok_or_else(|| Error::parameter("amp-report", "run", "missing"))?;
+    let rows = gropa::datasheet::read(&path("values")?, &path("config")?, &AMPLIFIER_ROWS)?;
+    let page = gropa::datasheet::rst(&rows, run);
+    match options.get("out") {
+        Some(out) => {
+            std::fs::write(out, page).map_err(|e| Error::Io {
+                path: out.to_string(),
+                message: e.to_string(),
+            })?;
+            println!("gropa: wrote {out}");
+        }
+        None => print!("{page}"),
+    }
+    Ok(())
+}
+
 fn main() -> ExitCode {
     let args: Vec<String> = std::env::args().skip(1).collect();
     let options = match Options::parse(&args) {
@@ -251,11 +309,11 @@ fn main() -> ExitCode {
     };
 
     // Run the commands that write no cells
-    if options.command == "sizing" || options.command == "array-report" {
-        let outcome = if options.command == "sizing" {
-            sizing(&options)
-        } else {
-            array_report(&options)
+    if ["sizing", "array-report", "amp-report"].contains(&options.command.as_str()) {
+        let outcome = match options.command.as_str() {
+            "sizing" => sizing(&options),
+            "array-report" => array_report(&options),
+            _ => amp_report(&options),
         };
         return match outcome {
             Ok(()) => ExitCode::SUCCESS,

@@ -107,3 +107,41 @@ impl RowBlock {
         Ok(self.cell)
     }
 }
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::primitives::guard_ring::RingedMos;
+    use crate::primitives::mos::Mos;
+
+    fn device(tech: &Tech) -> Cell {
+        RingedMos::build(tech, &Mos::new(tech, "sg13_hv_nmos", 1.0, 0.5, 2).unwrap()).unwrap().cell
+    }
+
+    #[test]
+    fn every_port_of_a_subcell_needs_a_net() {
+        let tech = Tech::load("ihp-sg13g2").unwrap();
+        let mut row = RowBlock::new("test_row");
+        assert!(row.add(device(&tech), &[("D", "A"), ("G", "B"), ("S", "VSS")]).is_err());
+        assert!(row.add(device(&tech), &[("D", "A"), ("G", "B"), ("S", "VSS"), ("B", "VSS"), ("Q", "C")]).is_err());
+    }
+
+    #[test]
+    fn a_row_is_routed_and_its_netlist_follows_the_ports() {
+        let tech = Tech::load("ihp-sg13g2").unwrap();
+        let mut row = RowBlock::new("test_row");
+        row.add(device(&tech), &[("D", "OUT"), ("G", "IN"), ("S", "VSS"), ("B", "VSS")]).unwrap();
+        row.add(device(&tech), &[("D", "VDD"), ("G", "OUT"), ("S", "VSS"), ("B", "VSS")]).unwrap();
+        let cell = row.finish(&tech, &["VSS"], &["IN", "OUT", "VDD", "VSS"]).unwrap();
+        assert_eq!(cell.netlist.ports, vec!["IN", "OUT", "VDD", "VSS"]);
+        assert_eq!(cell.netlist.elements.len(), 2);
+        assert_eq!(cell.pins.len(), 4);
+        let (b, origin) = (cell.bbox(), (0, 0));
+        assert_eq!((b.x0, b.y0), origin);
+
+        // a port that no pin joins fails
+        let mut row = RowBlock::new("test_row");
+        row.add(device(&tech), &[("D", "OUT"), ("G", "IN"), ("S", "VSS"), ("B", "VSS")]).unwrap();
+        assert!(row.finish(&tech, &["VSS"], &["IN", "OUT", "VDD", "VSS"]).is_err());
+    }
+}

@@ -8,7 +8,8 @@ written three ways: a SPICE subcircuit from the parameters, a GDS cell from the
 shapes (gds21) and a LEF abstract (lef21). LVS therefore compares two views
 that were drawn apart. The first block built from the primitives will be the
 charge-integral ramp generator of a single-slope column ADC
-([doc/ramp_gen.rst](doc/ramp_gen.rst)).
+([doc/ramp_gen.rst](doc/ramp_gen.rst)). Its amplifier and bias are built and
+signed off as cells ([doc/amplifier.rst](doc/amplifier.rst)).
 
 The crate uses gds21 0.2.0 and lef21 0.2.0, the versions that the registry
 serves. lef21 0.2.0 ends the MACRO line with a semicolon, which LEF does not
@@ -47,18 +48,31 @@ The capacitors of the ramp are sized in `src/sizing.rs`, from equations (5),
 [doc/sizing.rst](doc/sizing.rst); the array generator reads its unit size and
 counts from the same module.
 
+## Ramp cells
+
+The amplifier and the bias of the ramp are drawn in xschem under `design/`
+and generated from the primitives by `src/ramp/`, which places each cell's
+primitives in a row and routes every net on a Metal4 track with Metal3 risers
+(`src/route.rs`). `make schematics` netlists the xschem drawings into
+`build/schematic/`, which LVS holds the layouts to. The benches
+`benches/amp_*.sp` measure loop gain, DC gain, supply and power-down current,
+start-up and offset, and their rows are the project's own in
+`signoff/ramp_gen.toml`. After a sign-off run of the ramp, `make amp-report`
+writes the figures into `doc/amplifier_figures.rst`.
+
 ## Setting up and running
 
 You need the machine's EDA tools on PATH (ngspice, Magic, Netgen, KLayout),
 the IHP SG13G2 kit under `PDK_ROOT`, Rust, Python 3.12 from pyenv for
 KLayout-PEX, and the `signoff` command. From a fresh clone:
 
-    make         # builds the generator and writes build/gds, build/lef and build/spice
+    make         # builds the generator, build/gds, build/lef, build/spice and the schematic netlists
     make test    # cargo test, extraction, then signoff on the gallery and the ramp
 
 `make pex` creates `.venv/kpex` with klayout-pex 0.6.12 on first use and
-extracts every gallery cell into `build/pex/CELL.spice`, with each MIM unit left
-to its model. After a sign-off run of the gallery, `make array-report` writes
+extracts every cell, flattened, into `build/pex/CELL.spice`, with each MIM unit
+left to its model. You need xschem and the kit's xschem symbols for
+`make schematics`. After a sign-off run of the gallery, `make array-report` writes
 the arrays' extracted capacitances into `doc/sizing_layout.rst`. `make lock` copies the
 locked specification into `signoff/`; neither `make` nor `make test` runs it.
 `.ci/run` installs what the job needs and runs both commands.
@@ -70,6 +84,9 @@ You can also generate one cell:
     target/release/gropa array --rows 5 --cols 6 --hole 4 --cs 2 --out build
     target/release/gropa mirror --device sg13_hv_nmos --w 2 --l 4 --ref 1 --outputs 1,2 --out build
     target/release/gropa pair --device sg13_hv_pmos --w 4 --l 5 --units 4 --pattern cc --out build
+    target/release/gropa rppd --w 1 --l 10 --segments 4 --out build
+    target/release/gropa mim --w 20 --l 20 --out build
+    target/release/gropa ramp --out build
 
 ## Sign-off
 
@@ -82,7 +99,7 @@ line of its output is signed off.
 | Configuration | What it signs off |
 |---|---|
 | `signoff/primitives.toml` | The gallery: DRC, LVS, LEF, the KLayout extraction, the transmission-gate rows `tg_ron` and `tg_leak`, the ramp array's rows `array_ratio` and `array_ratio_mc` (stretch), the committed views, and the faults `ntap_ring_removed` and `cs_unit_dropped` |
-| `signoff/ramp_gen.toml` | The ramp generator, which has no schematic or layout yet, so it ends in `SIGNOFF OPEN` |
+| `signoff/ramp_gen.toml` | The ramp generator. Its amplifier, bias and capacitor array are signed off as cells, with the amplifier's own rows; the block has no schematic or layout yet, so the run ends in `SIGNOFF OPEN` |
 
 Every figure of the specification that is not met yet, and every cell and
 fault that is not built yet, is a row of `signoff/pending` with its reason.
@@ -92,7 +109,9 @@ fault that is not built yet, is a row of `signoff/pending` with its reason.
 
 | Folder | Contents |
 |---|---|
-| src/ | The library: technology, geometry, cells, writers, primitives, gallery |
+| src/ | The library: technology, geometry, cells, writers, primitives, gallery, routing, the ramp's cells |
+| design/ | xschem schematics of the ramp's cells |
+| scripts/ | KLayout Python that the flow runs |
 | benches/ | ngspice decks |
 | signoff/ | Configurations, the locked limits copies and the pending list |
 | lef/, spice/ | Committed views, held to the built ones by signoff |
