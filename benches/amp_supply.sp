@@ -26,14 +26,16 @@ let supply = @VVDD[dc]
 let lsb = 1 / 1024
 let supply_ua = 0
 let pd_ua = 0
+let skew_ua = 0
 
 * supply current with the amplifier on, refused unless the bias runs and OUT follows
 op
 let const.supply_ua = -i(VVDD) * 1e6
 let running_ua = i(VIBIAS) * 1e6
 let follower_v = v(OUT)
-if running_ua < 1
-  echo "error: the bias never starts, $&running_ua uA with PD low"
+* The bias sinks 9 uA to 13 uA at the corners, so under 4 uA it is dead or starved
+if running_ua < 4
+  echo "error: the bias never starts or is starved, $&running_ua uA with PD low"
   quit 1
 end
 if abs(follower_v - v(INP)) > 10m
@@ -47,11 +49,17 @@ alter VPDB dc = 0
 op
 let const.pd_ua = -i(VVDD) * 1e6
 
+* supply current with PD and PDB both low, which the block's logic passes through between states
+alter VPD dc = 0
+op
+let const.skew_ua = -i(VVDD) * 1e6
+
 * release PD and read the bias current and OUT at the end
 * Use Gear integration: the trapezoidal rule rings on the current of VIBIAS, which has capacitance
-* on both sides, by about 50 % from one step to the next at ff_cold. The step is capped at 5 ns.
+* on both sides, by about 50 % from one step to the next at ff_cold. The step is capped at 1 ns,
+* against start-up times of some 20 ns.
 option method=gear
-tran 1n 11u 0 5n
+tran 1n 11u 0 1n
 let pd_fraction = v(PD) / v(VDD)
 let bias_ua = i(VIBIAS) * 1e6
 let last = length(bias_ua) - 1
@@ -60,8 +68,8 @@ let final_v = v(OUT)[last]
 let vl = v(INP)[last]
 
 * refuse a bias that never starts or an output that does not reach VL
-if settled_ua < 1
-  echo "error: the bias never starts, $&settled_ua uA at the end"
+if settled_ua < 4
+  echo "error: the bias never starts or is starved, $&settled_ua uA at the end"
   quit 1
 end
 if abs(final_v - vl) > 10m
@@ -88,6 +96,7 @@ let settle_us = (out_s - edge_s) * 1e6
 if startup_us > 0 & settle_us > 0
   echo "supply_ua = $&const.supply_ua"
   echo "pd_ua = $&const.pd_ua"
+  echo "skew_ua = $&const.skew_ua"
   echo "startup_us = $&startup_us"
   echo "settle_us = $&settle_us"
 else

@@ -53,27 +53,32 @@ C {lab_pin.sym} 470 200 0 1 {name=l32 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} -100 200 0 0 {name=SU w=1u l=0.5u ng=2 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} -80 170 0 1 {name=l33 sig_type=std_logic lab=VP}
 C {lab_pin.sym} -120 200 0 0 {name=l34 sig_type=std_logic lab=SX}
-C {lab_pin.sym} -80 230 0 1 {name=l35 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} -80 230 0 1 {name=l35 sig_type=std_logic lab=SN}
 C {lab_pin.sym} -80 200 0 1 {name=l36 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} -100 400 0 0 {name=SUE w=1u l=0.5u ng=2 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} -80 370 0 1 {name=l37 sig_type=std_logic lab=SN}
+C {lab_pin.sym} -120 400 0 0 {name=l38 sig_type=std_logic lab=PDB}
+C {lab_pin.sym} -80 430 0 1 {name=l39 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} -80 400 0 1 {name=l40 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 200 400 0 0 {name=ND1 w=1u l=0.5u ng=2 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 220 370 0 1 {name=l37 sig_type=std_logic lab=VN}
-C {lab_pin.sym} 180 400 0 0 {name=l38 sig_type=std_logic lab=PD}
-C {lab_pin.sym} 220 430 0 1 {name=l39 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 220 400 0 1 {name=l40 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 220 370 0 1 {name=l41 sig_type=std_logic lab=VN}
+C {lab_pin.sym} 180 400 0 0 {name=l42 sig_type=std_logic lab=PD}
+C {lab_pin.sym} 220 430 0 1 {name=l43 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 220 400 0 1 {name=l44 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 450 400 0 0 {name=ND2 w=1u l=0.5u ng=2 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 470 370 0 1 {name=l41 sig_type=std_logic lab=SX}
-C {lab_pin.sym} 430 400 0 0 {name=l42 sig_type=std_logic lab=PD}
-C {lab_pin.sym} 470 430 0 1 {name=l43 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 470 400 0 1 {name=l44 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 470 370 0 1 {name=l45 sig_type=std_logic lab=SX}
+C {lab_pin.sym} 430 400 0 0 {name=l46 sig_type=std_logic lab=PD}
+C {lab_pin.sym} 470 430 0 1 {name=l47 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 470 400 0 1 {name=l48 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/rppd.sym} 20 320 0 0 {name=R1 w=0.5u l=9u model=rppd body=VSS spiceprefix=X b=0}
-C {lab_pin.sym} 20 290 0 0 {name=l45 sig_type=std_logic lab=RS}
-C {lab_pin.sym} 20 350 0 0 {name=l46 sig_type=std_logic lab=Q1}
+C {lab_pin.sym} 20 290 0 0 {name=l49 sig_type=std_logic lab=RS}
+C {lab_pin.sym} 20 350 0 0 {name=l50 sig_type=std_logic lab=Q1}
 C {sg13g2_pr/rppd.sym} 20 400 0 0 {name=R2 w=0.5u l=9u model=rppd body=VSS spiceprefix=X b=0}
-C {lab_pin.sym} 20 370 0 0 {name=l47 sig_type=std_logic lab=Q1}
-C {lab_pin.sym} 20 430 0 0 {name=l48 sig_type=std_logic lab=Q2}
+C {lab_pin.sym} 20 370 0 0 {name=l51 sig_type=std_logic lab=Q1}
+C {lab_pin.sym} 20 430 0 0 {name=l52 sig_type=std_logic lab=Q2}
 C {sg13g2_pr/rppd.sym} 20 480 0 0 {name=R3 w=0.5u l=9u model=rppd body=VSS spiceprefix=X b=0}
-C {lab_pin.sym} 20 450 0 0 {name=l49 sig_type=std_logic lab=Q2}
-C {lab_pin.sym} 20 510 0 0 {name=l50 sig_type=std_logic lab=Q3}
+C {lab_pin.sym} 20 450 0 0 {name=l53 sig_type=std_logic lab=Q2}
+C {lab_pin.sym} 20 510 0 0 {name=l54 sig_type=std_logic lab=Q3}
 C {sg13g2_pr/rppd.sym} 20 560 0 0 {name=R4 w=0.5u l=9u model=rppd body=VSS spiceprefix=X b=0}
-C {lab_pin.sym} 20 530 0 0 {name=l51 sig_type=std_logic lab=Q3}
-C {lab_pin.sym} 20 590 0 0 {name=l52 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 20 530 0 0 {name=l55 sig_type=std_logic lab=Q3}
+C {lab_pin.sym} 20 590 0 0 {name=l56 sig_type=std_logic lab=VSS}

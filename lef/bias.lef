@@ -3,7 +3,7 @@ MACRO bias
     CLASS BLOCK  ;
     FOREIGN bias 0 0 ;
     ORIGIN 0 0 ;
-    SIZE 125.64 BY 22.32 ;
+    SIZE 131.58 BY 23.32 ;
     PIN IBIAS 
         DIRECTION INOUT ; 
         PORT 
@@ -44,24 +44,28 @@ MACRO bias
     OBS 
         LAYER Metal2 ;
             RECT 104.35 3.63 104.65 4.13 ; 
-            RECT 106.39 3.63 106.69 4.13 ; 
-            RECT 4.03 5.01 4.33 5.51 ; 
+            RECT 106.59 3.63 106.89 4.13 ; 
+            RECT 4.57 5.01 4.87 5.51 ; 
             RECT 111.1 4.8 111.4 5.3 ; 
             RECT 117.04 4.8 117.34 5.3 ; 
             RECT 122.98 4.8 123.28 5.3 ; 
-            RECT 4.84 4.57 5.14 5.07 ; 
+            RECT 128.92 4.8 129.22 5.3 ; 
+            RECT 4.04 4.57 4.34 5.07 ; 
             RECT 4.84 3.69 5.14 4.19 ; 
             RECT 111.63 4.36 111.93 4.86 ; 
-            RECT 110.83 3.48 111.13 3.98 ; 
+            RECT 112.45 3.48 112.75 3.98 ; 
             RECT 117.57 4.36 117.87 4.86 ; 
             RECT 116.77 3.48 117.07 3.98 ; 
             RECT 123.51 4.36 123.81 4.86 ; 
             RECT 122.71 3.48 123.01 3.98 ; 
+            RECT 129.45 4.36 129.75 4.86 ; 
+            RECT 128.65 3.48 128.95 3.98 ; 
             RECT 5.8 2.94 6.1 3.44 ; 
             RECT 109.87 2.73 110.17 3.23 ; 
             RECT 115.81 2.73 116.11 3.23 ; 
             RECT 121.75 2.73 122.05 3.23 ; 
-            RECT 103.47 2.73 103.77 3.23 ; 
+            RECT 127.69 2.73 127.99 3.23 ; 
+            RECT 107.125 2.73 107.425 3.23 ; 
             RECT 19.75 3.78 20.05 4.28 ; 
             RECT 20.3 2.94 20.6 3.44 ; 
             RECT 81.48 8.25 81.78 8.75 ; 
@@ -81,24 +85,28 @@ MACRO bias
             RECT 53.16 9.12 77.26 9.4 ; 
         LAYER Metal3 ;
             RECT 104.35 3.73 104.65 22.32 ; 
-            RECT 106.39 1 106.69 4.03 ; 
-            RECT 4.03 5.11 4.33 17.32 ; 
+            RECT 106.59 1 106.89 4.03 ; 
+            RECT 4.57 5.11 4.87 17.32 ; 
             RECT 111.1 4.9 111.4 19.32 ; 
-            RECT 117.04 4.9 117.34 20.32 ; 
+            RECT 117.04 4.9 117.34 17.32 ; 
             RECT 122.98 4.9 123.28 20.32 ; 
-            RECT 4.84 4.67 5.14 16.32 ; 
+            RECT 128.92 4.9 129.22 20.32 ; 
+            RECT 4.04 4.67 4.34 16.32 ; 
             RECT 4.84 0 5.14 4.09 ; 
             RECT 111.63 4.46 111.93 16.32 ; 
-            RECT 110.83 1 111.13 3.88 ; 
-            RECT 117.57 4.46 117.87 18.32 ; 
+            RECT 112.45 3.58 112.75 23.32 ; 
+            RECT 117.57 4.46 117.87 23.32 ; 
             RECT 116.77 1 117.07 3.88 ; 
-            RECT 123.51 4.46 123.81 19.32 ; 
+            RECT 123.51 4.46 123.81 18.32 ; 
             RECT 122.71 1 123.01 3.88 ; 
+            RECT 129.45 4.46 129.75 19.32 ; 
+            RECT 128.65 1 128.95 3.88 ; 
             RECT 5.8 0 6.1 3.34 ; 
             RECT 109.87 1 110.17 3.13 ; 
             RECT 115.81 1 116.11 3.13 ; 
             RECT 121.75 1 122.05 3.13 ; 
-            RECT 103.47 1 103.77 3.13 ; 
+            RECT 127.69 1 127.99 3.13 ; 
+            RECT 107.125 1 107.425 3.13 ; 
             RECT 19.75 0 20.05 4.18 ; 
             RECT 23.79 6.98 24.09 16.32 ; 
             RECT 23.24 6.49 23.54 18.32 ; 
@@ -112,20 +120,21 @@ MACRO bias
             RECT 101.07 1 101.37 3.13 ; 
             RECT 27.5 0 27.8 3.34 ; 
             RECT 76.89 1 77.19 4.12 ; 
-            RECT 72.485 9.11 72.785 18.32 ; 
+            RECT 73.97 9.11 74.27 18.32 ; 
             RECT 65.06 8.13 65.36 21.32 ; 
             RECT 76.96 8.62 77.26 19.32 ; 
             RECT 77.85 1 78.15 3.13 ; 
         LAYER Metal4 ;
             RECT 0 21.02 65.36 21.32 ; 
-            RECT 0 20.02 123.28 20.32 ; 
-            RECT 0 17.02 4.33 17.32 ; 
+            RECT 0 20.02 129.22 20.32 ; 
+            RECT 0 17.02 117.34 17.32 ; 
             RECT 97.555 22.02 104.65 22.32 ; 
-            RECT 47.9 19.02 123.81 19.32 ; 
+            RECT 112.45 23.02 117.87 23.32 ; 
+            RECT 47.9 19.02 129.75 19.32 ; 
             RECT 0 0 28.76 0.3 ; 
-            RECT 23.24 18.02 117.87 18.32 ; 
-            RECT 4.84 16.02 111.93 16.32 ; 
-            RECT 0 1 123.01 1.3 ; 
+            RECT 23.24 18.02 123.81 18.32 ; 
+            RECT 4.04 16.02 111.93 16.32 ; 
+            RECT 0 1 128.95 1.3 ; 
         LAYER Metal1 ;
             RECT 3.22 3.81 5.14 4.07 ; 
             RECT 3.22 4.69 5.14 4.95 ; 
@@ -241,6 +250,16 @@ MACRO bias
             RECT 121.75 5.83 125.59 6.09 ; 
             RECT 121.75 3.11 122.01 5.83 ; 
             RECT 125.33 3.11 125.59 5.83 ; 
+            RECT 128.65 3.6 130.57 3.86 ; 
+            RECT 128.65 4.48 130.57 4.74 ; 
+            RECT 128.92 4.92 130.3 5.18 ; 
+            RECT 128.65 3.6 128.81 4.3 ; 
+            RECT 129.53 4.04 129.69 4.74 ; 
+            RECT 130.41 3.6 130.57 4.3 ; 
+            RECT 127.69 2.85 131.53 3.11 ; 
+            RECT 127.69 5.83 131.53 6.09 ; 
+            RECT 127.69 3.11 127.95 5.83 ; 
+            RECT 131.27 3.11 131.53 5.83 ; 
     END 
 END bias 
 END LIBRARY 

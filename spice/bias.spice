@@ -62,7 +62,8 @@ X3 SX PD VDD VDD pmos_hv_w0p3_l20_f1_ring
 X4 VN IBIAS SX VSS VSS mirror_nmos_w4_l2_r1_o2x1
 X5 VP VN RS VSS nmos_hv_w32_l2_f8_ring
 X6 RS VSS VSS rppd_w0p5_l9_s4
-X7 VP SX VSS VSS nmos_hv_w1_l0p5_f2_ring
-X8 VN PD VSS VSS nmos_hv_w1_l0p5_f2_ring
-X9 SX PD VSS VSS nmos_hv_w1_l0p5_f2_ring
+X7 VP SX SN VSS nmos_hv_w1_l0p5_f2_ring
+X8 SN PDB VSS VSS nmos_hv_w1_l0p5_f2_ring
+X9 VN PD VSS VSS nmos_hv_w1_l0p5_f2_ring
+X10 SX PD VSS VSS nmos_hv_w1_l0p5_f2_ring
 .ends bias

@@ -85,6 +85,7 @@ pub fn read(values_csv: &str, config: &str, names: &[&str]) -> Result<Vec<Row>> 
         let block = config
             .split("[[spec]]")
             .skip(1)
+            .map(|block| block.split("\n[[").next().unwrap_or(block))
             .find(|block| block.lines().any(|line| line.trim() == format!("name = \"{name}\"")))
             .ok_or_else(|| refuse("configuration", format!("no [[spec]] row {name}")))?;
         let value_of = |key: &str| -> Option<String> {
@@ -195,7 +196,8 @@ mod tests {
     use super::*;
 
     const CONFIG: &str = "[[spec]]\nname = \"gain\"\nfigure = \"a.g\"\nmin = 70\nunit = \"dB\"\n\n\
-        [[spec]]\nname = \"offset\"\nmin = -0.5\nmax = 0.5\nunit = \"mV\"\nabout = \"offset\"\n";
+        [[spec]]\nname = \"offset\"\nmin = -0.5\nmax = 0.5\nunit = \"mV\"\nabout = \"offset\"\n\n\
+        [[fault]]\nname = \"late\"\nmax = 3\n";
 
     fn csv(lines: &[&str]) -> String {
         let mut text = "row,where,value,unit,netlist\n".to_string();
@@ -241,6 +243,13 @@ mod tests {
         let page = rst(&rows, "signoff test");
         println!("{page}");
         assert!(page.contains("ff_cold") && page.contains("signoff test"));
+    }
+
+    #[test]
+    fn a_row_takes_no_limit_from_the_table_after_it() {
+        let config = "[[spec]]\nname = \"gain\"\nmin = 70\n\n[[fault]]\nname = \"late\"\nmax = 3\n";
+        let rows = read(&csv(&["gain,tt,80,dB,layout"]), config, &["gain"]).unwrap();
+        assert_eq!((rows[0].min, rows[0].max), (Some(70.0), None));
     }
 
     #[test]

@@ -30,6 +30,7 @@ const UGF_MIN_MHZ: f64 = 20.0;
 const PM_MIN_DEG: f64 = 60.0;
 const SUPPLY_MAX_UA: f64 = 250.0;
 const PD_MAX_UA: f64 = 1.0;
+const SKEW_MAX_UA: f64 = 1.0;
 const STARTUP_MAX_US: f64 = 1.0;
 const OFFSET_MAX_MV: f64 = 0.5;
 
@@ -47,7 +48,7 @@ fn figures_of(bench: &str) -> &'static [&'static str] {
             "out_low_v",
             "out_high_v",
         ],
-        SUPPLY => &["supply_ua", "pd_ua", "startup_us", "settle_us"],
+        SUPPLY => &["supply_ua", "pd_ua", "skew_ua", "startup_us", "settle_us"],
         OFFSET => &["offset_mv"],
         _ => panic!("unknown bench {bench}"),
     }
@@ -421,6 +422,16 @@ fn supply_just_over_its_limit() {
 }
 
 #[test]
+fn skew_current_just_over_its_limit() {
+    let stub = "tests/cases/amp_stub_skew_leak.spice";
+    let run = passing("skew-leak", SUPPLY, stub, BIAS);
+    let expected = amplifier_parameters(stub)["iskew"] * 1e6;
+    assert_close(run.figure("skew_ua"), expected, 1e-3, "skew_ua");
+    assert!(run.figure("pd_ua").abs() < 1e-3, "the skew current leaks into pd_ua");
+    assert_just_past("skew-leak", run.figure("skew_ua"), SKEW_MAX_UA, false);
+}
+
+#[test]
 fn pd_current_just_over_its_limit() {
     let stub = "tests/cases/amp_stub_pd_leak.spice";
     let run = passing("pd-leak", SUPPLY, stub, BIAS);
@@ -515,6 +526,13 @@ fn dead_bias_fails() {
 }
 
 #[test]
+fn starved_bias_fails() {
+    let bias = "tests/cases/amp_stub_bias_starved.spice";
+    let run = simulate("starved-bias", SUPPLY, None, TWO_POLE, bias);
+    assert_refused("starved-bias", &run, figures_of(SUPPLY), "error: the bias never starts or is starved");
+}
+
+#[test]
 fn bias_that_never_leaves_power_down_fails() {
     let bias = "tests/cases/amp_stub_bias_stuck.spice";
     let run = simulate("stuck-bias", SUPPLY, None, TWO_POLE, bias);
@@ -522,7 +540,7 @@ fn bias_that_never_leaves_power_down_fails() {
         "stuck-bias",
         &run,
         figures_of(SUPPLY),
-        "error: the bias never starts, ",
+        "error: the bias never starts or is starved, ",
     );
     assert!(run.log.contains("uA at the end"), "refused before the transient:\n{}", run.log);
 }

@@ -250,16 +250,16 @@ fn array_report(options: &Options) -> Result<()> {
 const AMPLIFIER_ROWS: [&str; 12] = [
     "amp_gain",
     "amp_gain_3v0",
-    "amp_out_low",
-    "amp_out_high",
     "amp_ugf",
     "amp_pm",
     "amp_supply",
     "amp_pd_current",
+    "amp_skew_current",
     "amp_startup",
     "amp_settle",
     "amp_offset",
     "amp_offset_mc",
+    "amp_offset_mc200",
 ];
 
 fn amp_report(options: &Options) -> Result<()> {

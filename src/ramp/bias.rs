@@ -44,8 +44,10 @@ pub fn build(tech: &Tech) -> Result<Cell> {
     let resistor = Resistor::new(tech, 0.5, 9.0, 4)?;
     row.add(resistor.build(tech)?.cell, &[("A", "RS"), ("B", "VSS"), ("SUB", "VSS")])?;
 
-    // Start-up pull-down of VP, and the power-down pull-downs of VN and SX
-    row.add(ringed("sg13_hv_nmos", 1.0, 0.5, 2)?, &[("D", "VP"), ("G", "SX"), ("S", "VSS"), ("B", "VSS")])?;
+    // Start-up pull-down of VP, enabled by PDB so that it never fights the pull-up while PD and
+    // PDB are both low, then the power-down pull-downs of VN and SX
+    row.add(ringed("sg13_hv_nmos", 1.0, 0.5, 2)?, &[("D", "VP"), ("G", "SX"), ("S", "SN"), ("B", "VSS")])?;
+    row.add(ringed("sg13_hv_nmos", 1.0, 0.5, 2)?, &[("D", "SN"), ("G", "PDB"), ("S", "VSS"), ("B", "VSS")])?;
     row.add(ringed("sg13_hv_nmos", 1.0, 0.5, 2)?, &[("D", "VN"), ("G", "PD"), ("S", "VSS"), ("B", "VSS")])?;
     row.add(ringed("sg13_hv_nmos", 1.0, 0.5, 2)?, &[("D", "SX"), ("G", "PD"), ("S", "VSS"), ("B", "VSS")])?;
 

@@ -2,7 +2,7 @@
 
 .subckt amp_stub INP INN OUT IBIAS PD PDB VDD VSS
 + gm1=100u r1=1meg c1=50p gm2=0.24 r2=400 cin=0.5p vos=0
-+ gain_low=1 gain_high=1 level=1.5 swing=1k iamp=200u ipd=0
++ gain_low=1 gain_high=1 level=1.5 swing=1k iamp=200u ipd=0 iskew=0
 
 * bias diode, 1 V at the 10 uA of the bias stub
 RDIODE VDD IBIAS 100k
@@ -22,4 +22,7 @@ R2 OUT VSS {r2}
 * supply current in proportion to the bias, and the leakage in power-down
 BSUPPLY VDD VSS I = {iamp} * v(ON)
 IPD VDD VSS {ipd}
+
+* current that flows only while PD and PDB are both low
+BSKEW VDD VSS I = {iskew} * (1 - v(PD) / v(VDD)) * (1 - v(PDB) / v(VDD))
 .ends amp_stub
