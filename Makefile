@@ -48,19 +48,20 @@ $(KPEX):
 	$(PYTHON312) -m venv $(VENV)
 	$(VENV)/bin/pip install --quiet klayout-pex==$(KPEX_VERSION)
 
-# Extract each cell in KLayout with the 2.5D engine, from a flattened copy of its GDS.
+# Extract each cell in KLayout with the 2.5D engine, from the flat GDS that the generator writes.
 # MIM units stay devices, so the capacitance between their plates is the model's alone.
 # A hierarchical extraction puts the coupling to a subcell's inner nets on loose nodes of the
 # top cell, which float at DC, and orders a shared subcell's pins afresh for each top cell,
-# so two netlists in one deck disagree; the flat netlist has neither fault.
+# so two netlists in one deck disagree; the flat netlist has neither fault. The generator's
+# flat GDS keeps one order of shapes, so the devices, and with them the Monte Carlo draws
+# that each device gets, come out in the same order in every run.
 pex: views $(KPEX)
-	@mkdir -p $(BUILD)/pex/flat
+	@mkdir -p $(BUILD)/pex
 	@set -e; for gds in $(BUILD)/gds/*.gds; do \
 	  cell=$$(basename $$gds .gds); \
 	  echo "pex: $$cell"; \
-	  $(VENV)/bin/python scripts/flatten_gds.py $$gds $$cell $(BUILD)/pex/flat/$$cell.gds > /dev/null; \
 	  $(KPEX) extract --pdk ihp-sg13g2 --2.5D --mode CC --threads 1 --blackbox True \
-	    --gds $(BUILD)/pex/flat/$$cell.gds --schematic $(BUILD)/spice/$$cell.spice \
+	    --gds $(BUILD)/flat/$$cell.gds --schematic $(BUILD)/spice/$$cell.spice \
 	    --out-dir $(BUILD)/pex/run/$$cell --out-netlist $(BUILD)/pex/$$cell.spice \
 	    > $(BUILD)/pex/$$cell.log 2>&1 || { tail -20 $(BUILD)/pex/$$cell.log; exit 1; }; \
 	done

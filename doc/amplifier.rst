@@ -32,12 +32,14 @@ MSP    hv PMOS     1 / 0.5               2         off        pulls IBIAS to VDD
 MSN    hv NMOS     1 / 0.5               2         off        pulls the first stage's output low
 =====  ==========  ====================  ========  =========  ======================
 
-The pair and the load set the offset. Each pair device is 225 um2, which gives
-4.5 mV um / 15 um = 0.30 mV of threshold mismatch. The load runs at a low
-gm/Id with a long channel, so its 0.48 mV of threshold mismatch enters the input
-at about half (gm of 112 uS against the pair's 208 uS at tt). M6 runs at the same current density as M3 and M4, so the first
-stage's output sits at the load's gate voltage and the systematic offset stays
-under 0.1 mV at every corner.
+The pair and the load set the offset. Each pair device is 225 um2, so the kit's
+4.5 mV um gives 0.30 mV a device and 0.42 mV between the two. The load runs at a
+low gm/Id with a long channel, and its 0.67 mV between M3 and M4 enters the
+input at 0.54 of its value (gm of 112 uS against the pair's 208 uS at tt),
+where the plan asks for under 0.4, so 0.36 mV. Together that is 0.56 mV sigma,
+which the Monte Carlo runs below confirm. M6 runs at the same current density
+as M3 and M4, so the first stage's output sits at the load's gate voltage and
+the systematic offset stays under 0.1 mV at every corner.
 
 The current is split 28.5 uA in the first stage and 124 uA in the second at tt,
 where the plan gives about 20 uA and 180 uA. The first stage needs the larger share
@@ -51,7 +53,9 @@ Power-down
 
 PD and PDB both come from the block's logic. With PD high, MSP pulls IBIAS to
 VDD, which turns off M5 and M7, and MSN pulls the first stage's output to VSS,
-which turns off M6. OUT is not driven by the amplifier in power-down; the block
+which turns off M6. While the logic switches, PD and PDB may both be low for a
+moment; the bias's start-up path is enabled by PDB, so in that state nothing
+fights and both cells draw only leakage. OUT is not driven by the amplifier in power-down; the block
 pulls it to VSS through its own NMOS.
 
 Bias
@@ -67,7 +71,8 @@ The start-up branch is a weak PMOS (0.3 um / 20 um) that pulls node SX high,
 against an NMOS of N1's size that mirrors the core's current. While the core is
 off, SX is high and an NMOS pulls the PMOS gates down, which starts the core.
 Once the core runs, SX falls under 50 mV (28 mV at tt) and the start-up NMOS
-is off, while the weak PMOS draws 1.5 uA. In
+is off, while the weak PMOS draws 1.5 uA. A second NMOS, gated by PDB, is in
+series with the start-up NMOS. In
 power-down PMOS and NMOS switches pull the PMOS gates to VDD and the NMOS gates
 and SX to VSS, and the weak PMOS is off, so the core is in its zero-current
 state and draws only leakage.
@@ -88,11 +93,16 @@ capacitor array of 11,017 um2 that is already over the block's stretch area of
 15,000 um2. The row leaves most of the area under the tall input pair unused,
 so a second row is the first step to a smaller cell.
 
-The layouts are extracted flat. A hierarchical KLayout-PEX netlist puts the
-coupling to a subcell's inner nets on loose nodes of the top cell, which float
-at DC and kept the bias from starting in the supply bench, and it orders a
-shared subcell's pins afresh for each top cell, so the amplifier's and the
-bias's netlists disagreed in one deck.
+The layouts are extracted flat, from a GDS that the generator writes with
+every subcell's shapes copied into the top cell. A hierarchical KLayout-PEX
+netlist puts the coupling to a subcell's inner nets on loose nodes of the top
+cell, which float at DC and kept the bias from starting in the supply bench,
+and it orders a shared subcell's pins afresh for each top cell, so the
+amplifier's and the bias's netlists disagreed in one deck. A GDS flattened by
+KLayout came out with its shapes in another order on every run, and so did the
+extracted devices, which moved the Monte Carlo draws from device to device
+between runs (0.48 mV against 0.51 mV of offset sigma over the same 40 seeds).
+The generator's flat GDS is the same on every run.
 
 Benches
 -------
@@ -109,17 +119,21 @@ amp_loop      Loop gain in the integrate phase: the extracted capacitor array (C
               frequency and the phase margin.
 amp_gain      Open-loop DC gain with OUT held at 0.8, 1.0, 1.5, 2.0 and 2.2 V by a level shift and a
               large inductor, and the least of the five.
-amp_supply    Current from VDD with the amplifier as a follower at VL, the same with PD high,
-              and a transient from power-down: the bias's start-up (the last time its current
-              is below half its final value) and OUT's settling to 1 LSB.
-amp_offset    OUT - INP of the follower at VL, at the corners and over 40 Monte Carlo samples.
+amp_supply    Current from VDD with the amplifier as a follower at VL, the same with PD high
+              and with PD and PDB both low, and a transient from power-down: the bias's
+              start-up (the last time its current is below half its final value) and OUT's
+              settling to 1 LSB. A bias under 4 uA is refused.
+amp_offset    OUT - INP of the follower at VL, at the corners and over 40 and 200 Monte Carlo
+              samples.
 ============  ==========================================================================
 
 The loop's rows are run with cload at 5.2 pF, the plan's load for the bandwidth
-target. The gain, output range and offset rows are run at the corners' supply,
-and the gain and the output range also at 3.0 V. The supply bench uses Gear
-integration: with the trapezoidal rule the current in the bias line rang by
-about half its value from one step to the next at ff_cold.
+target. The gain and offset rows are run at the corners' supply, and the gain
+also at 3.0 V. The gain bench refuses a level that OUT misses by 10 mV, so the
+gain row at 3.0 V also holds the output range of 0.8 V to 2.2 V. The supply
+bench uses Gear integration with a 1 ns step: with the trapezoidal rule the
+current in the bias line rang by about half its value from one step to the
+next at ff_cold.
 
 The bench's measurements are tested on behavioural stubs in
 ``tests/amplifier_bench.rs``. The phase margin and unity-gain frequency of Tian's
@@ -130,9 +144,13 @@ Figures
 -------
 
 The figures below are from the extracted netlists at the six corners of the
-lock. Every target of the plan is met at every corner. The random offset of
-0.49 mV sigma replaces the 0.8 mV target in the capacitor sizing study
-(``doc/sizing.rst``), so no auto-zero is needed, and the loop is fast enough
-with the pair's capacitance on the summing node.
+lock. Every target of the plan is met at every corner. A sigma taken from 40
+samples is uncertain by about 11 %, so the offset is also taken over 200
+samples. The capacitor sizing study (``doc/sizing.rst``) uses the 95 % upper
+bound of that figure in place of the 0.8 mV target. No auto-zero is needed,
+and the loop is fast enough with the pair's capacitance on the summing node.
+The loop's bandwidth falls as the load on OUT grows, so the block's own load
+beyond the plan's 5.2 pF must stay under about 1.3 pF (``doc/design_review.rst``,
+row 37).
 
 .. include:: amplifier_figures.rst

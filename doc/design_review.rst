@@ -26,8 +26,9 @@ Review of the plan
      - Offset targets of 0.8 mV sigma and 0.5 mV systematic, a pair of about
        150 um2 a device with a long low-gm NMOS load, auto-zero in reset as
        the fallback, and the offset in the swing budget.
-     - Amplifier offset bench over 40 samples and the swing_mc row
-       (amplifier issue, not yet run); the offset term of the study is in
+     - The amplifier's offset rows over 40 and 200 samples on its extracted
+       netlist (``doc/amplifier.rst``) and the swing_mc row (not yet run);
+       the offset term of the study is in
        ``doc/sizing.rst``, which shows variant B within 2 % at 3 sigma up to
        1.56 mV of offset sigma.
    * - 2
@@ -372,3 +373,97 @@ Not checked in that review: an extraction by KLayout-PEX, etch bias, gradient
 data, the amplifier's offset, the parasitics of S3 and S4, and the 0.81 um and
 0.9 um clearances of Via4 and TopVia1 to the MIMs, which the kit's KLayout deck
 does not hold (the test ``vias_keep_clear_of_every_mim`` checks them).
+
+Review of the amplifier and bias
+--------------------------------
+
+The amplifier and its bias (``doc/amplifier.rst``) were read against the plan
+and the specification alone, with the schematic netlists, the four benches and
+the figures of a sign-off run. The review ran small ngspice decks on the
+schematic netlists with an ideal Ci of 7.16 pF and Cs of 28 fF. Rows 33 to 39
+are its findings; the figures after "now" are from the run named in
+``doc/amplifier_figures.rst``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 33
+     - The random offset was understated. 200 mismatch seeds gave 0.62 mV
+       sigma on the schematic, and groups of 40 of them gave 0.52 mV to
+       0.77 mV, so the 0.49 mV of one 40-sample run was a low draw. The pair's
+       term is 0.42 mV and the load's 0.36 mV (gm3/gm1 of 0.54, where the plan
+       wants under 0.4). At 0.62 mV, with the plan's other budgets and the
+       measured systematic offset, 4 sigma of swing error is 2.03 %.
+     - serious
+     - The offset is now also taken over 200 samples (0.58 mV on the
+       extracted netlist), and the sizing study uses the 95 % upper bound of
+       that figure, 0.63 mV, in place of the 0.8 mV target. The description
+       is corrected. Auto-zero in reset stays the fallback if the block's
+       swing_mc row fails.
+     - The row amp_offset_mc200; the swing_mc row on the extracted block
+       (not yet run).
+   * - 34
+     - With PD and PDB both low, the start-up NMOS fought the PMOS switch
+       that holds VP high: 137 uA at tt and 221 uA at ff_cold, with the
+       amplifier off. A PDB that lags PD delays the wake by the lag.
+     - minor
+     - An NMOS gated by PDB in series with the start-up NMOS. Now 2.6 pA to
+       0.73 nA in that state at the six corners.
+     - The row amp_skew_current, and its stub test.
+   * - 35
+     - The supply bench refused only a bias under 1 uA, so a bias settling
+       at a fifth of its 9 uA to 13 uA passed, and the start-up was timed
+       against it.
+     - minor
+     - The bench refuses under 4 uA at its operating point and at the end of
+       its transient.
+     - The test ``starved_bias_fails``.
+   * - 36
+     - The rows amp_out_low and amp_out_high echoed the levels that the gain
+       bench sets, and the bench already refuses a level missed by 10 mV, so
+       neither could fail on its own.
+     - minor
+     - Both rows are dropped. The output range is held by amp_gain_3v0,
+       whose bench refuses a clipped output.
+     - The test with an output clipping at 2.15 V.
+   * - 37
+     - The zero of the nulling resistor sits near 11 MHz, below the loop's
+       crossing, so the bandwidth follows the load on OUT: 26.6 MHz at 4 pF
+       and 17.5 MHz at 10 pF at ss_hot. The extracted 22.3 MHz leaves about
+       1.3 pF for the block's own load on OUT. A 1 LSB step overshoots by
+       14 % to 30 %, and 45 ns after the edge it is within 1.7 % of a step.
+     - minor
+     - None in this change. The bench uses the plan's 5.2 pF.
+     - The staircase bench on the extracted block (not yet run).
+   * - 38
+     - amp_settle and amp_startup close the follower with an ideal source,
+       where the ramp closes it through the reset switch and Ci, and the 5 ns
+       step was coarse against start-up times of 11 ns to 63 ns.
+     - minor
+     - The step is now 1 ns. The wake through the reset switch is the
+       block's wakeup bench.
+     - The wakeup bench (not yet run).
+   * - 39
+     - The amplifier and bias draw 228.8 uA at ff_hot, which leaves 21 uA of
+       the block's 250 uA stretch for the clock generator and the switch
+       drivers, and with the array the area is already 26,438 um2 against
+       15,000 um2.
+     - minor (stretch)
+     - None in this change; the power and area rows of the block hold it.
+     - The staircase bench's active current and the block's area row (not
+       yet run).
+
+Checked and found sound in that review: the loop in the integrate, sample and
+reset phases with OUT at 1.0 V, 1.5 V and 2.0 V (23.8 MHz to 39.9 MHz, 70.7 to
+79.4 degrees, 17 dB to 22 dB of gain margin), the gain over 0.8 V to 2.2 V, the
+systematic offset from 3.0 V to 3.6 V and over the output range, the bias's
+start from its zero-current state at every corner and on supply ramps from
+10 ns to 2 ms, and power-down with PD and PDB both high. Not checked: the
+extracted netlists, supply rejection and substrate coupling, Monte Carlo of the
+loop and of the start-up, and the block's benches.

@@ -361,7 +361,7 @@ parameters, and ``tests/resistor_model.rs`` runs the committed netlists in
 ngspice at tt and 27 C.
 
 ===================  ========  ===========  ===========  ==========  ===========
-Cell                 Segments  Per segment  By hand      ngspice     Area, um2
+Cell                 Segments  Per segment  Formula      ngspice     Area, um2
 ===================  ========  ===========  ===========  ==========  ===========
 rppd_w0p5_l5_s2      2         2679.1       5358.1       5358.2      23.47
 rppd_w1_l10_s5       5         2639.2       13195.8      13195.9     96.42
@@ -378,9 +378,13 @@ does the KLayout extraction in ``build/pex``.
 The rppd model holds the capacitance of each body to its bulk (0.58 fF for a
 0.5 um by 5 um segment in ngspice), and KLayout-PEX leaves that to the model.
 Magic puts the same capacitance on a floating node of each body and counts it
-as wiring, so the KLayout netlist holds under half of Magic's wiring and the
-pex check refuses it. The two resistors are therefore signed off on Magic's
-netlist (``extracted = ""`` in ``signoff/primitives.toml``).
+as wiring, so the KLayout netlist holds under half of Magic's wiring and
+signoff's pex check refuses it. The two resistors therefore stay open in
+``signoff/pending`` on rows marked as a fault of the tool, and the gallery's
+run ends in SIGNOFF OPEN. In their place the test
+``klayout_netlists_keep_every_segment_as_the_model_draws_it`` checks that the
+KLayout netlist of each resistor holds one rppd a segment at the drawn w and l,
+so that the body capacitance is the model's.
 
 MIM capacitor
 -------------
@@ -390,19 +394,23 @@ exactly and reaches the top plate through an array of 0.42 um Vmim cuts at
 0.42 um space, 0.42 um inside the plate edge (TV1.d, which is stricter there
 than MIM.d). The Metal5 bottom plate encloses the MIM by 0.6 um (MIM.c) and
 runs on 1.2 um to the left as a tab. Two columns of Via4 take the tab down to
-Metal4, at least 0.81 um from the MIM. The least w and l are 1.64 um, so that
+Metal4, at least 0.81 um from the MIM. On the right a TopMetal1 strip takes the
+top plate past the bottom plate to a 1.2 um island of Metal5 and Metal4,
+0.6 um from the plate, through one TopVia1 and a 3 x 3 array of Via4 (a larger
+array needs the wider space of V4.b1). The least w and l are 1.64 um, so that
 the TopMetal1 over the plate meets TM1.a, and the area may not exceed
 5625 um2 (MIM.g). The netlist holds one cap_cmim with the top plate first.
 
 =====  =================================================================
 Pin    Where
 =====  =================================================================
-TOP    TopMetal1 over the whole plate
-BOT    Metal5 plate with its tab, and Metal4 under the tab
+TOP    Metal4 island on the right, and TopMetal1 over the whole plate
+BOT    Metal4 under the tab on the left, and the Metal5 plate with its tab
 =====  =================================================================
 
-A larger cell can reach TOP anywhere on TopMetal1 and BOT on Metal5 or, from
-below, on the Metal4 of the tab. The model capacitance at tt is 1.5 fF/um2 of
+A larger cell can reach both plates from below on Metal4, or TOP on TopMetal1
+and BOT on Metal5. The Metal4 pins come first, so a router that takes the first
+pin of a name it can reach uses them. The model capacitance at tt is 1.5 fF/um2 of
 area plus 0.04 fF/um of edge.
 
 =============  ============  ==========  ==========  ===========

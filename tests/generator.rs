@@ -48,6 +48,19 @@ fn gallery_views_read_back() {
         assert_eq!(lef.macros[0].name, name);
         let spice = std::fs::read_to_string(out.join("spice").join(format!("{name}.spice"))).unwrap();
         assert!(spice.contains(&format!(".subckt {name} ")));
+
+        // the flat view holds the top cell alone, with the same pins
+        let flat = gds21::GdsLibrary::load(out.join("flat").join(format!("{name}.gds"))).unwrap();
+        assert_eq!(flat.structs.len(), 1);
+        assert_eq!(flat.structs[0].name, name);
+        let texts = |lib: &gds21::GdsLibrary| -> usize {
+            lib.structs
+                .iter()
+                .flat_map(|s| s.elems.iter())
+                .filter(|e| matches!(e, gds21::GdsElement::GdsTextElem(_)))
+                .count()
+        };
+        assert_eq!(texts(&flat), texts(&lib), "{name}: pins of the flat view");
     }
     std::fs::remove_dir_all(&out).unwrap();
 }
@@ -67,7 +80,7 @@ fn passive_cells_are_written() {
         let result = gropa().args(&args).arg("--out").arg(&out).output().unwrap();
         println!("{}: {}", args.join(" "), String::from_utf8_lossy(&result.stdout).trim());
         assert!(result.status.success(), "{args:?} failed");
-        assert_eq!(files_under(&out), 3);
+        assert_eq!(files_under(&out), 4);
         let spice = std::fs::read_to_string(out.join(format!("spice/{name}.spice"))).unwrap();
         assert!(spice.contains(line), "{name}: no '{line}' in\n{spice}");
         std::fs::remove_dir_all(&out).unwrap();
@@ -121,7 +134,7 @@ fn mirror_and_pair_are_written() {
         let result = gropa().args(&args).arg("--out").arg(&out).output().unwrap();
         println!("{}: {}", args.join(" "), String::from_utf8_lossy(&result.stdout).trim());
         assert!(result.status.success(), "{args:?}");
-        assert_eq!(files_under(&out), 3);
+        assert_eq!(files_under(&out), 4);
         let spice = std::fs::read_to_string(out.join(format!("spice/{name}.spice"))).unwrap();
         assert!(spice.contains(&format!(".subckt {name} ")));
         std::fs::remove_dir_all(&out).unwrap();
@@ -137,7 +150,7 @@ fn good_single_cell_is_written() {
         .output()
         .unwrap();
     assert!(result.status.success());
-    assert_eq!(files_under(&out), 3);
+    assert_eq!(files_under(&out), 4);
     let spice = std::fs::read_to_string(out.join("spice/pmos_hv_w2_l0p5_f2_ring.spice")).unwrap();
     assert!(spice.contains("sg13_hv_pmos w=2u l=0.5u ng=2"));
     std::fs::remove_dir_all(&out).unwrap();
@@ -149,7 +162,7 @@ fn ramp_cells_are_written_with_their_ports() {
     let result = gropa().args(["ramp", "--out"]).arg(&out).output().unwrap();
     println!("ramp: {}", String::from_utf8_lossy(&result.stdout).trim());
     assert!(result.status.success());
-    assert_eq!(files_under(&out), 6);
+    assert_eq!(files_under(&out), 8);
     for (cell, ports) in [
         ("amplifier", "INP INN OUT IBIAS PD PDB VDD VSS"),
         ("bias", "IBIAS PD PDB VDD VSS"),

@@ -27,7 +27,7 @@ fn gallery_resistors_match_the_hand_value() {
         let resistor = Resistor::new(&tech, w, l, segments).unwrap();
         let hand = segments as f64 * resistor.segment_ohms();
         let measured = measured_ohms(&resistor.name());
-        println!("{}: {measured:.1} ohm in ngspice, {hand:.1} ohm by hand", resistor.name());
+        println!("{}: {measured:.1} ohm in ngspice, {hand:.1} ohm from the formula", resistor.name());
         assert_close(measured, hand, 1e-3, &resistor.name());
     }
 }

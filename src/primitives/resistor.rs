@@ -353,7 +353,7 @@ mod tests {
             text.trim_end_matches('u').parse::<f64>().unwrap()
         };
         let from_netlist = RppdModel::sg13g2().segment_ohms(value("w"), value("l"));
-        println!("rppd 0.5 x 5 um: {from_netlist:.1} ohm per segment, {expected:.1} by hand");
+        println!("rppd 0.5 x 5 um: {from_netlist:.1} ohm per segment, {expected:.1} from the formula");
         assert!((from_netlist - expected).abs() < 0.01);
         assert!((resistor.segment_ohms() - 2679.06).abs() < 0.01);
 

@@ -31,6 +31,16 @@ pub fn write(cell: &Cell, path: &Path) -> Result<()> {
     })
 }
 
+/// Writes the cell with every subcell's shapes copied into it, for extraction.
+/// The shapes keep the generator's order, so a rebuilt file is identical.
+pub fn write_flat(cell: &Cell, path: &Path) -> Result<()> {
+    let mut flat = Cell::new(cell.name.clone());
+    flat.shapes = cell.flat_shapes();
+    flat.pins = cell.pins.clone();
+    flat.netlist = cell.netlist.clone();
+    write(&flat, path)
+}
+
 // Fixed time stamps keep rebuilt files identical
 fn fixed_dates() -> GdsDateTimes {
     let epoch = NaiveDateTime::default();

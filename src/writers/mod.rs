@@ -9,9 +9,10 @@ use std::path::Path;
 use crate::cell::Cell;
 use crate::error::{Error, Result};
 
-/// Writes build/gds, build/lef and build/spice views of each cell under `out`
+/// Writes build/gds, build/lef and build/spice views of each cell under `out`, and a flat
+/// GDS under build/flat for extraction
 pub fn write_views(cells: &[Cell], out: &Path) -> Result<()> {
-    for dir in ["gds", "lef", "spice"] {
+    for dir in ["gds", "flat", "lef", "spice"] {
         let path = out.join(dir);
         std::fs::create_dir_all(&path).map_err(|e| Error::Io {
             path: path.display().to_string(),
@@ -20,6 +21,7 @@ pub fn write_views(cells: &[Cell], out: &Path) -> Result<()> {
     }
     for cell in cells {
         gds::write(cell, &out.join("gds").join(format!("{}.gds", cell.name)))?;
+        gds::write_flat(cell, &out.join("flat").join(format!("{}.gds", cell.name)))?;
         lef::write(cell, &out.join("lef").join(format!("{}.lef", cell.name)))?;
         spice::write(cell, &out.join("spice").join(format!("{}.spice", cell.name)))?;
     }

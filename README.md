@@ -70,8 +70,8 @@ KLayout-PEX, and the `signoff` command. From a fresh clone:
     make test    # cargo test, extraction, then signoff on the gallery and the ramp
 
 `make pex` creates `.venv/kpex` with klayout-pex 0.6.12 on first use and
-extracts every cell, flattened, into `build/pex/CELL.spice`, with each MIM unit
-left to its model. You need xschem and the kit's xschem symbols for
+extracts every cell from the flat GDS that the generator writes to
+`build/flat/`, into `build/pex/CELL.spice`, with each MIM unit left to its model. You need xschem and the kit's xschem symbols for
 `make schematics`. After a sign-off run of the gallery, `make array-report` writes
 the arrays' extracted capacitances into `doc/sizing_layout.rst`. `make lock` copies the
 locked specification into `signoff/`; neither `make` nor `make test` runs it.
@@ -111,7 +111,6 @@ fault that is not built yet, is a row of `signoff/pending` with its reason.
 |---|---|
 | src/ | The library: technology, geometry, cells, writers, primitives, gallery, routing, the ramp's cells |
 | design/ | xschem schematics of the ramp's cells |
-| scripts/ | KLayout Python that the flow runs |
 | benches/ | ngspice decks |
 | signoff/ | Configurations, the locked limits copies and the pending list |
 | lef/, spice/ | Committed views, held to the built ones by signoff |
