@@ -373,6 +373,23 @@ pub fn centroid(points: &[(Nm, Nm)]) -> (f64, f64) {
     (sx as f64 / n, sy as f64 / n)
 }
 
+/// A built mirror or pair, in its own coordinates
+#[derive(Clone, Debug)]
+pub struct MatchedCell<U> {
+    pub cell: Cell,
+    pub bbox: Rect,
+    /// Device of each unit and the centre of its drain column
+    pub units: Vec<(U, (Nm, Nm))>,
+    /// Poly of the dummy fingers
+    pub dummies: Vec<Rect>,
+}
+
+impl<U> MatchedCell<U> {
+    pub fn pin(&self, name: &str) -> Option<Rect> {
+        self.cell.pin_named(name).map(|p| p.rect)
+    }
+}
+
 #[cfg(test)]
 mod tests {
     use super::*;

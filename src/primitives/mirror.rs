@@ -2,11 +2,11 @@
 
 use std::rc::Rc;
 
-use super::finger_row::{check_units, enclose, Finger, Row, RowCell, MAX_UNITS};
+use super::finger_row::{check_units, enclose, Finger, MatchedCell, Row, RowCell, MAX_UNITS};
 use super::name_um;
 use crate::cell::{Cell, Netlist};
 use crate::error::{Error, Result};
-use crate::geometry::{bounding_box, Nm, Rect};
+use crate::geometry::{bounding_box, Rect};
 use crate::tech::{Layer, Tech};
 
 /// A diode-connected reference of `reference` units and outputs of `outputs[k]` units each,
@@ -18,22 +18,8 @@ pub struct Mirror {
     pub outputs: Vec<usize>,
 }
 
-/// A built mirror, in its own coordinates
-#[derive(Clone, Debug)]
-pub struct MirrorCell {
-    pub cell: Cell,
-    pub bbox: Rect,
-    /// Device of each unit (IN, OUT1, ...) and the centre of its drain column
-    pub units: Vec<(String, (Nm, Nm))>,
-    /// Poly of the dummy fingers
-    pub dummies: Vec<Rect>,
-}
-
-impl MirrorCell {
-    pub fn pin(&self, name: &str) -> Option<Rect> {
-        self.cell.pin_named(name).map(|p| p.rect)
-    }
-}
+/// A built mirror; each unit is named IN, OUT1, ...
+pub type MirrorCell = MatchedCell<String>;
 
 impl Mirror {
     /// W (one finger) and L are in um, and the counts are in units of two fingers
@@ -188,6 +174,7 @@ mod tests {
     use super::super::finger_row::centroid;
     use super::*;
     use crate::cell::Element;
+    use crate::geometry::Nm;
 
     fn tech() -> Tech {
         Tech::load("ihp-sg13g2").unwrap()

@@ -2,7 +2,7 @@
 
 use std::rc::Rc;
 
-use super::finger_row::{check_units, enclose, Finger, Row, RowCell, MAX_UNITS};
+use super::finger_row::{check_units, enclose, Finger, MatchedCell, Row, RowCell, MAX_UNITS};
 use super::mirror::metal_box;
 use super::name_um;
 use crate::cell::{Cell, Netlist};
@@ -51,22 +51,8 @@ pub struct Pair {
     pub pattern: Pattern,
 }
 
-/// A built pair, in its own coordinates
-#[derive(Clone, Debug)]
-pub struct PairCell {
-    pub cell: Cell,
-    pub bbox: Rect,
-    /// Device of each unit (A or B) and the centre of its drain column
-    pub units: Vec<(char, (Nm, Nm))>,
-    /// Poly of the dummy fingers
-    pub dummies: Vec<Rect>,
-}
-
-impl PairCell {
-    pub fn pin(&self, name: &str) -> Option<Rect> {
-        self.cell.pin_named(name).map(|p| p.rect)
-    }
-}
+/// A built pair; each unit is A or B
+pub type PairCell = MatchedCell<char>;
 
 /// A B B A A B B A ..., of the given length
 fn abba(length: usize) -> Vec<usize> {
