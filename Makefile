@@ -75,10 +75,12 @@ test: pex schematics
 	signoff run signoff/ramp_gen.toml || status=1; \
 	exit $$status
 
-# Write the sizing study of the ramp's capacitors to doc/sizing.rst, at the amplifier's offset target
-OFFSET_MV ?= 0.8
+# Write the sizing study of the ramp's capacitors to doc/sizing.rst, at the 95 % upper bound of the
+# amplifier's offset sigma over 200 samples: 0.5187 mV times 1.0904, from chi-square with 199 degrees
+OFFSET_MV ?= 0.57
+OFFSET_SOURCE ?= the 95 % upper bound of the amplifier's offset sigma over 200 Monte Carlo samples on its extracted netlist, 0.519 mV in the run of signoff 1.6c on commit f06c92b (doc/amplifier.rst)
 sizing: $(GROPA)
-	$(GROPA) sizing --offset-mv $(OFFSET_MV) --rst doc/sizing.rst
+	$(GROPA) sizing --offset-mv $(OFFSET_MV) --offset-source "$(OFFSET_SOURCE)" --rst doc/sizing.rst
 
 # Write the extracted capacitance of the gallery arrays to doc/sizing_layout.rst from the last
 # signoff run of the gallery, which must have passed. The page names the run by signoff version,

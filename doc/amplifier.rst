@@ -88,7 +88,7 @@ track at the point of the pin nearest the middle of its net's pins
 (``src/route.rs``). The primitives draw nothing on Metal3 or Metal4, so a riser
 may cross any device. Ports are Metal4 pins at the left end of their tracks.
 
-The amplifier is 12,617 um2 and the bias 2,804 um2 (the run below). With the
+The amplifier is 12,617 um2 and the bias 3,068 um2 (the run below). With the
 capacitor array of 11,017 um2 that is already over the block's stretch area of
 15,000 um2. The row leaves most of the area under the tall input pair unused,
 so a second row is the first step to a smaller cell.
@@ -101,8 +101,7 @@ and it orders a shared subcell's pins afresh for each top cell, so the
 amplifier's and the bias's netlists disagreed in one deck. A GDS flattened by
 KLayout came out with its shapes in another order on every run, and so did the
 extracted devices, which moved the Monte Carlo draws from device to device
-between runs (0.48 mV against 0.51 mV of offset sigma over the same 40 seeds).
-The generator's flat GDS is the same on every run.
+between runs. The generator's flat GDS is the same on every run.
 
 Benches
 -------

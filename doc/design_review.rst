@@ -326,8 +326,9 @@ in ``doc/sizing.rst``.
        targets 0.8 mV and holds 4 sigma plus the systematic terms to 2 %, and
        it called B both the design and a failure.
      - serious
-     - ``make sizing`` runs at the 0.8 mV target and gives the 4-sigma error
-       and the 0.41 % it leaves for the systematic terms.
+     - ``make sizing`` ran at the 0.8 mV target and gave the 4-sigma error
+       and the 0.41 % it left for the systematic terms. It now runs at the
+       amplifier's measured offset (row 33), and leaves 0.69 %.
      - ``doc/sizing.rst`` and the tests of ``src/sizing.rs``.
    * - 27
      - C(SUM,OUT), about -0.4 % of swing by the field solve, has no line in the
@@ -401,9 +402,9 @@ are its findings; the figures after "now" are from the run named in
        wants under 0.4). At 0.62 mV, with the plan's other budgets and the
        measured systematic offset, 4 sigma of swing error is 2.03 %.
      - serious
-     - The offset is now also taken over 200 samples (0.58 mV on the
+     - The offset is now also taken over 200 samples (0.52 mV on the
        extracted netlist), and the sizing study uses the 95 % upper bound of
-       that figure, 0.63 mV, in place of the 0.8 mV target. The description
+       that figure, 0.57 mV, in place of the 0.8 mV target. The description
        is corrected. Auto-zero in reset stays the fallback if the block's
        swing_mc row fails.
      - The row amp_offset_mc200; the swing_mc row on the extracted block
@@ -452,7 +453,7 @@ are its findings; the figures after "now" are from the run named in
    * - 39
      - The amplifier and bias draw 228.8 uA at ff_hot, which leaves 21 uA of
        the block's 250 uA stretch for the clock generator and the switch
-       drivers, and with the array the area is already 26,438 um2 against
+       drivers, and with the array the area is already 26,702 um2 against
        15,000 um2.
      - minor (stretch)
      - None in this change; the power and area rows of the block hold it.

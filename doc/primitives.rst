@@ -416,10 +416,13 @@ area plus 0.04 fF/um of edge.
 =============  ============  ==========  ==========  ===========
 Cell           W x L, um     Model, fF   Wiring, fF  Area, um2
 =============  ============  ==========  ==========  ===========
-mim_w10_l10    10 x 10       151.6       5.44        138.88
-mim_w20_l30    20 x 30       904.0       15.99       698.88
+mim_w10_l10    10 x 10       151.6       6.02        159.38
+mim_w20_l30    20 x 30       904.0       16.56       755.98
 =============  ============  ==========  ==========  ===========
 
-The wiring is the KLayout-PEX capacitance outside the device. Most of it runs
-from BOT to the substrate, which the extracted netlist names ``sub!``, and
-about 1.1 fF (10 x 10 um) runs from TOP to BOT around the plate edge.
+The wiring is the KLayout-PEX capacitance outside the device, and the area that
+of the LVS check, both from ``signoff run signoff/primitives.toml`` (signoff
+1.6c, commit f06c92b, 2026-12-23). For mim_w10_l10, 3.0 fF runs from BOT to the
+substrate, which the extracted netlist names ``sub!``, 1.7 fF from TOP to the
+substrate, most of it under the island, and 1.3 fF from TOP to BOT around the
+plate edge.
