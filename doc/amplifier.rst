@@ -137,7 +137,11 @@ next at ff_cold.
 The bench's measurements are tested on behavioural stubs in
 ``tests/amplifier_bench.rs``. The phase margin and unity-gain frequency of Tian's
 method agree with the closed form of a two-pole stub within 0.01 %, a start-up
-spike at the PD edge is ignored, and each limit has a stub just past it.
+spike at the PD edge is ignored, and each limit has a stub just past it. The
+test ``loop_broken_at_out_agrees_with_the_bench`` breaks the real amplifier's
+loop at OUT as well as at INN, on the schematic netlists at tt; both give
+29.83 MHz and 75.67 degrees, against 27.7 MHz and 69.2 degrees on the extracted
+netlists.
 
 Figures
 -------

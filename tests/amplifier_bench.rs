@@ -569,3 +569,42 @@ fn spice_numbers_scale() {
         assert!((spice_number(text) - value).abs() <= 1e-12 * value.abs(), "{text}");
     }
 }
+
+/// The bench breaks the loop at INN. Tian's method holds at any break of a single loop, so the
+/// same loop broken at OUT must give the same crossing and margin: a second simulation of the
+/// real amplifier, on the schematic netlists that `make schematics` writes, at tt.
+#[test]
+fn loop_broken_at_out_agrees_with_the_bench() {
+    let cells = [
+        "build/schematic/amplifier.spice",
+        "build/schematic/bias.spice",
+        "spice/cap_array_u3_29x18_cs2_d8.spice",
+    ];
+    for cell in &cells[..2] {
+        assert!(project(cell).is_file(), "{cell} is missing; run make schematics first");
+    }
+    let bench = read(&project(LOOP));
+    let moved = [
+        ("Xamp INP INN OUT IBIAS PD PDB VDD VSS amplifier", "Xamp INP SUM OUTA IBIAS PD PDB VDD VSS amplifier"),
+        ("VTIAN SUM INN dc 0 ac 1", "VTIAN OUTA OUT dc 0 ac 1"),
+        ("ITIAN 0 INN dc 0 ac 0", "ITIAN 0 OUT dc 0 ac 0"),
+        ("let vx = v(INN)", "let vx = v(OUT)"),
+    ];
+    let mut at_out = bench.clone();
+    for (from, to) in moved {
+        assert!(at_out.contains(from), "{LOOP} no longer holds '{from}'");
+        at_out = at_out.replace(from, to);
+    }
+
+    let header = header(&cells).replace(&format!("cload={CLOAD}"), "cload=5.2e-12");
+    let names = ["loop_ugf_mhz", "pm_deg"];
+    let at_inn = common::simulate("loop-inn", &bench, &header);
+    let at_out = common::simulate("loop-out", &at_out, &header);
+    assert!(at_inn.printed(&names), "the bench at INN:\n{}", at_inn.log);
+    assert!(at_out.printed(&names), "the loop at OUT:\n{}", at_out.log);
+    let (ugf_inn, ugf_out) = (at_inn.figure("loop_ugf_mhz"), at_out.figure("loop_ugf_mhz"));
+    let (pm_inn, pm_out) = (at_inn.figure("pm_deg"), at_out.figure("pm_deg"));
+    println!("loop at INN: {ugf_inn:.3} MHz, {pm_inn:.2} deg; at OUT: {ugf_out:.3} MHz, {pm_out:.2} deg");
+    assert_close(ugf_out, ugf_inn, 0.02, "loop_ugf_mhz");
+    assert!((pm_out - pm_inn).abs() < 1.0, "pm_deg: {pm_out} at OUT against {pm_inn} at INN");
+}
