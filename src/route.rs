@@ -132,13 +132,12 @@ impl Router {
         let layer = found.layer;
         let rect = found.rect.translate(dx, dy);
 
-        // Metal2 of the subcell that a pad must keep clear of
+        // Metal2 of the subcell, which the pad on a Metal1 pin must keep clear of
         let shapes = sub.flat_shapes();
         let foreign_metal2: Vec<Rect> = shapes
             .iter()
             .filter(|s| s.layer == Layer::Metal2)
             .map(|s| s.rect.translate(dx, dy))
-            .filter(|s| layer == Layer::Metal1 || !s.overlaps(&rect))
             .collect();
         let foreign_metal3: Vec<Rect> = shapes
             .iter()
@@ -182,13 +181,13 @@ impl Router {
             let pad = Rect::centred(x, y, RISER, PAD);
             let riser = Rect::new(x - RISER / 2, y.min(track) - RISER / 2, x + RISER / 2, y.max(track) + RISER / 2);
 
-            // Keep the pad and the riser clear of every other net
-            // A Metal2 pin of 0.2 um or more holds Via2 as it is (V2.c, V2.c1 along the pin)
+            // Keep the pad and the riser clear of the subcell and of every other pad and riser,
+            // of their own net's too, so that no notch forms. A Metal2 pin of 0.2 um or more
+            // holds Via2 as it is (V2.c, V2.c1 along the pin), so only a Metal1 pin gets a pad.
             let needs_pad = layer == Layer::Metal1;
             if needs_pad && foreign_metal2.iter().any(|s| spaced(s, &pad) < r.metal2_space) {
                 continue;
             }
-            // Pads and risers keep the space rule from their own net's too, so that no notch forms
             if needs_pad && self.pads.iter().any(|(_, s)| spaced(s, &pad) < r.metal2_space) {
                 continue;
             }
