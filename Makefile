@@ -82,33 +82,30 @@ OFFSET_SOURCE ?= the 95 % upper bound of the amplifier's offset sigma over 200 M
 sizing: $(GROPA)
 	$(GROPA) sizing --offset-mv $(OFFSET_MV) --offset-source "$(OFFSET_SOURCE)" --rst doc/sizing.rst
 
+# Name the run in a report's folder $(1): signoff's version, the commit of the tree (dirty if it
+# has changes) and the UTC date of report.json. Run a report right after signoff and before you
+# edit anything.
+run-name = \
+	version=$$(sed -n 's/^ *"version": *"\([^"]*\)".*/\1/p' $(1)/report.json | head -n 1); \
+	if [ -z "$$version" ]; then echo "$@: no signoff version in $(1)/report.json"; exit 1; fi; \
+	commit=$$(git rev-parse --short HEAD); \
+	if [ -n "$$(git status --porcelain)" ]; then commit=$$commit-dirty; fi; \
+	run="signoff $$version, commit $$commit, $$(date -u -r $(1)/report.json +%F) UTC"
+
 # Write the extracted capacitance of the gallery arrays to doc/sizing_layout.rst from the last
-# signoff run of the gallery, which must have passed. The page names the run by signoff version,
-# the commit of the tree (dirty if it has changes) and the UTC date of report.json, so run this
-# right after signoff and before you edit anything.
+# signoff run of the gallery, which must have passed
 ARRAY_RUN := $(BUILD)/signoff/primitives
 array-report: $(GROPA)
-	@set -e; \
-	version=$$(sed -n 's/^ *"version": *"\([^"]*\)".*/\1/p' $(ARRAY_RUN)/report.json | head -n 1); \
-	if [ -z "$$version" ]; then echo "array-report: no signoff version in $(ARRAY_RUN)/report.json"; exit 1; fi; \
-	commit=$$(git rev-parse --short HEAD); \
-	if [ -n "$$(git status --porcelain)" ]; then commit=$$commit-dirty; fi; \
-	day=$$(date -u -r $(ARRAY_RUN)/report.json +%F); \
-	$(GROPA) array-report --run-dir $(ARRAY_RUN) --out doc/sizing_layout.rst \
-	  --run "signoff $$version, commit $$commit, $$day UTC"
+	@set -e; $(call run-name,$(ARRAY_RUN)); \
+	$(GROPA) array-report --run-dir $(ARRAY_RUN) --out doc/sizing_layout.rst --run "$$run"
 
 # Write the amplifier's datasheet tables to doc/amplifier_figures.rst from the last signoff run
-# of the ramp, named as array-report names its run; run it right after signoff
+# of the ramp
 RAMP_RUN := $(BUILD)/signoff/ramp_gen
 amp-report: $(GROPA)
-	@set -e; \
-	version=$$(sed -n 's/^ *"version": *"\([^"]*\)".*/\1/p' $(RAMP_RUN)/report.json | head -n 1); \
-	if [ -z "$$version" ]; then echo "amp-report: no signoff version in $(RAMP_RUN)/report.json"; exit 1; fi; \
-	commit=$$(git rev-parse --short HEAD); \
-	if [ -n "$$(git status --porcelain)" ]; then commit=$$commit-dirty; fi; \
-	day=$$(date -u -r $(RAMP_RUN)/report.json +%F); \
+	@set -e; $(call run-name,$(RAMP_RUN)); \
 	$(GROPA) amp-report --values $(RAMP_RUN)/spec/values.csv --config signoff/ramp_gen.toml \
-	  --out doc/amplifier_figures.rst --run "signoff $$version, commit $$commit, $$day UTC"
+	  --out doc/amplifier_figures.rst --run "$$run"
 
 # Copy the locked specification; neither make nor make test runs this
 lock:
