@@ -14,7 +14,7 @@ XSCHEM ?= xschem
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 SCHEMATICS := $(patsubst design/%.sch,$(BUILD)/schematic/%.spice,$(wildcard design/*.sch))
 
-.PHONY: all views schematics committed pex test lock clean sizing array-report amp-report
+.PHONY: all views schematics committed pex test lock clean sizing array-report amp-report clock-report
 
 all: views schematics
 
@@ -106,6 +106,12 @@ amp-report: $(GROPA)
 	@set -e; $(call run-name,$(RAMP_RUN)); \
 	$(GROPA) amp-report --values $(RAMP_RUN)/spec/values.csv --config signoff/ramp_gen.toml \
 	  --out doc/amplifier_figures.rst --run "$$run"
+
+# Write the clock generator's tables to doc/clock_figures.rst from the same run
+clock-report: $(GROPA)
+	@set -e; $(call run-name,$(RAMP_RUN)); \
+	$(GROPA) clock-report --values $(RAMP_RUN)/spec/values.csv --config signoff/ramp_gen.toml \
+	  --out doc/clock_figures.rst --run "$$run"
 
 # Copy the locked specification; neither make nor make test runs this
 lock:

@@ -2,10 +2,12 @@ Primitive gallery
 =================
 
 The gallery signs off the primitives at sizes that the ramp does not use, plus
-the minimum transmission gate and the capacitor array that it does. Every cell passes the kit's DRC,
-LVS against the netlist written from its parameters, the LEF check and the
-extraction check in ``signoff run signoff/primitives.toml``. The extraction is
-KLayout's for every cell but the resistors, which are signed off on Magic's.
+the minimum transmission gate and the capacitor array that it does. Two
+transmission gates with unequal NMOS and PMOS widths exercise the jogged A and
+B routes. Every cell passes the kit's DRC, LVS against the netlist written from
+its parameters, the LEF check and the extraction check in ``signoff run
+signoff/primitives.toml``. The extraction is KLayout's for every cell but the
+resistors, which are signed off on Magic's.
 
 Drawing rules
 -------------
@@ -25,29 +27,48 @@ only tie of its well. The ring is the body port B.
 Cells
 -----
 
-All areas are from the LVS check of the run below.
+All areas are from the LVS check of the run below. The areas of the two gates
+with unequal widths are from ``signoff run signoff/primitives.toml`` (signoff
+1.6c) on base commit 8ebb2be with those gates added, on 2026-12-23.
 
-===============================  =============  =========  =======  ===========
-Cell                             Device         W / L, um  Fingers  Area, um2
-===============================  =============  =========  =======  ===========
-nmos_hv_w0p3_l0p45_f1_ring       sg13_hv_nmos   0.3 / 0.45 1        9.75
-nmos_hv_w4_l0p45_f4_ring         sg13_hv_nmos   4 / 0.45   4        21.62
-nmos_hv_w1_l5_f1_ring            sg13_hv_nmos   1 / 5      1        29.71
-pmos_hv_w0p3_l0p4_f1_ring        sg13_hv_pmos   0.3 / 0.4  1        12.37
-pmos_hv_w4_l0p4_f4_ring          sg13_hv_pmos   4 / 0.4    4        24.88
-pmos_hv_w1_l5_f1_ring            sg13_hv_pmos   1 / 5      1        34.71
-tgate_hv_n0p3x0p45_p0p3x0p45     both           0.3 / 0.45 1 each   25.03
-===============================  =============  =========  =======  ===========
+===============================  =============  ===================  =======  ===========
+Cell                             Device         W / L, um            Fingers  Area, um2
+===============================  =============  ===================  =======  ===========
+nmos_hv_w0p3_l0p45_f1_ring       sg13_hv_nmos   0.3 / 0.45           1        9.75
+nmos_hv_w4_l0p45_f4_ring         sg13_hv_nmos   4 / 0.45             4        21.62
+nmos_hv_w1_l5_f1_ring            sg13_hv_nmos   1 / 5                1        29.71
+pmos_hv_w0p3_l0p4_f1_ring        sg13_hv_pmos   0.3 / 0.4            1        12.37
+pmos_hv_w4_l0p4_f4_ring          sg13_hv_pmos   4 / 0.4              4        24.88
+pmos_hv_w1_l5_f1_ring            sg13_hv_pmos   1 / 5                1        34.71
+tgate_hv_n0p3x0p45_p0p3x0p45     both           0.3 / 0.45           1 each   25.03
+tgate_hv_n0p6x0p45_p1p5x0p45     both           n 0.6, p 1.5 / 0.45  1 each   32.63
+tgate_hv_n1p5x0p45_p0p6x0p45     both           n 1.5, p 0.6 / 0.45  1 each   31.19
+===============================  =============  ===================  =======  ===========
 
 Transmission gate
 -----------------
 
-``tgate_hv_n0p3x0p45_p0p3x0p45`` has the ports A, B, EN (NMOS gate), ENB
-(PMOS gate), VDD (n-tap ring) and VSS (p-tap ring). A and B are on Metal2, the
-others on Metal1. The bench ``benches/tg.sp`` places A and B 2.5 mV either
-side of a common level of 1.00 V and of 1.25 V with the gate on and reports the
-larger resistance, then turns the gate off with A at 2.0 V and B at 1.0 V and
-reports the larger of the currents into A and B.
+A transmission gate has the ports A, B, EN (NMOS gate), ENB (PMOS gate), VDD
+(n-tap ring) and VSS (p-tap ring). A and B are on Metal2, the others on
+Metal1. The NMOS in its ring is placed on the left and the PMOS in its ring
+0.4 um to the right, with both Activ bottoms on one line. A joins the source
+straps and B the drain straps, each through a Via1 at the inner end of the
+strap and a Metal2 run of 0.3 um.
+
+The contacts are centred in each finger, so the straps of two devices of
+different widths lie at different heights. Each route then jogs upright in the
+gap between the rings, A 0.3 um left of the middle and B 0.3 um right of it.
+In ``tgate_hv_n0p6x0p45_p1p5x0p45`` B jogs by 0.96 um and A by 0.06 um, and
+``tgate_hv_n1p5x0p45_p0p6x0p45`` has the same jogs in the other direction. The
+generator refuses a pair of widths that would bring A within the Metal2 space
+of B, and the test ``unequal_widths_jog_both_routes_apart`` checks both
+gallery gates for the jogs and the space.
+
+The bench ``benches/tg.sp`` places A and B 2.5 mV either side of a common level
+of 1.00 V and of 1.25 V with the gate on and reports the larger resistance,
+then turns the gate off with A at 2.0 V and B at 1.0 V and reports the larger
+of the currents into A and B. It instantiates the minimum gate by name, so the
+rows ``tg_ron`` and ``tg_leak`` judge that gate alone.
 
 The figures below are from ``make test`` (``signoff run
 signoff/primitives.toml``, signoff 1.6c) on 2026-12-22, on the KLayout-extracted
@@ -69,6 +90,23 @@ At both common levels the PMOS is nearly off (2.2 MOhm at 1.25 V and about
 ``ron_matches_hand_calculation_at_tt`` in ``tests/tg_bench.rs`` computes
 R_n R_p / (R_n + R_p) from each device's drain current at 5 mV and gets
 8.127 kOhm against the bench's 8.127 kOhm.
+
+No row judges the gates with unequal widths. A copy of the bench that names
+the cell instead, run with ``signoff sim`` (signoff 1.6c) at each corner on
+the KLayout-extracted netlist of commit 8ebb2be with the two gates added, gives
+the figures below. The NMOS again carries the
+current at both levels, so ron falls about in proportion to the NMOS width.
+
+=========  ============  ===========  ============  ===========
+Gate       n0.6 p1.5                  n1.5 p0.6
+---------  -------------------------  -------------------------
+Corner     ron, kOhm     leak, pA     ron, kOhm     leak, pA
+=========  ============  ===========  ============  ===========
+tt         4.19          0.0098       1.61          0.0046
+ss_hot     7.30          0.26         2.86          0.10
+ff_cold    2.48          0.23         0.95          0.093
+ff_hot     4.03          3.08         1.58          1.23
+=========  ============  ===========  ============  ===========
 
 Capacitor array
 ---------------

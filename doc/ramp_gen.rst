@@ -92,6 +92,52 @@ from 2.0 V with CLK stopped low, run with exactly the minimum RST pulse width,
 because swing, DNL and INL are taken from the end points and cannot see a ramp
 that starts high.
 
+Clock generator
+---------------
+
+The clock generator makes the two phases and the internal reset from CLK, RST
+and PD. It is one row of 29 gates from the 3.3 V library (``src/logic.rs``),
+with every NMOS in one p-tap ring and every PMOS in one n-tap ring, and takes
+145 um by 13 um.
+
+=====================  =========  ====================================================
+Port                   Direction  Function
+=====================  =========  ====================================================
+CLK, RST, PD           input      The block's inputs
+P1, P1B                output     Sample phase for S1, high while CLK is low
+P1E, P1EB              output     Early sample phase for S3
+P2, P2B                output     Integrate phase for S2, high while CLK is high
+P2E, P2EB              output     Early integrate phase for S4
+RSTI, RSTIB            output     Internal reset for the reset switch
+PDB                    output     Complement of PD for the amplifier and the bias
+VDD, VSS               supply     Supply and ground
+=====================  =========  ====================================================
+
+CLK passes an inverter and a NOR2 with PD, so the gated clock CKI reads low in
+power-down and the sample phase stays on. The integrate request X is CKI with
+RSTI low, from a NOR2 of CKI's complement and RSTI. Each phase is a NOR2 with
+a chain of inverters behind it. The chain gives the early copy first (P1EB,
+then P1E), then two delay inverters, then the phase (P1B, then P1). The other
+side's NOR2 waits for P1 itself, after two more delay inverters, so a phase
+turns on only once the last signal of the other phase has fallen. The dead
+time is therefore two delay inverters, the NOR2 and one driver, and the lead of
+an early copy is two delay inverters and one driver. The delay inverter has
+0.6 um devices of 1.6 um length, which gives about 2 ns at tt on the extracted
+layout, where the wiring of the long row adds more than a third to the
+schematic's delays.
+
+The internal reset is a flip-flop (``dff_set``) that takes its D input on the
+falling edge of CKI and is set asynchronously. RST or PD drives both its set
+and its D input, so RSTI rises at once, even with CLK stopped, and falls only
+at the first falling edge of CLK after RST has fallen and CLK has been high.
+The master latch is a transmission gate and a NOR2 that the set forces low, and
+the slave a transmission gate and a NAND2 that the set forces high, so both
+latches agree when the set is released.
+
+Every output drives one gate of a minimum transmission gate and the route to
+it. The clock bench loads each with the extracted gallery gate and 50 fF, an
+estimate of 300 um of Metal4 until the block is laid out.
+
 Power-down and wake
 -------------------
 

@@ -59,6 +59,8 @@ pub struct Cell {
     pub pins: Vec<Pin>,
     pub instances: Vec<Instance>,
     pub netlist: Netlist,
+    /// Cells that the netlist names but the layout does not place, such as gates drawn flat in a row
+    pub netlist_cells: Vec<Rc<Cell>>,
 }
 
 impl Cell {
@@ -69,6 +71,7 @@ impl Cell {
             pins: Vec::new(),
             instances: Vec::new(),
             netlist: Netlist::default(),
+            netlist_cells: Vec::new(),
         }
     }
 
@@ -138,6 +141,24 @@ impl Cell {
         let mut seen = BTreeMap::new();
         let mut out = Vec::new();
         walk(self, &mut seen, &mut out);
+        out
+    }
+
+    /// Every cell whose subcircuit the netlist needs, each once, children first
+    pub fn netlist_hierarchy(&self) -> Vec<&Cell> {
+        let mut out: Vec<&Cell> = Vec::new();
+        for cell in &self.netlist_cells {
+            for c in cell.netlist_hierarchy() {
+                if !out.iter().any(|o| o.name == c.name) {
+                    out.push(c);
+                }
+            }
+        }
+        for c in self.hierarchy() {
+            if !out.iter().any(|o| o.name == c.name) {
+                out.push(c);
+            }
+        }
         out
     }
 

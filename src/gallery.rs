@@ -27,6 +27,10 @@ pub fn minimum_gate(tech: &Tech) -> Result<TransmissionGate> {
     TransmissionGate::new(tech, 0.3, 0.45, 0.3, 0.45)
 }
 
+/// Transmission gates with unequal widths, as NMOS W and L then PMOS W and L, in both orders.
+/// Their straps lie at different heights, so the A and B routes jog between the rings.
+pub const UNEQUAL_GATES: [(f64, f64, f64, f64); 2] = [(0.6, 0.45, 1.5, 0.45), (1.5, 0.45, 0.6, 0.45)];
+
 /// Capacitor arrays: the ramp's own, a single Cs unit in a 3 x 3 field, and a Cs pair between dummies
 pub fn arrays(tech: &Tech) -> Result<Vec<CapArray>> {
     Ok(vec![
@@ -68,6 +72,9 @@ pub fn cells(tech: &Tech) -> Result<Vec<Cell>> {
         out.push(RingedMos::build(tech, &mos)?.cell);
     }
     out.push(minimum_gate(tech)?.build(tech)?);
+    for (nmos_w, nmos_l, pmos_w, pmos_l) in UNEQUAL_GATES {
+        out.push(TransmissionGate::new(tech, nmos_w, nmos_l, pmos_w, pmos_l)?.build(tech)?);
+    }
     for array in arrays(tech)? {
         out.push(array.build(tech)?);
     }

@@ -6,6 +6,7 @@ pub mod error;
 pub mod extraction;
 pub mod gallery;
 pub mod geometry;
+pub mod logic;
 pub mod primitives;
 pub mod ramp;
 pub mod report;

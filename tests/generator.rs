@@ -39,7 +39,7 @@ fn gallery_views_read_back() {
     // Read each GDS back and find its top cell and pins
     let names = gropa().arg("list").output().unwrap();
     let names = String::from_utf8(names.stdout).unwrap();
-    assert_eq!(names.lines().count(), 20);
+    assert_eq!(names.lines().count(), 22);
     for name in names.lines() {
         println!("reading {name}");
         let lib = gds21::GdsLibrary::load(out.join("gds").join(format!("{name}.gds"))).unwrap();
@@ -162,10 +162,20 @@ fn ramp_cells_are_written_with_their_ports() {
     let result = gropa().args(["ramp", "--out"]).arg(&out).output().unwrap();
     println!("ramp: {}", String::from_utf8_lossy(&result.stdout).trim());
     assert!(result.status.success());
-    assert_eq!(files_under(&out), 8);
+    assert_eq!(files_under(&out), 4 * 9);
     for (cell, ports) in [
         ("amplifier", "INP INN OUT IBIAS PD PDB VDD VSS"),
         ("bias", "IBIAS PD PDB VDD VSS"),
+        ("inv_x1", "A Y VDD VSS"),
+        ("inv_x2", "A Y VDD VSS"),
+        ("inv_delay", "A Y VDD VSS"),
+        ("nand2", "A B Y VDD VSS"),
+        ("nor2", "A B Y VDD VSS"),
+        ("dff_set", "D CK SET Q VDD VSS"),
+        (
+            "clock_generator",
+            "CLK RST PD P1 P1B P1E P1EB P2 P2B P2E P2EB RSTI RSTIB PDB VDD VSS",
+        ),
     ] {
         let spice = std::fs::read_to_string(out.join(format!("spice/{cell}.spice"))).unwrap();
         assert!(spice.contains(&format!(".subckt {cell} {ports}\n")), "{cell}: ports");

@@ -16,6 +16,7 @@ use gropa::tech::Tech;
 use gropa::{gallery, ramp, sizing, writers, Error, Result};
 
 const USAGE: &str = "usage:
+  gropa --help | -h
   gropa gallery [--kit KIT] [--out DIR]
   gropa list [--kit KIT]
   gropa ramp [--kit KIT] [--out DIR]
@@ -28,7 +29,36 @@ const USAGE: &str = "usage:
   gropa mim --w UM --l UM [--kit KIT] [--out DIR]
   gropa sizing [--offset-mv MV] [--offset-source TEXT] [--rst FILE]
   gropa array-report --run-dir DIR --run TEXT [--kit KIT] [--out FILE]
-  gropa amp-report --values CSV --config TOML --run TEXT [--out FILE]";
+  gropa amp-report --values CSV --config TOML --run TEXT [--out FILE]
+  gropa clock-report --values CSV --config TOML --run TEXT [--out FILE]";
+
+/// Every command and the options that it reads
+const COMMANDS: [(&str, &[&str]); 14] = [
+    ("gallery", &["kit", "out"]),
+    ("list", &["kit"]),
+    ("ramp", &["kit", "out"]),
+    ("mos", &["device", "w", "l", "fingers", "kit", "out"]),
+    ("tgate", &["nw", "nl", "pw", "pl", "kit", "out"]),
+    ("mirror", &["device", "w", "l", "ref", "outputs", "kit", "out"]),
+    ("pair", &["device", "w", "l", "units", "pattern", "kit", "out"]),
+    ("array", &["rows", "cols", "hole", "cs", "unit", "kit", "out"]),
+    ("rppd", &["w", "l", "segments", "kit", "out"]),
+    ("mim", &["w", "l", "kit", "out"]),
+    ("sizing", &["offset-mv", "offset-source", "rst"]),
+    ("array-report", &["run-dir", "run", "kit", "out"]),
+    ("amp-report", &["values", "config", "run", "out"]),
+    ("clock-report", &["values", "config", "run", "out"]),
+];
+
+/// What the command line asks for
+enum Request {
+    Help,
+    Run(Options),
+}
+
+fn is_help(arg: &str) -> bool {
+    arg == "--help" || arg == "-h"
+}
 
 struct Options {
     command: String,
@@ -36,18 +66,44 @@ struct Options {
 }
 
 impl Options {
-    fn parse(args: &[String]) -> std::result::Result<Options, String> {
-        let command = args.first().cloned().ok_or("no command given")?;
-        let mut values = Vec::new();
+    /// Reads the command and its options; an error message carries no program name
+    fn parse(args: &[String]) -> std::result::Result<Request, String> {
+        let command = args.first().ok_or("no command given")?;
+        if is_help(command) || command == "help" {
+            return Ok(Request::Help);
+        }
+        let (_, known) = COMMANDS
+            .iter()
+            .find(|(name, _)| name == command)
+            .ok_or(format!("unknown command '{command}'"))?;
+
+        let mut values: Vec<(String, String)> = Vec::new();
         let mut rest = args[1..].iter();
-        while let Some(key) = rest.next() {
-            let Some(key) = key.strip_prefix("--") else {
-                return Err(format!("unexpected argument '{key}'"));
+        while let Some(arg) = rest.next() {
+            if is_help(arg) {
+                return Ok(Request::Help);
+            }
+            let Some(key) = arg.strip_prefix("--") else {
+                return Err(format!("{command}: unexpected argument '{arg}'"));
             };
-            let value = rest.next().ok_or(format!("--{key} needs a value"))?;
+            if !known.contains(&key) {
+                return Err(format!("{command}: unknown option --{key}"));
+            }
+            if values.iter().any(|(k, _)| k == key) {
+                return Err(format!("{command}: --{key} is given twice"));
+            }
+
+            // Take an option name in the value's place as a missing value, so that --w --l 1 fails
+            let value = rest
+                .next()
+                .filter(|value| !value.starts_with("--"))
+                .ok_or(format!("{command}: --{key} needs a value"))?;
             values.push((key.to_string(), value.clone()));
         }
-        Ok(Options { command, values })
+        Ok(Request::Run(Options {
+            command: command.clone(),
+            values,
+        }))
     }
 
     fn get(&self, key: &str) -> Option<&str> {
@@ -75,7 +131,7 @@ fn build(options: &Options) -> Result<Vec<Cell>> {
     let tech = Tech::load(options.get("kit").unwrap_or("ihp-sg13g2"))?;
     match options.command.as_str() {
         "gallery" | "list" => gallery::cells(&tech),
-        "ramp" => Ok(vec![ramp::amplifier::build(&tech)?, ramp::bias::build(&tech)?]),
+        "ramp" => ramp::cells(&tech),
         "mos" => {
             let device = options.get("device").unwrap_or("");
             let fingers = match options.get("fingers") {
@@ -158,21 +214,12 @@ fn build(options: &Options) -> Result<Vec<Cell>> {
             let cap = MimCap::new(&tech, options.number("w")?, options.number("l")?)?;
             Ok(vec![cap.build(&tech)?.cell])
         }
-        other => Err(Error::parameter("gropa", "command", format!("unknown command '{other}'"))),
+        other => unreachable!("'{other}' is not a command that builds cells"),
     }
 }
 
 fn sizing(options: &Options) -> Result<()> {
     use gropa::sizing::{CmimModel, Study, DEFAULT_OFFSET_MV};
-
-    // Refuse options that the study does not read
-    if let Some((key, _)) = options
-        .values
-        .iter()
-        .find(|(key, _)| !["offset-mv", "offset-source", "rst"].contains(&key.as_str()))
-    {
-        return Err(Error::parameter("sizing", "option", format!("unknown option --{key}")));
-    }
 
     let offset_mv = match options.get("offset-mv") {
         Some(_) => options.number("offset-mv")?,
@@ -195,14 +242,6 @@ fn sizing(options: &Options) -> Result<()> {
 fn array_report(options: &Options) -> Result<()> {
     use gropa::extraction;
 
-    // Refuse options that the report does not read
-    if let Some((key, _)) = options
-        .values
-        .iter()
-        .find(|(key, _)| !["run-dir", "run", "kit", "out"].contains(&key.as_str()))
-    {
-        return Err(Error::parameter("array-report", "option", format!("unknown option --{key}")));
-    }
     let run_dir = options
         .get("run-dir")
         .ok_or_else(|| Error::parameter("array-report", "run-dir", "missing"))?;
@@ -262,18 +301,28 @@ const AMPLIFIER_ROWS: [&str; 12] = [
     "amp_offset_mc200",
 ];
 
-fn amp_report(options: &Options) -> Result<()> {
-    if let Some((key, _)) = options
-        .values
-        .iter()
-        .find(|(key, _)| !["values", "config", "run", "out"].contains(&key.as_str()))
-    {
-        return Err(Error::parameter("amp-report", "option", format!("unknown option --{key}")));
-    }
+/// Rows of the clock generator in signoff/ramp_gen.toml, in the datasheet's order
+const CLOCK_ROWS: [&str; 12] = [
+    "clock_dead_rise",
+    "clock_dead_fall",
+    "clock_lead_p1e",
+    "clock_lead_p2e",
+    "clock_p2_width",
+    "clock_reset_low",
+    "clock_reset_high",
+    "clock_reset_p2_off",
+    "clock_release_early",
+    "clock_release_late",
+    "clock_release_p2",
+    "clock_pd_p2",
+];
+
+/// Writes the datasheet tables of one cell's rows; `command` is amp-report or clock-report
+fn report(options: &Options, command: &'static str, names: &[&str]) -> Result<()> {
     let path = |key: &'static str| -> Result<String> {
         let path = options
             .get(key)
-            .ok_or_else(|| Error::parameter("amp-report", key, "missing"))?;
+            .ok_or_else(|| Error::parameter(command, key, "missing"))?;
         std::fs::read_to_string(path).map_err(|e| Error::Io {
             path: path.to_string(),
             message: e.to_string(),
@@ -282,9 +331,9 @@ fn amp_report(options: &Options) -> Result<()> {
     let run = options
         .get("run")
         .filter(|text| !text.trim().is_empty())
-        .ok_or_else(|| Error::parameter("amp-report", "run", "missing"))?;
-    let rows = gropa::datasheet::read(&path("values")?, &path("config")?, &AMPLIFIER_ROWS)?;
-    let page = gropa::datasheet::rst(&rows, run);
+        .ok_or_else(|| Error::parameter(command, "run", "missing"))?;
+    let rows = gropa::datasheet::read(&path("values")?, &path("config")?, names)?;
+    let page = gropa::datasheet::rst(&rows, run, command);
     match options.get("out") {
         Some(out) => {
             std::fs::write(out, page).map_err(|e| Error::Io {
@@ -301,7 +350,11 @@ fn amp_report(options: &Options) -> Result<()> {
 fn main() -> ExitCode {
     let args: Vec<String> = std::env::args().skip(1).collect();
     let options = match Options::parse(&args) {
-        Ok(o) => o,
+        Ok(Request::Run(options)) => options,
+        Ok(Request::Help) => {
+            println!("{USAGE}");
+            return ExitCode::SUCCESS;
+        }
         Err(message) => {
             eprintln!("gropa: {message}\n{USAGE}");
             return ExitCode::from(2);
@@ -309,11 +362,12 @@ fn main() -> ExitCode {
     };
 
     // Run the commands that write no cells
-    if ["sizing", "array-report", "amp-report"].contains(&options.command.as_str()) {
+    if ["sizing", "array-report", "amp-report", "clock-report"].contains(&options.command.as_str()) {
         let outcome = match options.command.as_str() {
             "sizing" => sizing(&options),
             "array-report" => array_report(&options),
-            _ => amp_report(&options),
+            "clock-report" => report(&options, "clock-report", &CLOCK_ROWS),
+            _ => report(&options, "amp-report", &AMPLIFIER_ROWS),
         };
         return match outcome {
             Ok(()) => ExitCode::SUCCESS,

@@ -165,6 +165,35 @@ mod tests {
     }
 
     #[test]
+    fn unequal_widths_jog_both_routes_apart() {
+        let t = tech();
+        for (nmos_w, pmos_w) in [(0.6, 1.5), (1.5, 0.6)] {
+            let cell = TransmissionGate::new(&t, nmos_w, 0.45, pmos_w, 0.45).unwrap().build(&t).unwrap();
+            println!("{}: checking the jogs of A and B", cell.name);
+
+            // Expect a run, an upright and a run for A, then the same for B
+            let metal2: Vec<Rect> = cell
+                .shapes
+                .iter()
+                .filter(|s| s.layer == Layer::Metal2)
+                .map(|s| s.rect)
+                .collect();
+            assert_eq!(metal2.len(), 6, "{}: A and B should both jog", cell.name);
+            let (a, b) = metal2.split_at(3);
+            for route in [a, b] {
+                assert_ne!(route[0].centre().1, route[2].centre().1, "{}: a route runs straight", cell.name);
+            }
+
+            // Keep every piece of A at the Metal2 space from every piece of B
+            for x in a {
+                for y in b {
+                    assert!(!x.grow(t.rules.metal2_space).overlaps(y), "{}: A {x:?} is near B {y:?}", cell.name);
+                }
+            }
+        }
+    }
+
+    #[test]
     fn bad_gate_sizes_fail() {
         let t = tech();
         assert!(TransmissionGate::new(&t, 0.3, 0.3, 0.3, 0.45).is_err());

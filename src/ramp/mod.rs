@@ -2,6 +2,7 @@
 
 pub mod amplifier;
 pub mod bias;
+pub mod clock;
 
 use std::collections::BTreeMap;
 use std::rc::Rc;
@@ -9,8 +10,19 @@ use std::rc::Rc;
 use crate::cell::{Cell, Element, Netlist};
 use crate::error::{Error, Result};
 use crate::geometry::Nm;
+use crate::logic::Library;
 use crate::route::Router;
 use crate::tech::Tech;
+
+/// Every cell of the ramp that the generator writes: the amplifier, its bias, the 3.3 V gates and the clock generator
+pub fn cells(tech: &Tech) -> Result<Vec<Cell>> {
+    let mut out = vec![amplifier::build(tech)?, bias::build(tech)?];
+    for gate in Library::new(tech)?.gates() {
+        out.push(gate.build(tech)?);
+    }
+    out.push(clock::build(tech)?);
+    Ok(out)
+}
 
 /// Space between neighbouring subcells of a row; it clears every well, implant and oxide rule
 pub const GAP: Nm = 2000;

@@ -10,7 +10,7 @@ use crate::error::{Error, Result};
 /// Cells without elements (rings, routing) have nothing to compare and are left out.
 pub fn netlist(cell: &Cell) -> String {
     let mut out = format!("* {}\n", cell.name);
-    for c in cell.hierarchy() {
+    for c in cell.netlist_hierarchy() {
         if c.netlist.elements.is_empty() {
             continue;
         }

@@ -1,0 +1,7 @@
+* Clock generator stub with 0.95 ns of dead time at the rising edge
+
+.include clock_stub_model.spice
+
+.subckt clock_generator CLK RST PD P1 P1B P1E P1EB P2 P2B P2E P2EB RSTI RSTIB PDB VDD VSS
+Xstub CLK RST PD P1 P1B P1E P1EB P2 P2B P2E P2EB RSTI RSTIB PDB VDD VSS clock_stub p2e_on=2.15n
+.ends clock_generator

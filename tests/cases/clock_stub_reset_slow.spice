@@ -1,0 +1,7 @@
+* Clock generator stub whose RSTI rises 10.1 ns after RST
+
+.include clock_stub_model.spice
+
+.subckt clock_generator CLK RST PD P1 P1B P1E P1EB P2 P2B P2E P2EB RSTI RSTIB PDB VDD VSS
+Xstub CLK RST PD P1 P1B P1E P1EB P2 P2B P2E P2EB RSTI RSTIB PDB VDD VSS clock_stub rsti_set=10.1n
+.ends clock_generator

@@ -9,7 +9,8 @@ shapes (gds21) and a LEF abstract (lef21). LVS therefore compares two views
 that were drawn apart. The first block built from the primitives will be the
 charge-integral ramp generator of a single-slope column ADC
 ([doc/ramp_gen.rst](doc/ramp_gen.rst)). Its amplifier and bias are built and
-signed off as cells ([doc/amplifier.rst](doc/amplifier.rst)).
+signed off as cells ([doc/amplifier.rst](doc/amplifier.rst)), and so are its
+3.3 V gates and clock generator.
 
 The crate uses gds21 0.2.0 and lef21 0.2.0, the versions that the registry
 serves. lef21 0.2.0 ends the MACRO line with a semicolon, which LEF does not
@@ -38,9 +39,9 @@ names the cell and the parameter, and no file is written.
 The gallery in `src/gallery.rs` holds the HV NMOS and PMOS at three sizes each
 (minimum single finger, four fingers, long channel), each in its ring, the
 minimum transmission gate that the ramp uses for its matched top-plate switches,
-the ramp's capacitor array and two smaller arrays, two current mirrors, four
-matched pairs, two rppd resistors and two MIM capacitors
-([doc/primitives.rst](doc/primitives.rst)).
+two transmission gates with unequal NMOS and PMOS widths, the ramp's capacitor
+array and two smaller arrays, two current mirrors, four matched pairs, two rppd
+resistors and two MIM capacitors ([doc/primitives.rst](doc/primitives.rst)).
 
 The capacitors of the ramp are sized in `src/sizing.rs`, from equations (5),
 (19) and (20) of the charge-integral ramp paper and the kit's cap_cmim model.
@@ -60,6 +61,15 @@ start-up and offset, and their rows are the project's own in
 `signoff/ramp_gen.toml`. After a sign-off run of the ramp, `make amp-report`
 writes the figures into `doc/amplifier_figures.rst`.
 
+The 3.3 V gates (`src/logic.rs`) are drawn from the `Mos` primitive: an
+inverter at two drives, a long-channel delay inverter, NAND2, NOR2 and a
+flip-flop with an asynchronous set. A row of gates puts every NMOS in one p-tap
+ring and every PMOS in one n-tap ring above it, and joins them on Metal1 tracks
+in the channel between the rings, with a Metal2 drop from each strap. The clock
+generator (`src/ramp/clock.rs`) is one such row of 29 gates. Its netlist lists
+the gates, which LVS flattens, and `benches/clock.sp` measures its dead times,
+early copies, reset and power-down at every corner.
+
 ## Setting up and running
 
 You need the machine's EDA tools on PATH (ngspice, Magic, Netgen, KLayout),
@@ -77,7 +87,8 @@ the arrays' extracted capacitances into `doc/sizing_layout.rst`. `make lock` cop
 locked specification into `signoff/`; neither `make` nor `make test` runs it.
 `.ci/run` installs what the job needs and runs both commands.
 
-You can also generate one cell:
+You can also generate one cell. `target/release/gropa --help` lists every
+command and its options.
 
     target/release/gropa mos --device sg13_hv_pmos --w 2 --l 0.5 --fingers 2 --out build
     target/release/gropa tgate --nw 0.3 --nl 0.45 --pw 0.3 --pl 0.45 --out build
@@ -99,7 +110,7 @@ line of its output is signed off.
 | Configuration | What it signs off |
 |---|---|
 | `signoff/primitives.toml` | The gallery: DRC, LVS, LEF, the KLayout extraction, the transmission-gate rows `tg_ron` and `tg_leak`, the ramp array's rows `array_ratio` and `array_ratio_mc` (stretch), the committed views, and the faults `ntap_ring_removed` and `cs_unit_dropped` |
-| `signoff/ramp_gen.toml` | The ramp generator. Its amplifier, bias and capacitor array are signed off as cells, with the amplifier's own rows; the block has no schematic or layout yet, so the run ends in `SIGNOFF OPEN` |
+| `signoff/ramp_gen.toml` | The ramp generator. Its amplifier, bias, capacitor array, gates and clock generator are signed off as cells, with their own rows; the block has no schematic or layout yet, so the run ends in `SIGNOFF OPEN` |
 
 Every figure of the specification that is not met yet, and every cell and
 fault that is not built yet, is a row of `signoff/pending` with its reason.
