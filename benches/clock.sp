@@ -21,8 +21,10 @@ XS1E MID MID P1E P1EB VDD VSS tgate_hv_n0p3x0p45_p0p3x0p45
 XS2 MID MID P2 P2B VDD VSS tgate_hv_n0p3x0p45_p0p3x0p45
 XS2E MID MID P2E P2EB VDD VSS tgate_hv_n0p3x0p45_p0p3x0p45
 
+* The reset switch is taken as the minimum gate, as in the reset pulse width of the ramp's rules
+XRESET MID MID RSTI RSTIB VDD VSS tgate_hv_n0p3x0p45_p0p3x0p45
+
 * wiring, estimated as about 300 um of Metal4 route until the block's layout is extracted
-* The reset switch is not sized yet, so RSTI and RSTIB carry the wiring alone.
 CP1 P1 VSS {cwire}
 CP1B P1B VSS {cwire}
 CP1E P1E VSS {cwire}
@@ -53,14 +55,15 @@ VRST RST 0 pwl(0 {vdd} {0.75 * period} {vdd} {0.75 * period + 1n} 0
 + {32.6 * period} 0 {32.6 * period + 1n} {vdd} {33.0 * period} {vdd} {33.0 * period + 1n} 0
 + {35.8 * period} 0 {35.8 * period + 1n} {vdd} {36.3 * period} {vdd} {36.3 * period + 1n} 0)
 
-* PD high for six periods with CLK running
-VPD PD 0 pwl(0 0 {39.2 * period} 0 {39.2 * period + 1n} {vdd} {45.2 * period} {vdd} {45.2 * period + 1n} 0)
+* PD high for six periods with CLK running, rising and falling halfway through a high phase
+VPD PD 0 pwl(0 0 {39.75 * period} 0 {39.75 * period + 1n} {vdd} {45.75 * period} {vdd} {45.75 * period + 1n} 0)
 
 .control
 set num_threads=1
 let half = supply / 2
 let runt_level = supply / 10
-let run_end = 46 * period
+* Run a quarter period past the CLK edge at 46 periods, the first one after PD falls.
+let run_end = 46.25 * period
 
 * Cap the step at the 1 ns of the input edges. The sources put time points at every edge, and
 * the truncation error shortens the step inside each switching event. Tighten chgtol from its
@@ -257,18 +260,57 @@ if p2_fall < 0
 end
 let reset_p2_off_ns = (p2_fall - set_high) * 1e9
 
-* power-down: P2 and P2E must stay low while PD is above half, and RSTI high and PDB low
-* from a quarter period after PD rises until PD starts to fall
+* power-down, PD rising and falling while CLK is high
 let pd_level = supply * 0.9
 meas tran pd_on when v(pd)=$&half rise=1 > /dev/null
 meas tran pd_off when v(pd)=$&half fall=1 > /dev/null
 meas tran pd_falling when v(pd)=$&pd_level fall=1 > /dev/null
-meas tran p2_peak max v(p2) from=$&pd_on to=$&pd_off > /dev/null
-meas tran p2e_peak max v(p2e) from=$&pd_on to=$&pd_off > /dev/null
+
+* Refuse the case if P2 is already off when PD rises, because it would not test turning P2 off.
+meas tran p2_at_pd find v(p2) at=$&pd_on > /dev/null
+if p2_at_pd < half
+  echo "error: P2 is not high when PD rises"
+  quit 1
+end
+
+* time from PD rising to the later of P2 and P2E falling, a P2E already low counting as 0
+let p2_open = -1
+meas tran p2_open when v(p2)=$&half fall=1 from=$&pd_on to=$&pd_off > /dev/null
+if p2_open < 0
+  echo "error: P2 does not fall while PD is high"
+  quit 1
+end
+let pd_p2_off_ns = (p2_open - pd_on) * 1e9
+meas tran p2e_at_pd find v(p2e) at=$&pd_on > /dev/null
+if p2e_at_pd >= half
+  let p2e_open = -1
+  meas tran p2e_open when v(p2e)=$&half fall=1 from=$&pd_on to=$&pd_off > /dev/null
+  if p2e_open < 0
+    echo "error: P2E does not fall while PD is high"
+    quit 1
+  end
+  if p2e_open > p2_open
+    let pd_p2_off_ns = (p2e_open - pd_on) * 1e9
+  end
+end
+
+* P2 and P2E must stay low from a fifth of a period after PD rises until the first falling CLK
+* edge after PD falls, because the internal reset is only released at that edge
+let peak_from = pd_on + period / 5
+let peak_to = -1
+meas tran peak_to when v(clk)=$&half fall=1 from=$&pd_off > /dev/null
+if peak_to < 0
+  echo "error: CLK does not fall after PD falls"
+  quit 1
+end
+meas tran p2_peak max v(p2) from=$&peak_from to=$&peak_to > /dev/null
+meas tran p2e_peak max v(p2e) from=$&peak_from to=$&peak_to > /dev/null
 let pd_p2_peak_v = p2_peak
 if p2e_peak > p2_peak
   let pd_p2_peak_v = p2e_peak
 end
+
+* RSTI high and PDB low from a quarter period after PD rises until PD starts to fall
 let settled = pd_on + period / 4
 meas tran rsti_least min v(rsti) from=$&settled to=$&pd_falling > /dev/null
 meas tran pdb_most max v(pdb) from=$&settled to=$&pd_falling > /dev/null
@@ -292,6 +334,7 @@ echo "reset_p2_off_ns = $&reset_p2_off_ns"
 echo "release_min_ns = $&release_min_ns"
 echo "release_max_ns = $&release_max_ns"
 echo "p2_release_min_ns = $&p2_release_min_ns"
+echo "pd_p2_off_ns = $&pd_p2_off_ns"
 echo "pd_p2_peak_v = $&pd_p2_peak_v"
 .endc
 

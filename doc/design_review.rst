@@ -468,3 +468,78 @@ start from its zero-current state at every corner and on supply ramps from
 10 ns to 2 ms, and power-down with PD and PDB both high. Not checked: the
 extracted netlists, supply rejection and substrate coupling, Monte Carlo of the
 loop and of the start-up, and the block's benches.
+
+Review of the clock generator
+-----------------------------
+
+The clock generator and its gates (``doc/ramp_gen.rst``, Clock generator) were
+read against the plan and the specification alone, with the netlist, the
+proposed rows and the clock bench. The review ran ngspice on the schematic
+netlist and on a KLayout-extracted netlist of that revision, whose delay
+inverters were 1.6 um long and whose first gate was an ungated inverter. Rows
+40 to 43 are its findings; the figures after "now" are from the run named in
+``doc/clock_figures.rst``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 40
+     - The dead time was set by two delay inverters and the cell's own
+       parasitics: 0.83 ns at ff_cold on the schematic, 1.34 ns extracted
+       against the 1 ns limit, with the early copies' lead alike.
+     - serious
+     - The delay inverters are now 1.8 um long. The extracted dead time is
+       2.3 ns at tt and at least 1.5 ns at ff_cold, and a tenth of the
+       bench's load on every output moves it by 0.13 ns, so the cell sets
+       it. The tt figure is a little over the plan's 2 ns to keep that
+       margin, and P2 still lasts at least 42.8 ns at ss_hot.
+     - The rows clock_dead_rise, clock_dead_fall, clock_lead_p1e and
+       clock_lead_p2e at six corners, and the test
+       ``dead_time_at_the_rising_edge_is_the_sum_of_its_gate_delays``.
+   * - 41
+     - CLK reached an ungated inverter first, which kept switching in
+       power-down: 0.83 uA at ff_hot on the extracted netlist, most of the
+       block's 1 uA power-down budget.
+     - minor
+     - CLK now meets PDB in a NAND2, the first gate. The review measured
+       0.0015 uA at ff_hot with that fix on the schematic.
+     - The block's powerdown bench (not yet run).
+   * - 42
+     - RST falling within about 0.1 ns of a falling CLK edge is released one
+       period later, so a bench that counts periods from that edge loses a
+       step; the rules said the release came at the first falling edge.
+     - minor
+     - ``doc/ramp_gen.rst`` now states that RST must fall at least 0.5 ns
+       before the edge that releases it. The clock bench releases RST 5 ns
+       or more from any edge.
+     - The staircase bench's release cases (not yet run).
+   * - 43
+     - PD rose and fell only while CLK was low, so no row saw PD rising in
+       the middle of a P2, and the peak row, read from PD's rise, would have
+       read the full supply on a good design.
+     - minor
+     - PD now rises in the middle of a P2 and falls while CLK is high. A new
+       row times P2's fall after PD rises, and the peak is read from a fifth
+       of a period later until the falling edge that releases the reset.
+     - The rows clock_pd_p2_off and clock_pd_p2, and the stubs
+       ``clock_stub_pd_slow`` and ``clock_stub_pd_early_release``.
+
+Checked and found sound in that review: no overlap of the phases at any run,
+counting both gates of every transmission gate; RST falling from 2 ns before
+to 1 ns after either CLK edge at all six corners, where the first two P2
+pulses were always whole (45.7 ns to 48.1 ns); the retiming flip-flop's
+metastability, with a time constant of 26 ps to 59 ps, which adds at most
+0.8 ns to RSTI against the 49 ns that would cut a P2; RST rising near the
+rising CLK edge and in the middle of a P2, which cuts that P2 with P2E still
+opening first; PD edges at eight phases of CLK with RST low, high and moving
+with PD; the flip-flop's set and D input on one net; and power-on with supply
+ramps of 1 us and 0.1 us. Not checked: Monte Carlo, including the power-on
+state of the flip-flop with RST low, the real loads of the laid-out block,
+slow or uneven CLK edges, supply bounce, PDB's timing against the amplifier
+and bias, and the minimum RST pulse width.

@@ -464,3 +464,33 @@ of the LVS check, both from ``signoff run signoff/primitives.toml`` (signoff
 substrate, which the extracted netlist names ``sub!``, 1.7 fF from TOP to the
 substrate, most of it under the island, and 1.3 fF from TOP to BOT around the
 plate edge.
+
+3.3 V gates
+-----------
+
+The gates of ``src/logic.rs`` are drawn from ``Mos`` with two fingers a
+device. A gate, or a row of them, places every NMOS in one p-tap ring and
+every PMOS in one n-tap ring above it, and joins them on Metal1 tracks in the
+channel between the rings. Each strap reaches its track through a Metal2 drop.
+An NMOS source on VSS and a PMOS source on VDD run straight to their ring on
+Metal1. Drops from the two rows that would meet at one place are moved along
+their straps, and nets whose tracks do not overlap share a line of the
+channel. The gates are cells of the ramp and are signed off in
+``signoff/ramp_gen.toml``.
+
+=========  ===========================  ===========================  =========
+Cell       NMOS W / L, um               PMOS W / L, um               Area, um2
+=========  ===========================  ===========================  =========
+inv_x1     0.6 / 0.45                   1.2 / 0.45                   32.55
+inv_x2     1.2 / 0.45                   2.4 / 0.45                   35.91
+inv_delay  0.6 / 1.8                    0.6 / 1.8                    49.13
+nand2      1.2 / 0.45, two in series    1.2 / 0.45, two              56.54
+nor2       0.6 / 0.45, two              2.4 / 0.45, two in series    59.88
+dff_set    12 devices                   12 devices                   386.77
+=========  ===========================  ===========================  =========
+
+``dff_set`` takes D on the falling edge of CK and has an asynchronous set,
+which the clock generator's reset needs. Its master is a transmission gate
+and a NOR2 that SET forces low, and its slave a transmission gate and a NAND2
+that SET forces high. The areas are from the LVS check of the CI run of
+commit a7c2cc3 (signoff 1.6c).

@@ -10,10 +10,9 @@ Cs (VH - VL) is moved onto Ci, so the output climbs from VL in steps of
 The capacitors are sized in ``doc/sizing.rst`` and drawn as the array
 ``cap_array_u3_29x18_cs2_d8`` (``doc/primitives.rst``), which is signed off in
 the gallery. The amplifier and its bias are cells of their own
-(``doc/amplifier.rst``), signed off with ``signoff/ramp_gen.toml``. The rest of
-the block is not built yet. This page holds the rules
-that its logic and its benches must follow, so that they are in place before
-the circuit is drawn.
+(``doc/amplifier.rst``), and so is the clock generator below, each signed off
+with ``signoff/ramp_gen.toml``. The switches and the assembled block are not
+built yet. This page holds the rules that the block's logic and benches follow.
 Every row of the specification that is still open is listed in
 ``signoff/pending``.
 
@@ -96,9 +95,9 @@ Clock generator
 ---------------
 
 The clock generator makes the two phases and the internal reset from CLK, RST
-and PD. It is one row of 29 gates from the 3.3 V library (``src/logic.rs``),
+and PD. It is one row of 28 gates from the 3.3 V library (``src/logic.rs``),
 with every NMOS in one p-tap ring and every PMOS in one n-tap ring, and takes
-145 um by 13 um.
+136 um by 12.4 um.
 
 =====================  =========  ====================================================
 Port                   Direction  Function
@@ -113,8 +112,8 @@ PDB                    output     Complement of PD for the amplifier and the bia
 VDD, VSS               supply     Supply and ground
 =====================  =========  ====================================================
 
-CLK passes an inverter and a NOR2 with PD, so the gated clock CKI reads low in
-power-down and the sample phase stays on. The integrate request X is CKI with
+CLK first meets PDB in a NAND2, so nothing behind it switches in power-down and
+the gated clock CKI reads low, which keeps the sample phase on. The integrate request X is CKI with
 RSTI low, from a NOR2 of CKI's complement and RSTI. Each phase is a NOR2 with
 a chain of inverters behind it. The chain gives the early copy first (P1EB,
 then P1E), then two delay inverters, then the phase (P1B, then P1). The other
@@ -122,14 +121,23 @@ side's NOR2 waits for P1 itself, after two more delay inverters, so a phase
 turns on only once the last signal of the other phase has fallen. The dead
 time is therefore two delay inverters, the NOR2 and one driver, and the lead of
 an early copy is two delay inverters and one driver. The delay inverter has
-0.6 um devices of 1.6 um length, which gives about 2 ns at tt on the extracted
-layout, where the wiring of the long row adds more than a third to the
-schematic's delays.
+0.6 um devices of 1.8 um length, which gives 2.3 ns at tt on the extracted
+layout. That is a little over the plan's 2 ns, so that ff_cold keeps half a
+nanosecond over its 1 ns limit. The junctions and wiring of the row add about
+two thirds to the schematic's delays, and the cell alone sets them, since a
+tenth of the bench's load on every output (5 fF) moved the dead time at
+ff_cold by only 0.13 ns (1.55 ns to 1.42 ns) in a probe on the extracted netlist.
 
 The internal reset is a flip-flop (``dff_set``) that takes its D input on the
 falling edge of CKI and is set asynchronously. RST or PD drives both its set
-and its D input, so RSTI rises at once, even with CLK stopped, and falls only
-at the first falling edge of CLK after RST has fallen and CLK has been high.
+and its D input, so RSTI rises at once, even with CLK stopped. It falls at the
+first falling edge of CLK that follows a high phase of CLK with RST low. RST
+must fall at least 0.5 ns before a falling edge to be released at it. Closer
+than that, the release moves to the next falling edge, one period later. A
+bisection on the schematic at tt, ss_hot and ff_cold put the edge of that
+window between 0.07 ns before and 0.01 ns after the falling edge. A probe of the
+first revision, whose flip-flop is the same, found it resolving within 0.8 ns
+at that edge, far from cutting a P2.
 The master latch is a transmission gate and a NOR2 that the set forces low, and
 the slave a transmission gate and a NAND2 that the set forces high, so both
 latches agree when the set is released.
@@ -137,6 +145,27 @@ latches agree when the set is released.
 Every output drives one gate of a minimum transmission gate and the route to
 it. The clock bench loads each with the extracted gallery gate and 50 fF, an
 estimate of 300 um of Metal4 until the block is laid out.
+
+The clock bench (``benches/clock.sp``) runs one transient of 46 clock periods
+with the time step capped at 1 ns. It reads every edge at half the supply and
+counts a transmission gate as on while either of its gates is, so a dead time
+runs from the last gate of one phase turning off to the first gate of the other
+turning on. RST is released 5, 25 and 45 ns into a high and into a low phase of
+CLK, and is pulsed once with CLK stopped low and once with CLK stopped high. PD
+then rises in the middle of a P2 and falls six periods later while CLK is high,
+and P2 must stay low until the falling edge of CLK that releases the internal
+reset. A reset or power-down delay of 10 ns is a tenth of a clock period, and a
+P2 under 0.33 V in power-down is a tenth of the supply, well below the
+threshold of the switches.
+
+The figures below are from the KLayout-extracted clock generator at every
+corner. The dead time's least margin is at ff_cold. The wiring of the row adds
+about two thirds to the schematic's dead time (1.21 ns at tt on the schematic,
+2.01 ns extracted), which the test ``dead_time_at_the_rising_edge_is_the_sum_of_its_gate_delays``
+also uses: it sums the delays of the path's five gates, simulated one by one
+with their loads, and matches the bench's 1.213 ns on the schematic within
+0.1 %.
+
 
 Power-down and wake
 -------------------

@@ -26,18 +26,25 @@ XN1 Y A VSS VSS nmos_hv_w1p2_l0p45_f2
 XP1 Y A VDD VDD pmos_hv_w2p4_l0p45_f2
 .ends inv_x2
 
-.subckt nmos_hv_w0p6_l1p6_f2 D G S B
-XM1 D G S B sg13_hv_nmos w=0.6u l=1.6u ng=2
-.ends nmos_hv_w0p6_l1p6_f2
+.subckt nmos_hv_w0p6_l1p8_f2 D G S B
+XM1 D G S B sg13_hv_nmos w=0.6u l=1.8u ng=2
+.ends nmos_hv_w0p6_l1p8_f2
 
-.subckt pmos_hv_w0p6_l1p6_f2 D G S B
-XM1 D G S B sg13_hv_pmos w=0.6u l=1.6u ng=2
-.ends pmos_hv_w0p6_l1p6_f2
+.subckt pmos_hv_w0p6_l1p8_f2 D G S B
+XM1 D G S B sg13_hv_pmos w=0.6u l=1.8u ng=2
+.ends pmos_hv_w0p6_l1p8_f2
 
 .subckt inv_delay A Y VDD VSS
-XN1 Y A VSS VSS nmos_hv_w0p6_l1p6_f2
-XP1 Y A VDD VDD pmos_hv_w0p6_l1p6_f2
+XN1 Y A VSS VSS nmos_hv_w0p6_l1p8_f2
+XP1 Y A VDD VDD pmos_hv_w0p6_l1p8_f2
 .ends inv_delay
+
+.subckt nand2 A B Y VDD VSS
+XN1 Y A X VSS nmos_hv_w1p2_l0p45_f2
+XN2 X B VSS VSS nmos_hv_w1p2_l0p45_f2
+XP1 Y A VDD VDD pmos_hv_w1p2_l0p45_f2
+XP2 Y B VDD VDD pmos_hv_w1p2_l0p45_f2
+.ends nand2
 
 .subckt nor2 A B Y VDD VSS
 XN1 Y A VSS VSS nmos_hv_w0p6_l0p45_f2
@@ -78,33 +85,32 @@ XP12 S1 CKN S2 VDD pmos_hv_w0p6_l0p45_f2
 .ends dff_set
 
 .subckt clock_generator CLK RST PD P1 P1B P1E P1EB P2 P2B P2E P2EB RSTI RSTIB PDB VDD VSS
-X1 CLK CLKN VDD VSS inv_x1
-X2 CLKN PD CKI VDD VSS nor2
-X3 CKI CKIN VDD VSS inv_x1
+X1 PD PDB VDD VSS inv_x1
+X2 CLK PDB CKIN VDD VSS nand2
+X3 CKIN CKI VDD VSS inv_x1
 X4 RST PD SETN VDD VSS nor2
 X5 SETN SET VDD VSS inv_x1
 X6 SET CKI SET Q VDD VSS dff_set
 X7 Q RSTIB VDD VSS inv_x2
 X8 RSTIB RSTI VDD VSS inv_x2
-X9 PD PDB VDD VSS inv_x1
-X10 CKIN RSTI X VDD VSS nor2
-X11 X XN VDD VSS inv_x1
-X12 X F2 N1 VDD VSS nor2
-X13 N1 P1EB VDD VSS inv_x2
-X14 P1EB P1E VDD VSS inv_x2
-X15 P1E C1 VDD VSS inv_delay
-X16 C1 D1 VDD VSS inv_delay
-X17 D1 P1B VDD VSS inv_x2
-X18 P1B P1 VDD VSS inv_x2
-X19 P1 E1 VDD VSS inv_delay
-X20 E1 F1 VDD VSS inv_delay
-X21 XN F1 N2 VDD VSS nor2
-X22 N2 P2EB VDD VSS inv_x2
-X23 P2EB P2E VDD VSS inv_x2
-X24 P2E C2 VDD VSS inv_delay
-X25 C2 D2 VDD VSS inv_delay
-X26 D2 P2B VDD VSS inv_x2
-X27 P2B P2 VDD VSS inv_x2
-X28 P2 E2 VDD VSS inv_delay
-X29 E2 F2 VDD VSS inv_delay
+X9 CKIN RSTI X VDD VSS nor2
+X10 X XN VDD VSS inv_x1
+X11 X F2 N1 VDD VSS nor2
+X12 N1 P1EB VDD VSS inv_x2
+X13 P1EB P1E VDD VSS inv_x2
+X14 P1E C1 VDD VSS inv_delay
+X15 C1 D1 VDD VSS inv_delay
+X16 D1 P1B VDD VSS inv_x2
+X17 P1B P1 VDD VSS inv_x2
+X18 P1 E1 VDD VSS inv_delay
+X19 E1 F1 VDD VSS inv_delay
+X20 XN F1 N2 VDD VSS nor2
+X21 N2 P2EB VDD VSS inv_x2
+X22 P2EB P2E VDD VSS inv_x2
+X23 P2E C2 VDD VSS inv_delay
+X24 C2 D2 VDD VSS inv_delay
+X25 D2 P2B VDD VSS inv_x2
+X26 P2B P2 VDD VSS inv_x2
+X27 P2 E2 VDD VSS inv_delay
+X28 E2 F2 VDD VSS inv_delay
 .ends clock_generator

@@ -59,7 +59,7 @@ impl Library {
         Ok(Library {
             inv_x1: inverter(tech, "inv_x1", 0.6, 1.2, 0.45)?,
             inv_x2: inverter(tech, "inv_x2", 1.2, 2.4, 0.45)?,
-            inv_delay: inverter(tech, "inv_delay", 0.6, 0.6, 1.6)?,
+            inv_delay: inverter(tech, "inv_delay", 0.6, 0.6, 1.8)?,
             nand2: nand2(tech)?,
             nor2: nor2(tech)?,
             dff_set: dff_set(tech)?,

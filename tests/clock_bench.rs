@@ -21,12 +21,13 @@ const LEAD_MIN_NS: f64 = 0.5;
 const P2_MIN_NS: f64 = 40.0;
 const RESET_MAX_NS: f64 = 10.0;
 const RELEASE_MAX_NS: f64 = 10.0;
+const PD_OFF_MAX_NS: f64 = 10.0;
 const PD_PEAK_MAX_V: f64 = 0.33;
 
 const TOLERANCE_NS: f64 = 0.05;
 const TOLERANCE_V: f64 = 1e-3;
 
-const FIGURES: [&str; 12] = [
+const FIGURES: [&str; 13] = [
     "dead_rise_ns",
     "dead_fall_ns",
     "lead_p1e_ns",
@@ -38,6 +39,7 @@ const FIGURES: [&str; 12] = [
     "release_min_ns",
     "release_max_ns",
     "p2_release_min_ns",
+    "pd_p2_off_ns",
     "pd_p2_peak_v",
 ];
 
@@ -162,7 +164,14 @@ fn hand(stub: &str, fclk: f64) -> BTreeMap<&'static str, f64> {
     let first = 2.0 * half_period + ns("p2_off") - (half_period + ns("p2_on")).max(ns("hold_release"));
     let runt = p["runt"] > 0.1 && p["runt"] < 0.5;
     figures.insert("p2_release_min_ns", if runt { 0.0 } else { first.min(p2_width) });
-    figures.insert("pd_p2_peak_v", p["pd_leak"]);
+
+    // PD stops the clock and sets the hold pd_delay after it rises, and P2 opens on the earlier
+    let hold = |name: &str| if p["pd_reset"] > 0.5 { ns(name).min(ns("hold_set")) } else { ns(name) };
+    figures.insert("pd_p2_off_ns", ns("pd_delay") + hold("p2_off").max(hold("p2e_off")));
+
+    // a reset from PD that ends with PD lets P2 close again before CLK falls
+    let released_early = p["pd_retime"] < 0.5;
+    figures.insert("pd_p2_peak_v", if released_early { VDD } else { p["pd_leak"] });
     figures
 }
 
@@ -238,6 +247,7 @@ fn passing_stub_matches_its_delays() {
     }
     assert!(run.figure("release_min_ns") >= 0.0, "passing: release_min_ns");
     assert!(run.figure("release_max_ns") <= RELEASE_MAX_NS, "passing: release_max_ns");
+    assert!(run.figure("pd_p2_off_ns") <= PD_OFF_MAX_NS, "passing: pd_p2_off_ns");
     assert!(run.figure("pd_p2_peak_v") <= PD_PEAK_MAX_V, "passing: pd_p2_peak_v");
 }
 
@@ -350,6 +360,19 @@ fn pd_peak_just_over_its_limit() {
 }
 
 #[test]
+fn pd_p2_off_just_over_its_limit() {
+    let stub = "tests/cases/clock_stub_pd_slow.spice";
+    check_past("pd-slow", stub, "pd_p2_off_ns", PD_OFF_MAX_NS, false, 0.2);
+}
+
+#[test]
+fn p2_before_the_clock_edge_after_power_down_reads_high() {
+    let stub = "tests/cases/clock_stub_pd_early_release.spice";
+    let run = matching("pd-early-release", stub);
+    assert_past("pd-early-release", &run, "pd_p2_peak_v", PD_PEAK_MAX_V, false, VDD);
+}
+
+#[test]
 fn runt_after_release_counts_as_zero() {
     let run = matching("runt", "tests/cases/clock_stub_runt.spice");
     assert_eq!(run.figure("p2_release_min_ns"), 0.0, "runt: the runt was not counted");
@@ -399,6 +422,12 @@ fn pdb_that_stays_high_fails() {
 fn power_down_without_reset_fails() {
     let run = simulate("pd-no-reset", "tests/cases/clock_stub_pd_no_reset.spice", FCLK);
     assert_refused("pd-no-reset", &run, "error: RSTI falls");
+}
+
+#[test]
+fn p2_low_when_pd_rises_fails() {
+    let run = simulate("p2-late", "tests/cases/clock_stub_p2_late.spice", FCLK);
+    assert_refused("p2-late", &run, "error: P2 is not high when PD rises");
 }
 
 #[test]

@@ -302,7 +302,7 @@ const AMPLIFIER_ROWS: [&str; 12] = [
 ];
 
 /// Rows of the clock generator in signoff/ramp_gen.toml, in the datasheet's order
-const CLOCK_ROWS: [&str; 12] = [
+const CLOCK_ROWS: [&str; 13] = [
     "clock_dead_rise",
     "clock_dead_fall",
     "clock_lead_p1e",
@@ -314,6 +314,7 @@ const CLOCK_ROWS: [&str; 12] = [
     "clock_release_early",
     "clock_release_late",
     "clock_release_p2",
+    "clock_pd_p2_off",
     "clock_pd_p2",
 ];
 

@@ -15,25 +15,25 @@ pub const PORTS: [&str; 16] = [
 
 /// The gates in placement order, each with its ports' nets
 fn gates(library: &Library) -> Vec<(&Gate, Vec<&str>)> {
-    let (inv, drive, delay, nor, flop) = (
+    let (inv, drive, delay, nand, nor, flop) = (
         &library.inv_x1,
         &library.inv_x2,
         &library.inv_delay,
+        &library.nand2,
         &library.nor2,
         &library.dff_set,
     );
     vec![
-        // Clock, gated by PD at the first gate so that it reads low in power-down
-        (inv, vec!["CLK", "CLKN"]),
-        (nor, vec!["CLKN", "PD", "CKI"]),
-        (inv, vec!["CKI", "CKIN"]),
+        // Clock, gated by PD at the first gate, so that nothing switches in power-down and the clock reads low
+        (inv, vec!["PD", "PDB"]),
+        (nand, vec!["CLK", "PDB", "CKIN"]),
+        (inv, vec!["CKIN", "CKI"]),
         // Internal reset: set at once by RST or PD, released on the falling edge of the clock
         (nor, vec!["RST", "PD", "SETN"]),
         (inv, vec!["SETN", "SET"]),
         (flop, vec!["SET", "CKI", "SET", "Q"]),
         (drive, vec!["Q", "RSTIB"]),
         (drive, vec!["RSTIB", "RSTI"]),
-        (inv, vec!["PD", "PDB"]),
         // Integrate request, held low in reset
         (nor, vec!["CKIN", "RSTI", "X"]),
         (inv, vec!["X", "XN"]),

@@ -17,10 +17,13 @@ BOUT OUT VSS V = {rise >= fall} ? min(v(ROSE), v(FELL)) : max(v(ROSE), v(FELL))
 + p1_on=3.2n p1_off=1.1n p1b_on=3.25n p1b_off=1.2n p1e_on=3.1n p1e_off=0.3n p1eb_on=3.3n p1eb_off=0.4n
 + p2_on=3.3n p2_off=1.0n p2b_on=3.4n p2b_off=1.05n p2e_on=3.2n p2e_off=0.2n p2eb_on=3.5n p2eb_off=0.35n
 + rsti_set=1.5n rsti_release=0.8n hold_set=1.2n hold_release=5n
-+ retime=1 early=0 pd_reset=1 runt=0 runt_width=5n pd_leak=0
++ retime=1 early=0 pd_reset=1 runt=0 runt_width=5n pd_leak=0 pd_delay=0.1n pd_retime=1
 
-* clock as read inside, held low by PD
-BCLOCK CLOCK VSS V = min(v(CLK), v(VDD) - v(PD))
+* power-down as read inside, pd_delay after PD
+XPD PD PDI VSS clock_stub_delay rise={pd_delay} fall={pd_delay}
+
+* clock as read inside, held low in power-down
+BCLOCK CLOCK VSS V = min(v(CLK), v(VDD) - v(PDI))
 BSAMPLE SAMPLE VSS V = v(VDD) - v(CLOCK)
 
 * internal reset before its delays: RST or PD at once, and the release on the falling ramp of the clock
@@ -28,16 +31,19 @@ BSAMPLE SAMPLE VSS V = v(VDD) - v(CLOCK)
 * phase and cleared on the next low one, so RAW follows the clock down. Both states switch only
 * on plateaus, where the terms they select agree, which keeps every edge of RAW on a ramp of RST,
 * PD or CLK. A state holds where its current is zero; its resistor only gives it a DC path.
-* RAW clamps the states at 1, because the trapezoidal rule overshoots on their 1 ps settling.
-BSET SET VSS V = max(v(RST), {pd_reset} * v(PD))
-BARMED VSS ARMED I = v(SET) > 0.99 * v(VDD) ? 1 - v(ARMED) : (v(FOLLOW) > 0.99 ? -v(ARMED) : 0)
+* RAW reads the states as logic levels, because the trapezoidal rule rings around 1 on their 1 ps
+* settling when the step is longer, which dipped RAW by 0.12 V as PD fell with CLK high.
+* With pd_retime=0 PD does not arm the reset, which then ends as PD falls.
+BSET SET VSS V = max(v(RST), {pd_reset} * v(PDI))
+BARM ARM VSS V = max(v(RST), {pd_reset * pd_retime} * v(PDI))
+BARMED VSS ARMED I = v(ARM) > 0.99 * v(VDD) ? 1 - v(ARMED) : (v(FOLLOW) > 0.99 ? -v(ARMED) : 0)
 CARMED ARMED VSS 1p
 RARMED ARMED VSS 1T
 BFOLLOW VSS FOLLOW I = v(CLOCK) < 0.01 * v(VDD) ? -v(FOLLOW) : (v(CLOCK) > 0.99 * v(VDD) && (v(ARMED) > 0.5 || v(FOLLOW) > 0.5) ? 1 - v(FOLLOW) : 0)
 CFOLLOW FOLLOW VSS 1p
 RFOLLOW FOLLOW VSS 1T
 * early moves the release ahead of the CLK crossing by early / (2 vdd) of the 1 ns edge.
-BRAW RAW VSS V = {retime} > 0.5 ? max(max(v(SET), min(v(ARMED), 1) * v(VDD)), min(v(FOLLOW), 1) * v(VDD) * max(0, v(CLOCK) - {early}) / (v(VDD) - {early})) : v(SET)
+BRAW RAW VSS V = {retime} > 0.5 ? max(max(v(SET), v(ARMED) > 0.5 ? v(VDD) : 0), v(FOLLOW) > 0.5 ? v(VDD) * max(0, v(CLOCK) - {early}) / (v(VDD) - {early}) : 0) : v(SET)
 
 * internal reset and the hold on the P2 group
 XRSTI RAW RSTI VSS clock_stub_delay rise={rsti_set} fall={rsti_release}

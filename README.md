@@ -66,7 +66,7 @@ inverter at two drives, a long-channel delay inverter, NAND2, NOR2 and a
 flip-flop with an asynchronous set. A row of gates puts every NMOS in one p-tap
 ring and every PMOS in one n-tap ring above it, and joins them on Metal1 tracks
 in the channel between the rings, with a Metal2 drop from each strap. The clock
-generator (`src/ramp/clock.rs`) is one such row of 29 gates. Its netlist lists
+generator (`src/ramp/clock.rs`) is one such row of 28 gates. Its netlist lists
 the gates, which LVS flattens, and `benches/clock.sp` measures its dead times,
 early copies, reset and power-down at every corner.
 
