@@ -6,7 +6,7 @@ use std::collections::BTreeMap;
 use std::f64::consts::PI;
 use std::ops::{Add, Div, Mul};
 
-use common::{assert_close, first_half, kit_ngspice, project, read, Run};
+use common::{assert_close, first_half, kit_ngspice, pairs, project, read, spice_number, Run};
 
 const VDD: f64 = 3.3;
 const CLOAD: f64 = 5e-12;
@@ -115,44 +115,6 @@ fn assert_refused(label: &str, run: &Run, figures: &[&str], reason: &str) {
     }
     assert!(run.log.contains(reason), "{label}: failed for another reason:\n{}", run.log);
     println!("{label}: refused with \"{reason}\"");
-}
-
-/// Value of a SPICE number with its scale suffix
-fn spice_number(text: &str) -> f64 {
-    let lower = text.trim().to_ascii_lowercase();
-    let split = lower
-        .find(|c: char| c.is_ascii_alphabetic() && c != 'e')
-        .unwrap_or(lower.len());
-    let (mantissa, suffix) = lower.split_at(split);
-    let scale = if suffix.starts_with("meg") {
-        1e6
-    } else {
-        match suffix.chars().next() {
-            None => 1.0,
-            Some('t') => 1e12,
-            Some('g') => 1e9,
-            Some('k') => 1e3,
-            Some('m') => 1e-3,
-            Some('u') => 1e-6,
-            Some('n') => 1e-9,
-            Some('p') => 1e-12,
-            Some('f') => 1e-15,
-            Some(other) => panic!("unknown scale {other} in {text}"),
-        }
-    };
-    let value: f64 = mantissa
-        .parse()
-        .unwrap_or_else(|_| panic!("{text} is not a SPICE number"));
-    value * scale
-}
-
-/// Every name=value pair on the lines that match
-fn pairs<'a>(lines: impl Iterator<Item = &'a str>) -> BTreeMap<String, f64> {
-    lines
-        .flat_map(str::split_whitespace)
-        .filter_map(|word| word.split_once('='))
-        .map(|(name, value)| (name.to_string(), spice_number(value)))
-        .collect()
 }
 
 /// Parameters of a stub: the model's defaults, overridden on the stub's instance line

@@ -4,7 +4,7 @@ mod common;
 
 use std::collections::BTreeMap;
 
-use common::{first_half, kit_ngspice, project, read, Run};
+use common::{first_half, kit_ngspice, pairs, project, read, Run};
 
 const BENCH: &str = "benches/clock.sp";
 const GATE: &str = "spice/tgate_hv_n0p3x0p45_p0p3x0p45.spice";
@@ -79,37 +79,6 @@ fn deck(fine: bool) -> String {
 /// Run the bench at the finer step on a stub and the gallery's transmission gate
 fn simulate(label: &str, stub: &str, fclk: f64) -> Run {
     common::simulate(label, &deck(true), &header(fclk, &[GATE, stub]))
-}
-
-/// Value of a SPICE number with its scale suffix
-fn spice_number(text: &str) -> f64 {
-    let lower = text.trim().to_ascii_lowercase();
-    let split = lower
-        .find(|c: char| c.is_ascii_alphabetic() && c != 'e')
-        .unwrap_or(lower.len());
-    let (mantissa, suffix) = lower.split_at(split);
-    let scale = match suffix.chars().next() {
-        None => 1.0,
-        Some('m') => 1e-3,
-        Some('u') => 1e-6,
-        Some('n') => 1e-9,
-        Some('p') => 1e-12,
-        Some('f') => 1e-15,
-        Some(other) => panic!("unknown scale {other} in {text}"),
-    };
-    let value: f64 = mantissa
-        .parse()
-        .unwrap_or_else(|_| panic!("{text} is not a SPICE number"));
-    value * scale
-}
-
-/// Every name=value pair on the lines given
-fn pairs<'a>(lines: impl Iterator<Item = &'a str>) -> BTreeMap<String, f64> {
-    lines
-        .flat_map(str::split_whitespace)
-        .filter_map(|word| word.split_once('='))
-        .map(|(name, value)| (name.to_string(), spice_number(value)))
-        .collect()
 }
 
 /// Parameters of a stub: the model's defaults, overridden on the stub's instance line
@@ -444,11 +413,4 @@ fn truncated_deck_fails() {
         assert!(!run.figures.contains_key(name), "truncated: printed {name}:\n{}", run.log);
     }
     println!("truncated: no figures, as expected");
-}
-
-#[test]
-fn spice_numbers_scale() {
-    for (text, value) in [("3.2n", 3.2e-9), ("50f", 50e-15), ("0.34", 0.34), ("1", 1.0), ("2e-9", 2e-9)] {
-        assert!((spice_number(text) - value).abs() <= 1e-12 * value.abs(), "{text}");
-    }
 }

@@ -128,3 +128,41 @@ pub fn first_half(deck: &str) -> String {
     let lines: Vec<&str> = deck.lines().collect();
     lines[..lines.len() / 2].join("\n")
 }
+
+/// Value of a SPICE number with its scale suffix
+pub fn spice_number(text: &str) -> f64 {
+    let lower = text.trim().to_ascii_lowercase();
+    let split = lower
+        .find(|c: char| c.is_ascii_alphabetic() && c != 'e')
+        .unwrap_or(lower.len());
+    let (mantissa, suffix) = lower.split_at(split);
+    let scale = if suffix.starts_with("meg") {
+        1e6
+    } else {
+        match suffix.chars().next() {
+            None => 1.0,
+            Some('t') => 1e12,
+            Some('g') => 1e9,
+            Some('k') => 1e3,
+            Some('m') => 1e-3,
+            Some('u') => 1e-6,
+            Some('n') => 1e-9,
+            Some('p') => 1e-12,
+            Some('f') => 1e-15,
+            Some(other) => panic!("unknown scale {other} in {text}"),
+        }
+    };
+    let value: f64 = mantissa
+        .parse()
+        .unwrap_or_else(|_| panic!("{text} is not a SPICE number"));
+    value * scale
+}
+
+/// Every name=value pair on the lines that match
+pub fn pairs<'a>(lines: impl Iterator<Item = &'a str>) -> BTreeMap<String, f64> {
+    lines
+        .flat_map(str::split_whitespace)
+        .filter_map(|word| word.split_once('='))
+        .map(|(name, value)| (name.to_string(), spice_number(value)))
+        .collect()
+}
