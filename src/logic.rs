@@ -498,8 +498,7 @@ pub fn draw(tech: &Tech, name: &str, gates: &[Placed], ports: &[&str]) -> Result
     let inset = (band - r.cont_size) / 2 - r.metal1_endcap_cont;
 
     // One thick oxide over each row, and one well over the PMOS ring, so that no gap opens between devices
-    for (row, keepouts) in [(&rows[0], hull_n), (&rows[1], hull_p.translate(0, lift))] {
-        let _ = row;
+    for keepouts in [hull_n, hull_p.translate(0, lift)] {
         cell.add(Layer::ThickGateOx, keepouts.grow(-r.tgo_activ_space));
     }
     cell.add(Layer::NWell, outer_p.grow(r.nwell_enc_ntap));
