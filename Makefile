@@ -55,10 +55,14 @@ $(KPEX):
 # so two netlists in one deck disagree; the flat netlist has neither fault. The generator's
 # flat GDS keeps one order of shapes, so the devices, and with them the Monte Carlo draws
 # that each device gets, come out in the same order in every run.
+# PEX_CELLS narrows the run to the cells named, as a fault that changes one cell needs.
+PEX_CELLS ?=
 pex: views $(KPEX)
 	@mkdir -p $(BUILD)/pex
-	@set -e; for gds in $(BUILD)/gds/*.gds; do \
-	  cell=$$(basename $$gds .gds); \
+	@set -e; cells="$(PEX_CELLS)"; \
+	if [ -z "$$cells" ]; then cells=$$(for gds in $(BUILD)/gds/*.gds; do basename $$gds .gds; done); fi; \
+	for cell in $$cells; do \
+	  test -f $(BUILD)/flat/$$cell.gds || { echo "pex: no layout of $$cell"; exit 1; }; \
 	  echo "pex: $$cell"; \
 	  $(KPEX) extract --pdk ihp-sg13g2 --2.5D --mode CC --threads 1 --blackbox True \
 	    --gds $(BUILD)/flat/$$cell.gds --schematic $(BUILD)/spice/$$cell.spice \

@@ -498,7 +498,7 @@ inverters were 1.6 um long and whose first gate was an ungated inverter. Rows
        2.3 ns at tt and at least 1.5 ns at ff_cold, and a tenth of the
        bench's load on every output moves it by 0.13 ns, so the cell sets
        it. The tt figure is a little over the plan's 2 ns to keep that
-       margin, and P2 still lasts at least 42.8 ns at ss_hot.
+       margin, and P2 still lasts at least 43.0 ns at ss_hot.
      - The rows clock_dead_rise, clock_dead_fall, clock_lead_p1e and
        clock_lead_p2e at six corners, and the test
        ``dead_time_at_the_rising_edge_is_the_sum_of_its_gate_delays``.

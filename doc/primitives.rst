@@ -483,7 +483,7 @@ Cell       NMOS W / L, um               PMOS W / L, um               Area, um2
 =========  ===========================  ===========================  =========
 inv_x1     0.6 / 0.45                   1.2 / 0.45                   32.55
 inv_x2     1.2 / 0.45                   2.4 / 0.45                   35.91
-inv_delay  0.6 / 1.8                    0.6 / 1.8                    49.13
+inv_delay  0.6 / 1.8                    0.6 / 1.8                    52.13
 nand2      1.2 / 0.45, two in series    1.2 / 0.45, two              56.54
 nor2       0.6 / 0.45, two              2.4 / 0.45, two in series    59.88
 dff_set    12 devices                   12 devices                   386.77
@@ -493,4 +493,4 @@ dff_set    12 devices                   12 devices                   386.77
 which the clock generator's reset needs. Its master is a transmission gate
 and a NOR2 that SET forces low, and its slave a transmission gate and a NAND2
 that SET forces high. The areas are from the LVS check of the CI run of
-commit a7c2cc3 (signoff 1.6c).
+commit 7f3635b (signoff 1.6c).

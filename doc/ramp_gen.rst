@@ -158,13 +158,21 @@ reset. A reset or power-down delay of 10 ns is a tenth of a clock period, and a
 P2 under 0.33 V in power-down is a tenth of the supply, well below the
 threshold of the switches.
 
+The fault ``release_not_retimed`` (``tests/faults/release_not_retimed.patch``)
+replaces the retiming flip-flop with an inverter, so RSTI falls with RST. The
+sign-off run applies it to a copy, rebuilds and extracts the clock generator,
+and must see the row clock_release_early fail.
+
 The figures below are from the KLayout-extracted clock generator at every
-corner. The dead time's least margin is at ff_cold. The wiring of the row adds
-about two thirds to the schematic's dead time (1.21 ns at tt on the schematic,
-2.01 ns extracted), which the test ``dead_time_at_the_rising_edge_is_the_sum_of_its_gate_delays``
-also uses: it sums the delays of the path's five gates, simulated one by one
-with their loads, and matches the bench's 1.213 ns on the schematic within
-0.1 %.
+corner. The dead time's least margin is at ff_cold. The junctions and wiring
+of the row add about two thirds to the schematic's dead time (1.40 ns at tt on
+the schematic, 2.33 ns extracted). The test
+``dead_time_at_the_rising_edge_is_the_sum_of_its_gate_delays`` runs the bench
+on the schematic and sums the delays of the path's five gates, simulated one by
+one with their loads. The two gave 1.399 ns and 1.400 ns at tt in a run of the
+test on commit 7f3635b.
+
+.. include:: clock_figures.rst
 
 
 Power-down and wake
