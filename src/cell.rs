@@ -186,6 +186,20 @@ mod tests {
     }
 
     #[test]
+    fn netlist_hierarchy_adds_unplaced_cells_once_before_their_user() {
+        let leaf = Rc::new(Cell::new("leaf"));
+        let mut gate = Cell::new("gate");
+        gate.place(leaf.clone(), 0, 0);
+        let mut top = Cell::new("top");
+        top.place(leaf.clone(), 0, 0);
+        top.netlist_cells.push(Rc::new(gate));
+        let names: Vec<_> = top.netlist_hierarchy().iter().map(|c| c.name.clone()).collect();
+        assert_eq!(names, vec!["leaf", "gate", "top"]);
+        let layout: Vec<_> = top.hierarchy().iter().map(|c| c.name.clone()).collect();
+        assert_eq!(layout, vec!["leaf", "top"]);
+    }
+
+    #[test]
     fn hierarchy_lists_each_cell_once_children_first() {
         let leaf = Rc::new(Cell::new("leaf"));
         let mut mid = Cell::new("mid");

@@ -271,7 +271,11 @@ fn array_report(options: &Options) -> Result<()> {
         println!("{}", array.summary());
     }
 
-    let page = extraction::rst(&figures, run);
+    deliver(options, &extraction::rst(&figures, run))
+}
+
+/// Writes a page to --out, or prints it when no file is named
+fn deliver(options: &Options, page: &str) -> Result<()> {
     match options.get("out") {
         Some(path) => {
             std::fs::write(path, page).map_err(|e| Error::Io {
@@ -334,18 +338,7 @@ fn report(options: &Options, command: &'static str, names: &[&str]) -> Result<()
         .filter(|text| !text.trim().is_empty())
         .ok_or_else(|| Error::parameter(command, "run", "missing"))?;
     let rows = gropa::datasheet::read(&path("values")?, &path("config")?, names)?;
-    let page = gropa::datasheet::rst(&rows, run, command);
-    match options.get("out") {
-        Some(out) => {
-            std::fs::write(out, page).map_err(|e| Error::Io {
-                path: out.to_string(),
-                message: e.to_string(),
-            })?;
-            println!("gropa: wrote {out}");
-        }
-        None => print!("{page}"),
-    }
-    Ok(())
+    deliver(options, &gropa::datasheet::rst(&rows, run, command))
 }
 
 fn main() -> ExitCode {
