@@ -11,30 +11,39 @@ SOURCES := Cargo.toml Cargo.lock $(shell find src -name '*.rs')
 
 PDK_ROOT ?= /opt/pdk
 XSCHEM ?= xschem
+KLAYOUT ?= klayout
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 SCHEMATICS := $(patsubst design/%.sch,$(BUILD)/schematic/%.spice,$(wildcard design/*.sch))
 
-.PHONY: all views schematics committed pex test lock clean sizing array-report amp-report clock-report
+.PHONY: all views schematics committed pex test lock clean sizing array-report block-report amp-report clock-report
 
 all: views schematics
+
+# A recipe that fails leaves no half-written target behind
+.DELETE_ON_ERROR:
 
 $(GROPA): $(SOURCES)
 	$(CARGO) build --release --locked
 
-# Write every GDS, LEF and SPICE view of the gallery and of the ramp's cells
+# Write every GDS, LEF and SPICE view of the gallery and of the ramp's cells, then merge the block's
+# top cell with the files of the cells it places; the merge fails unless it equals the flat view
 views: $(GROPA)
 	$(GROPA) gallery --out $(BUILD)
 	$(GROPA) ramp --out $(BUILD)
+	$(KLAYOUT) -b -r scripts/merge_gds.py -rd top=$(BUILD)/top/ramp_gen.gds -rd cells=$(BUILD)/gds \
+	  -rd flat=$(BUILD)/flat/ramp_gen.gds -rd out=$(BUILD)/gds/ramp_gen.gds
 
-# Netlist the xschem schematics, which the ramp's cells are held to in LVS.
-# xschem needs a writable ~/.xschem, so it runs with a home folder of its own, and it
-# exits 0 even when it writes nothing, so the subcircuit is looked for afterwards.
+# Netlist the xschem schematics, which the ramp and its cells are held to in LVS. A netlist
+# depends on every drawing, since the block's descends into the amplifier's and the bias's.
+# xschem needs a writable ~/.xschem, so it runs with a home folder of its own, and it can
+# exit 0 with no netlist written, so the subcircuit is looked for afterwards. The project's
+# own symbols are found through design/ on the library path.
 schematics: $(SCHEMATICS)
 
-$(BUILD)/schematic/%.spice: design/%.sch
+$(BUILD)/schematic/%.spice: design/%.sch $(wildcard design/*.sch design/*.sym)
 	@mkdir -p $(BUILD)/schematic $(BUILD)/xschem-home/.xschem
 	HOME=$(abspath $(BUILD)/xschem-home) PDK_ROOT=$(PDK_ROOT) PDK=ihp-sg13g2 $(XSCHEM) -n -s -q -x \
-	  --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
+	  --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory; append XSCHEM_LIBRARY_PATH :$(abspath design)' \
 	  -o $(abspath $(BUILD)/schematic) -N $*.spice $< > $(BUILD)/schematic/$*.log 2>&1
 	@grep -q '^\.subckt $* ' $@ || { echo "schematics: no subcircuit $* in $@"; exit 1; }
 
@@ -102,6 +111,11 @@ ARRAY_RUN := $(BUILD)/signoff/primitives
 array-report: $(GROPA)
 	@set -e; $(call run-name,$(ARRAY_RUN)); \
 	$(GROPA) array-report --run-dir $(ARRAY_RUN) --out doc/sizing_layout.rst --run "$$run"
+
+# Write the extracted block's figures to doc/ramp_gen_layout.rst from the last signoff run of the ramp
+block-report: $(GROPA)
+	@set -e; $(call run-name,$(RAMP_RUN)); \
+	$(GROPA) block-report --run-dir $(RAMP_RUN) --out doc/ramp_gen_layout.rst --run "$$run"
 
 # Write the amplifier's datasheet tables to doc/amplifier_figures.rst from the last signoff run
 # of the ramp

@@ -58,6 +58,12 @@ moment; the bias's start-up path is enabled by PDB, so in that state nothing
 fights and both cells draw only leakage. OUT is not driven by the amplifier in power-down; the block
 pulls it to VSS through its own NMOS.
 
+Both cells are rows of primitives routed on Metal4 tracks. The amplifier's INP,
+INN and OUT have their pins at its right end, which faces the switches and the
+array in the block, and IBIAS, PD and PDB at its left end, which faces the
+bias. The bias has every pin at its right end. VDD and VSS run through both
+cells with a pin at each end.
+
 Bias
 ----
 

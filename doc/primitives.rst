@@ -49,11 +49,21 @@ Transmission gate
 -----------------
 
 A transmission gate has the ports A, B, EN (NMOS gate), ENB (PMOS gate), VDD
-(n-tap ring) and VSS (p-tap ring). A and B are on Metal2, the others on
-Metal1. The NMOS in its ring is placed on the left and the PMOS in its ring
+(n-tap ring) and VSS (p-tap ring). A, B, EN and ENB are on Metal2, VDD and VSS
+on Metal1. The NMOS in its ring is placed on the left and the PMOS in its ring
 0.4 um to the right, with both Activ bottoms on one line. A joins the source
 straps and B the drain straps, each through a Via1 at the inner end of the
 strap and a Metal2 run of 0.3 um.
+
+Each gate strap lies inside its ring, just above the drain route, so a router
+cannot reach it on Metal1. The gate is therefore brought up on a Metal2 stub of
+0.29 um over the ring, and the stub's upper 0.6 um, above both rings, is the
+pin. The stub's Via1 sits 60 nm above the lower edge of the strap, whose Metal1
+is grown by 40 nm to hold the via's end cap, so that the stub keeps the
+0.21 um Metal2 space from the drain route at every legal size. The test
+``gate_stubs_keep_clear_of_the_routes_at_any_size`` holds that space, and the
+grid, for equal and unequal gates at the minimum lengths, at odd sizes and at
+wide ones.
 
 The contacts are centred in each finger, so the straps of two devices of
 different widths lie at different heights. Each route then jogs upright in the

@@ -10,11 +10,11 @@ Cs (VH - VL) is moved onto Ci, so the output climbs from VL in steps of
 The capacitors are sized in ``doc/sizing.rst`` and drawn as the array
 ``cap_array_u3_29x18_cs2_d8`` (``doc/primitives.rst``), which is signed off in
 the gallery. The amplifier and its bias are cells of their own
-(``doc/amplifier.rst``), and so is the clock generator below, each signed off
-with ``signoff/ramp_gen.toml``. The switches and the assembled block are not
-built yet. This page holds the rules that the block's logic and benches follow.
-Every row of the specification that is still open is listed in
-``signoff/pending``.
+(``doc/amplifier.rst``), and so are the clock generator and the switches below.
+The block ``ramp_gen`` places them all, and ``signoff/ramp_gen.toml`` signs off
+the block and each of its cells. This page describes the block and holds the
+rules that its logic and benches follow. Every row of the specification that is
+still open is listed in ``signoff/pending``.
 
 Capacitor array
 ---------------
@@ -60,6 +60,100 @@ PD      input      3.3 V CMOS       Power-down while high
 OUT     output     1.0 V to 2.0 V   Ramp into the 5 pF column load
 ======  =========  ===============  ==================================================
 
+Schematic
+---------
+
+The top-level schematic is ``design/ramp_gen.sch``, with a symbol for each
+cell. make netlists it into ``build/schematic/ramp_gen.spice``, and LVS holds
+the generated layout to it. The symbols of the generated cells (the array, the
+transmission gates, the clamp and the clock generator) write only an instance
+line, and signoff takes their subcircuits from the cells' own netlists.
+
+========  ===============================  ================================================
+Instance  Cell                             Function
+========  ===============================  ================================================
+amp       amplifier                        INP on VL, INN on the summing node SUM, drives OUT
+bias      bias                             Bias current IBIAS for the amplifier
+array     cap_array_u3_29x18_cs2_d8        Cs from B to A, Ci from SUM to OUT
+clock     clock_generator                  Phases, internal reset RSTI and PDB
+s1        tgate_hv_n0p3x0p45_p0p3x0p45     A to VH while P1 is high
+s2        tgate_hv_n0p3x0p45_p0p3x0p45     A to VL while P2 is high
+s3        tgate_hv_n0p3x0p45_p0p3x0p45     B to VL while P1E is high
+s4        tgate_hv_n0p3x0p45_p0p3x0p45     B to SUM while P2E is high
+reset     tgate_hv_n1x0p45_p1x0p45         SUM to OUT while RSTI is high
+clamp     nmos_hv_w1_l0p5_f2_ring          OUT to VSS while PD is high
+========  ===============================  ================================================
+
+Each switch meets its node (A or B) on the drain side of its transmission gate
+and the other net on the source side. S3 and S4 are therefore one cell at one
+size, placed in the same orientation, meeting B the same way, and driven by
+inverters of the same size (``inv_x2``) in the clock generator, so their charge
+injection cancels as far as they match.
+
+Layout
+------
+
+The generator draws the block in ``src/ramp/block.rs``. It writes the block's
+top cell alone to ``build/top/ramp_gen.gds``, and make merges it with the files
+of the cells that it places into ``build/gds/ramp_gen.gds``
+(``scripts/merge_gds.py``). The merge drops the pins and labels that each
+cell's file carries as its own top, so that only the block's ports are
+labelled, and it fails unless every layer of the merged block equals the flat
+view that the generator writes for extraction. The block is 452.9 um by
+129.3 um.
+
+The floorplan is the plan's:
+
+* The array takes the right of the block.
+* The amplifier sits at the array's left edge, placed so that its INN track
+  lies level with the array's SUM lane. The summing node runs straight from the
+  input pair, through the 4.5 um gap, into the array.
+* The switches sit in one row above the right end of the amplifier: the clamp,
+  the reset switch, S1, S2, S3 and S4 from left to right, S4 nearest the array.
+* The bias and the clock generator sit at the far left, their right edges in
+  line, 6 um from the amplifier.
+
+A, the VSS shield and B leave the array on its own Metal4 lanes, at the array's
+widths, and run left under the switch row: B as far as S3, A and the shield on
+to S1 and S2. Every switch reaches its node with a Metal3 riser that crosses no
+other lane. A Metal3 floor tied to the shield runs under A and the shield for
+the whole length where B lies beside them, as in the array, with a window round
+every riser of another net that passes through it.
+
+The gates of the switches come up on Metal2 stubs to a bus of 13 Metal4 tracks
+above the OUT track, which carries the phases, the internal reset, PD, CLK and
+RST from the clock generator. The bus lies clear of the amplifier and the
+array, and no clock line crosses B or SUM. The other side of each switch and
+its supplies drop to tracks below the row: VH and VDD above the amplifier, and
+VL and SUM on the amplifier's own INP and INN tracks. OUT, VDD and VSS rise in
+the gap between the amplifier and the array, and PDB, PD, VDD and VSS join the
+bias, the clock generator and the amplifier in the gap at the far left.
+
+=======  =======  ==========================================================
+Port     Layer    Place
+=======  =======  ==========================================================
+CLK      Metal4   Left edge, on its bus track
+RST      Metal4   Left edge, on its bus track
+PD       Metal4   Left edge, on its bus track
+VH       Metal4   Left end of its track above the amplifier
+VL       Metal4   Right end of the amplifier's INP track, beside the array
+OUT      Metal4   OUT track, beside the array
+VDD      Metal4   Lower left corner of the amplifier
+VSS      Metal4   Lower left corner of the amplifier
+=======  =======  ==========================================================
+
+Two cells were changed for the block. The amplifier now has INP, INN and OUT at
+its right end and VDD and VSS at both ends, and the bias has every port at its
+right end. The transmission gate brings its gates up on Metal2 stubs over its
+rings, where a riser can reach them (``doc/primitives.rst``).
+
+``make pex`` extracts the block from its flat GDS in KLayout with the MIM units
+left to their model, and ``signoff/ramp_gen.toml`` names
+``build/pex/ramp_gen.spice`` as its extracted netlist. ``make block-report``
+writes the figures below from the last signoff run of the ramp.
+
+.. include:: ramp_gen_layout.rst
+
 Reset and clock
 ---------------
 
@@ -76,9 +170,23 @@ pulse RST, and restart CLK.
 
 RST must stay high long enough for Ci to discharge from full swing to within
 1 LSB, that is R Ci ln(1024) with R the reset switch's on-resistance at the
-slowest corner, plus margin. A 14.1 kOhm switch needs 0.69 us and a 50 kOhm
-switch 2.4 us, so the minimum pulse width is stated here once the reset switch
-is sized.
+slowest corner, plus margin. The reset switch is a transmission gate of 1 um by
+0.45 um devices (``tgate_hv_n1x0p45_p1x0p45``). At ss_hot its extracted
+on-resistance is 3.43 kOhm with both ends at 1.00 V, where the last of the
+discharge happens, and 12.4 kOhm with both ends at 2.00 V. Ci is 7.85 pF at
+ss_hot, since the wcs corner raises the MIM's area term by 10 %. R Ci ln(1024)
+is therefore 187 ns, and 675 ns even if the switch kept its 2.00 V resistance
+throughout.
+
+The minimum RST width is 0.5 us. A transient of the extracted block
+(``benches/ramp_reset.sp``, run by ``python3 benches/ramp_probe.py
+build/pex/ramp_gen.spice --deck reset --corner ss_hot``) charges OUT to 2.0 V,
+stops CLK low and raises RST. OUT came within 1 LSB of its reset level 236 ns
+after RST rose at ss_hot and 138 ns at tt, on the netlist extracted from the
+layout described above. The width of 0.5 us leaves about a factor of two over
+the simulated figure. A wider switch would shorten it, but it would also inject
+more charge onto the summing node when RSTI falls, which shifts the start of
+the ramp, and leak more from OUT into Ci during the ramp.
 
 The first counted step follows the first falling edge of CLK after RST falls.
 With CLK stopped low that edge comes one period later than with CLK running,

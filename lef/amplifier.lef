@@ -3,7 +3,7 @@ MACRO amplifier
     CLASS BLOCK  ;
     FOREIGN amplifier 0 0 ;
     ORIGIN 0 0 ;
-    SIZE 212.46 BY 59.385 ;
+    SIZE 214.46 BY 59.385 ;
     PIN IBIAS 
         DIRECTION INOUT ; 
         PORT 
@@ -15,21 +15,21 @@ MACRO amplifier
         DIRECTION INOUT ; 
         PORT 
             LAYER Metal4 ;
-                RECT 0 56.085 0.6 56.385 ; 
+                RECT 213.86 56.085 214.46 56.385 ; 
         END 
     END INN 
     PIN INP 
         DIRECTION INOUT ; 
         PORT 
             LAYER Metal4 ;
-                RECT 0 57.085 0.6 57.385 ; 
+                RECT 213.86 57.085 214.46 57.385 ; 
         END 
     END INP 
     PIN OUT 
         DIRECTION INOUT ; 
         PORT 
             LAYER Metal4 ;
-                RECT 0 53.085 0.6 53.385 ; 
+                RECT 213.86 53.085 214.46 53.385 ; 
         END 
     END OUT 
     PIN PD 
@@ -52,6 +52,7 @@ MACRO amplifier
         PORT 
             LAYER Metal4 ;
                 RECT 0 0 0.6 0.3 ; 
+                RECT 213.86 0 214.46 0.3 ; 
         END 
     END VDD 
     PIN VSS 
@@ -60,6 +61,7 @@ MACRO amplifier
         PORT 
             LAYER Metal4 ;
                 RECT 0 2 0.6 2.3 ; 
+                RECT 213.86 2 214.46 2.3 ; 
         END 
     END VSS 
     OBS 
@@ -144,14 +146,14 @@ MACRO amplifier
             RECT 178.68 19.15 178.98 19.65 ; 
             RECT 118.515 54.085 132.45 54.385 ; 
             RECT 0 51.085 19.49 51.385 ; 
-            RECT 0 56.085 141.85 56.385 ; 
-            RECT 0 57.085 142.4 57.385 ; 
-            RECT 0 53.085 178.98 53.385 ; 
+            RECT 141.55 56.085 214.46 56.385 ; 
+            RECT 142.1 57.085 214.46 57.385 ; 
+            RECT 58.64 53.085 214.46 53.385 ; 
             RECT 0 58.085 158.31 58.385 ; 
             RECT 0 52.085 4.33 52.385 ; 
             RECT 59.19 1 132.52 1.3 ; 
-            RECT 0 0 20.04 0.3 ; 
-            RECT 0 2 170.18 2.3 ; 
+            RECT 0 0 214.46 0.3 ; 
+            RECT 0 2 214.46 2.3 ; 
             RECT 127.38 55.085 171.06 55.385 ; 
             RECT 175 59.085 211.53 59.385 ; 
             RECT 178.23 3.8 179.43 35 ; 

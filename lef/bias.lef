@@ -3,26 +3,26 @@ MACRO bias
     CLASS BLOCK  ;
     FOREIGN bias 0 0 ;
     ORIGIN 0 0 ;
-    SIZE 131.58 BY 23.32 ;
+    SIZE 133.58 BY 23.32 ;
     PIN IBIAS 
         DIRECTION INOUT ; 
         PORT 
             LAYER Metal4 ;
-                RECT 0 21.02 0.6 21.32 ; 
+                RECT 132.98 21.02 133.58 21.32 ; 
         END 
     END IBIAS 
     PIN PD 
         DIRECTION INOUT ; 
         PORT 
             LAYER Metal4 ;
-                RECT 0 20.02 0.6 20.32 ; 
+                RECT 132.98 20.02 133.58 20.32 ; 
         END 
     END PD 
     PIN PDB 
         DIRECTION INOUT ; 
         PORT 
             LAYER Metal4 ;
-                RECT 0 17.02 0.6 17.32 ; 
+                RECT 132.98 17.02 133.58 17.32 ; 
         END 
     END PDB 
     PIN VDD 
@@ -31,6 +31,7 @@ MACRO bias
         PORT 
             LAYER Metal4 ;
                 RECT 0 0 0.6 0.3 ; 
+                RECT 132.98 0 133.58 0.3 ; 
         END 
     END VDD 
     PIN VSS 
@@ -39,6 +40,7 @@ MACRO bias
         PORT 
             LAYER Metal4 ;
                 RECT 0 1 0.6 1.3 ; 
+                RECT 132.98 1 133.58 1.3 ; 
         END 
     END VSS 
     OBS 
@@ -125,16 +127,16 @@ MACRO bias
             RECT 76.96 8.62 77.26 19.32 ; 
             RECT 77.85 1 78.15 3.13 ; 
         LAYER Metal4 ;
-            RECT 0 21.02 65.36 21.32 ; 
-            RECT 0 20.02 129.22 20.32 ; 
-            RECT 0 17.02 117.34 17.32 ; 
+            RECT 65.06 21.02 133.58 21.32 ; 
+            RECT 48.43 20.02 133.58 20.32 ; 
+            RECT 4.57 17.02 133.58 17.32 ; 
             RECT 97.555 22.02 104.65 22.32 ; 
             RECT 112.45 23.02 117.87 23.32 ; 
             RECT 47.9 19.02 129.75 19.32 ; 
-            RECT 0 0 28.76 0.3 ; 
+            RECT 0 0 133.58 0.3 ; 
             RECT 23.24 18.02 123.81 18.32 ; 
             RECT 4.04 16.02 111.93 16.32 ; 
-            RECT 0 1 128.95 1.3 ; 
+            RECT 0 1 133.58 1.3 ; 
         LAYER Metal1 ;
             RECT 3.22 3.81 5.14 4.07 ; 
             RECT 3.22 4.69 5.14 4.95 ; 

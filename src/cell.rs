@@ -144,21 +144,22 @@ impl Cell {
         out
     }
 
-    /// Every cell whose subcircuit the netlist needs, each once, children first
+    /// Every cell whose subcircuit the netlist needs, each once, children first.
+    /// A cell's unplaced netlist cells come before its placed subcells, at every level.
     pub fn netlist_hierarchy(&self) -> Vec<&Cell> {
-        let mut out: Vec<&Cell> = Vec::new();
-        for cell in &self.netlist_cells {
-            for c in cell.netlist_hierarchy() {
-                if !out.iter().any(|o| o.name == c.name) {
-                    out.push(c);
-                }
+        fn walk<'a>(cell: &'a Cell, out: &mut Vec<&'a Cell>) {
+            for c in &cell.netlist_cells {
+                walk(c, out);
+            }
+            for inst in &cell.instances {
+                walk(&inst.cell, out);
+            }
+            if !out.iter().any(|o| o.name == cell.name) {
+                out.push(cell);
             }
         }
-        for c in self.hierarchy() {
-            if !out.iter().any(|o| o.name == c.name) {
-                out.push(c);
-            }
-        }
+        let mut out = Vec::new();
+        walk(self, &mut out);
         out
     }
 
@@ -197,6 +198,12 @@ mod tests {
         assert_eq!(names, vec!["leaf", "gate", "top"]);
         let layout: Vec<_> = top.hierarchy().iter().map(|c| c.name.clone()).collect();
         assert_eq!(layout, vec!["leaf", "top"]);
+
+        // a block that places the top also gets the gate its netlist names
+        let mut block = Cell::new("block");
+        block.place(Rc::new(top), 0, 0);
+        let names: Vec<_> = block.netlist_hierarchy().iter().map(|c| c.name.clone()).collect();
+        assert_eq!(names, vec!["leaf", "gate", "top", "block"]);
     }
 
     #[test]

@@ -18,6 +18,15 @@ const PAD: Nm = 500;
 /// Step between the access points tried along a pin
 const STEP: Nm = 10 * GRID;
 
+/// Which end of a port's track carries its pin
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub enum Side {
+    Left,
+    Right,
+    /// The track runs the whole width, with a pin at each end
+    Both,
+}
+
 /// One Metal4 track a net, with a Metal3 riser from every pin up or down to it.
 /// A riser may cross any subcell, because the primitives draw nothing on Metal3 or Metal4.
 pub struct Router {
@@ -64,6 +73,28 @@ impl Router {
 
     pub fn track(&self, net: &str) -> Option<Nm> {
         self.tracks.get(net).copied()
+    }
+
+    /// Keeps every riser clear of this Metal3 shape, which belongs to no request
+    pub fn avoid(&mut self, rect: Rect) {
+        self.risers.push((String::new(), rect));
+    }
+
+    /// Stretches the track of `net` to reach `x`, where the level above joins it
+    pub fn reach(&mut self, net: &str, x: Nm) {
+        let span = self.spans.entry(net.to_string()).or_insert((x, x));
+        span.0 = span.0.min(x);
+        span.1 = span.1.max(x);
+    }
+
+    /// Every riser drawn so far, with its net
+    pub fn risers(&self) -> Vec<(String, Rect)> {
+        self.risers.iter().filter(|(net, _)| !net.is_empty()).cloned().collect()
+    }
+
+    /// The ends of the track of `net`, from its leftmost to its rightmost riser or reach
+    pub fn span(&self, net: &str) -> Option<(Nm, Nm)> {
+        self.spans.get(net).copied()
     }
 
     /// Asks for a pin of the instance at `index` to be joined to the track of `net`
@@ -226,14 +257,49 @@ impl Router {
             span.1 = span.1.max(x);
             return Ok(());
         }
+
+        // A short Metal1 pin may already have its own Metal2 drop, joined by a Via1 inside the pin;
+        // a Via2 on that drop takes the riser up
+        if layer == Layer::Metal1 {
+            let via1s: Vec<Rect> = shapes
+                .iter()
+                .filter(|s| s.layer == Layer::Via1)
+                .map(|s| s.rect.translate(dx, dy))
+                .filter(|v| rect.contains(v))
+                .collect();
+            for via1 in via1s {
+                let (x, y) = via1.centre();
+                let (x, y) = ((x / GRID) * GRID, (y / GRID) * GRID);
+                let via2 = Rect::centred(x, y, r.via_n_size, r.via_n_size);
+                let enclosed = foreign_metal2.iter().any(|m| {
+                    m.contains(&via1)
+                        && m.contains(&Rect::new(via2.x0 - GRID, via2.y0 - r.metal_n_enc_via, via2.x1 + GRID, via2.y1 + r.metal_n_enc_via))
+                });
+                let riser = Rect::new(x - RISER / 2, y.min(track) - RISER / 2, x + RISER / 2, y.max(track) + RISER / 2);
+                if !enclosed
+                    || foreign_metal3.iter().any(|s| spaced(s, &riser) < r.metal2_space)
+                    || self.risers.iter().any(|(_, s)| spaced(s, &riser) < r.metal2_space)
+                {
+                    continue;
+                }
+                cell.add(Layer::Via2, via2);
+                cell.add(Layer::Metal3, riser);
+                cell.add(Layer::Via3, Rect::centred(x, track, r.via_n_size, r.via_n_size));
+                self.risers.push((net.to_string(), riser));
+                let span = self.spans.entry(net.to_string()).or_insert((x, x));
+                span.0 = span.0.min(x);
+                span.1 = span.1.max(x);
+                return Ok(());
+            }
+        }
         Err(Error::Layout {
             cell: self.cell_name.clone(),
             message: format!("no clear access to pin {pin} of {} for net {net}", sub.name),
         })
     }
 
-    /// Draws every track, and a pin at the left end of each port's track
-    pub fn finish(self, cell: &mut Cell, ports: &[&str], left: Nm) -> Result<()> {
+    /// Draws every track. A port's track runs out to `left`, `right` or both, with a pin at each end it reaches.
+    pub fn finish(self, cell: &mut Cell, ports: &[(&str, Side)], left: Nm, right: Nm) -> Result<()> {
         if !self.requests.is_empty() {
             return Err(Error::Layout {
                 cell: self.cell_name.clone(),
@@ -241,7 +307,7 @@ impl Router {
             });
         }
         let half = RISER / 2;
-        for port in ports {
+        for (port, _) in ports {
             if !self.spans.contains_key(*port) {
                 return Err(Error::Layout {
                     cell: self.cell_name.clone(),
@@ -250,14 +316,20 @@ impl Router {
             }
         }
         for (net, (x0, x1)) in &self.spans {
-            let y = self.tracks[net];
-            let is_port = ports.contains(&net.as_str());
-            let start = if is_port { left } else { x0 - half };
-            let track = Rect::new(start, y - TRACK / 2, x1 + half, y + TRACK / 2);
+            let y = self.tracks.get(net).copied().ok_or_else(|| Error::Layout {
+                cell: self.cell_name.clone(),
+                message: format!("{net} reaches out but has no track"),
+            })?;
+            let side = ports.iter().find(|(port, _)| port == net).map(|(_, side)| *side);
+            let start = if matches!(side, Some(Side::Left | Side::Both)) { left } else { x0 - half };
+            let end = if matches!(side, Some(Side::Right | Side::Both)) { right } else { x1 + half };
+            let track = Rect::new(start, y - TRACK / 2, end, y + TRACK / 2);
             cell.add(Layer::Metal4, track);
-            if is_port {
-                let pin = Rect::new(left, track.y0, left + 2 * RISER, track.y1);
-                cell.pin(net, Layer::Metal4, pin);
+            if matches!(side, Some(Side::Left | Side::Both)) {
+                cell.pin(net, Layer::Metal4, Rect::new(left, track.y0, left + 2 * RISER, track.y1));
+            }
+            if matches!(side, Some(Side::Right | Side::Both)) {
+                cell.pin(net, Layer::Metal4, Rect::new(right - 2 * RISER, track.y0, right, track.y1));
             }
         }
         Ok(())
@@ -320,7 +392,8 @@ mod tests {
         router.connect(0, "S", "VSS");
         router.connect(0, "B", "VSS");
         router.route(&t, &mut cell).unwrap();
-        router.finish(&mut cell, &["A", "G", "VSS"], -1000).unwrap();
+        let ports = [("A", Side::Left), ("G", Side::Right), ("VSS", Side::Both)];
+        router.finish(&mut cell, &ports, -1000, 20_000).unwrap();
         println!("routed {} shapes", cell.shapes.len());
 
         let risers: Vec<_> = cell.shapes.iter().filter(|s| s.layer == Layer::Metal3).map(|s| s.rect).collect();
@@ -331,8 +404,16 @@ mod tests {
             }
         }
         let names: Vec<_> = cell.pins.iter().map(|p| p.name.as_str()).collect();
-        assert_eq!(names, vec!["A", "G", "VSS"]);
-        assert!(cell.pins.iter().all(|p| p.rect.x0 == -1000 && p.layer == Layer::Metal4));
+        assert_eq!(names, vec!["A", "G", "VSS", "VSS"]);
+        let ends: Vec<_> = cell.pins.iter().map(|p| (p.rect.x0, p.rect.x1)).collect();
+        assert_eq!(ends, vec![(-1000, -400), (19_400, 20_000), (-1000, -400), (19_400, 20_000)]);
+        assert!(cell.pins.iter().all(|p| p.layer == Layer::Metal4));
+
+        // every pin lies on its own net's track
+        let tracks: Vec<Rect> = cell.shapes.iter().filter(|s| s.layer == Layer::Metal4).map(|s| s.rect).collect();
+        for pin in &cell.pins {
+            assert!(tracks.iter().any(|t| t.contains(&pin.rect)), "{} floats", pin.name);
+        }
     }
 
     #[test]
@@ -362,7 +443,12 @@ mod tests {
         }
         assert!(Router::new("x", &Router::band(&["A", "A"], 0)).is_err());
         let router = Router::new("pair_of_devices", &tracks).unwrap();
-        assert!(router.finish(&mut cell, &["A"], 0).is_err());
+        assert!(router.finish(&mut cell, &[("A", Side::Left)], 0, 0).is_err());
+
+        // a reach on a net without a track fails at the end
+        let mut router = Router::new("pair_of_devices", &tracks).unwrap();
+        router.reach("B", 100);
+        assert!(router.finish(&mut cell, &[], 0, 0).is_err());
     }
 
     #[test]

@@ -109,8 +109,11 @@ fn unreadable_netlists_fail() {
     let extra = refusal("word after the value", parse("C1 A B 1f m=2\n"));
     assert!(extra.contains("NAME NET NET VALUE"));
 
-    let continued = refusal("continuation line", parse("C1 A B 1f\n+ m=2\n"));
-    assert!(continued.contains("continuation"));
+    let continued = refusal("continued with a word after the value", parse("C1 A B 1f\n+ m=2\n"));
+    assert!(continued.contains("NAME NET NET VALUE"));
+
+    let orphan = refusal("continuation of nothing", parse("+ C1 A B 1f\n"));
+    assert!(orphan.contains("continues nothing"));
 
     let empty = refusal("no capacitor", parse("* only devices\nX1 B A cap_cmim w=3u l=3u\n"));
     assert!(empty.contains("no capacitor"));
@@ -119,6 +122,13 @@ fn unreadable_netlists_fail() {
     assert!(absent.contains("net SUM"));
     let one_absent = refusal("one absent net", parse("C1 A B 1f\n").unwrap().between_ff("A", "OUT"));
     assert!(one_absent.contains("net OUT"));
+}
+
+#[test]
+fn continued_lines_are_read_whole() {
+    let netlist = parse("X1 B A cap_cmim\n* between\n+ w=3u\n+ l=3u\nC1 A\n+ B 2f\n").unwrap();
+    assert_eq!(netlist.devices[0].params, vec![("w".to_string(), "3u".to_string()), ("l".to_string(), "3u".to_string())]);
+    assert!(close(netlist.between_ff("A", "B").unwrap(), 2.0, 1e-12));
 }
 
 #[test]
@@ -424,5 +434,145 @@ fn array_report_command() {
         assert!(message.contains("gropa:"));
         assert!(!out.exists(), "{args:?} wrote the page");
     }
+    std::fs::remove_dir_all(&dir).unwrap();
+}
+
+/// Units of an array as device lines on the given nets, top plate first
+fn units(array: &CapArray, ci: (&str, &str), cs: (&str, &str)) -> String {
+    let (ci_count, cs_count, dummies) = array.counts();
+    let mut text = String::new();
+    let mut index = 0;
+    for ((top, bottom), count) in [(ci, ci_count), (cs, cs_count), (("VSS", "VSS"), dummies)] {
+        for _ in 0..count {
+            index += 1;
+            text += &format!("X${index} {top} {bottom} cap_cmim w=3e-06\n+ l=3e-06\n");
+        }
+    }
+    text
+}
+
+#[test]
+fn block_nets_are_found_from_the_array_units() {
+    let array = CapArray::new(&tech(), 3.0, 3, 3, 1, 1).unwrap();
+    let miller = "X$90 \\$5 OUT cap_cmim w=3e-05 l=3e-05\n";
+    let wiring = "C1 \\$8 \\$9 0.2f\nC2 \\$9 \\$8 0.05f\nC3 \\$3 VSS 10f\nC4 OUT \\$3 1f\nC5 \\$3 \\$3 7f\n";
+    let text = units(&array, ("\\$3", "OUT"), ("\\$9", "\\$8")) + miller + wiring;
+    let netlist = parse(&text).unwrap();
+    let nets = netlist.array_nets(&array, "OUT", "VSS").unwrap();
+    println!("found {nets:?}");
+    assert_eq!((nets.a.as_str(), nets.b.as_str(), nets.sum.as_str()), ("\\$8", "\\$9", "\\$3"));
+
+    // A to B in both orders; SUM to every other net, its own loop left out
+    assert!(close(netlist.between_ff(&nets.a, &nets.b).unwrap(), 0.25, 1e-12));
+    assert!(close(netlist.net_ff(&nets.sum).unwrap(), 11.0, 1e-12));
+    assert!(close(netlist.net_ff(&nets.b).unwrap(), 0.25, 1e-12));
+    refusal("net with no capacitor", netlist.net_ff("\\$77"));
+
+    // Units that do not make one array fail
+    let short = units(&array, ("\\$3", "OUT"), ("\\$9", "\\$8")).replacen("X$9 \\$9 \\$8", "X$9 VSS VSS", 1) + wiring;
+    assert!(refusal("Cs unit missing", parse(&short).unwrap().array_nets(&array, "OUT", "VSS")).contains("0 Cs"));
+    let split = units(&array, ("\\$3", "OUT"), ("\\$9", "\\$8")).replacen("X$1 \\$3 OUT", "X$1 \\$4 OUT", 1) + wiring;
+    assert!(refusal("two SUM nets", parse(&split).unwrap().array_nets(&array, "OUT", "VSS")).contains("2 top nets"));
+    let bigger = CapArray::new(&tech(), 3.0, 7, 8, 4, 2).unwrap();
+    let pairs = units(&bigger, ("\\$3", "OUT"), ("\\$9", "\\$8")).replacen("\\$9 \\$8", "\\$9 \\$7", 1) + wiring;
+    assert!(refusal("two Cs pairs", parse(&pairs).unwrap().array_nets(&bigger, "OUT", "VSS")).contains("2 pairs"));
+    let same = units(&array, ("\\$3", "OUT"), ("\\$3", "\\$8")) + wiring;
+    assert!(refusal("B on SUM", parse(&same).unwrap().array_nets(&array, "OUT", "VSS")).contains("not nets of their own"));
+    let doubled = units(&array, ("\\$3", "OUT"), ("\\$9", "\\$8")).replacen("l=3e-06", "l=3e-06 m=2", 1) + wiring;
+    assert!(refusal("unit with m=2", parse(&doubled).unwrap().array_nets(&array, "OUT", "VSS")).contains("9 Ci"));
+    let once = units(&array, ("\\$3", "OUT"), ("\\$9", "\\$8")).replace("l=3e-06", "l=3e-06 m=1") + wiring;
+    assert_eq!(parse(&once).unwrap().array_nets(&array, "OUT", "VSS").unwrap(), nets);
+    let uncounted = units(&array, ("\\$3", "OUT"), ("\\$9", "\\$8")).replacen("l=3e-06", "l=3e-06 m=two", 1) + wiring;
+    refusal("unit with m=two", parse(&uncounted).unwrap().array_nets(&array, "OUT", "VSS"));
+    let sizeless = units(&array, ("\\$3", "OUT"), ("\\$9", "\\$8")).replacen("+ l=3e-06", "+ l=wide", 1) + wiring;
+    refusal("unreadable size", parse(&sizeless).unwrap().array_nets(&array, "OUT", "VSS"));
+    let garbled = units(&array, ("\\$3", "OUT"), ("\\$9", "\\$8")) + "C1 \\$8 \\$9 0.2ff\n";
+    refusal("garbled value", parse(&garbled));
+}
+
+/// Writes a run directory of the ramp with made-up netlists of the block and its array
+fn fake_block_run(dir: &Path, verdict: &str, ab_ff: f64, total_ff: f64) {
+    let array = CapArray::ramp(&tech()).unwrap();
+    let name = array.name();
+
+    // KLayout: the block's nets carry no names but its ports; the array alone has its pins
+    let wiring = format!(
+        "Cext_1 \\$25 \\$52 {ab_ff}f\nCext_2 \\$11 OUT 120f\nCext_3 \\$11 VSS 24f\nCext_4 \\$52 VSS 7f\nCext_5 \\$52 \\$11 1f\n"
+    );
+    let klayout = format!(
+        ".SUBCKT ramp_gen VDD OUT VL PD VH CLK RST VSS\nX$1 \\$7 PD VSS VSS sg13_hv_nmos w=5e-07 l=5e-07 as=1.7e-13\n+ ad=9.5e-14 ps=1.68e-06 pd=8.8e-07\n{}{wiring}.ENDS ramp_gen\n",
+        units(&array, ("\\$11", "OUT"), ("\\$52", "\\$25"))
+    );
+    let own = format!(".subckt {name} A B SUM OUT VSS\n{}Cext_1 A B 0.4386f\n.ends\n", units(&array, ("SUM", "OUT"), ("B", "A")));
+    let magic = format!(
+        ".subckt flat\n{}C0 a_1# a_2# 0.41f\nC1 a_3# label5x 110f\nC2 a_3# label7x 30f\nC3 a_2# label7x 6f\n.ends\n",
+        units(&array, ("a_3#", "label5x"), ("a_2#", "a_1#")).replace("VSS VSS", "label7x label7x")
+    );
+    std::fs::create_dir_all(dir.join("netlists")).unwrap();
+    std::fs::create_dir_all(dir.join("cells/ramp_gen")).unwrap();
+    std::fs::write(dir.join("netlists/ramp_gen.spice"), klayout).unwrap();
+    std::fs::write(dir.join("netlists").join(format!("{name}.spice")), own).unwrap();
+    std::fs::write(dir.join("cells/ramp_gen/flat.spice"), magic).unwrap();
+    let report = format!(
+        "{{\n \"version\": \"9.9z\",\n \"verdict\": \"{verdict}\",\n \"figures\": {{\n  \"ramp_gen.area_um2\": 58554,\n  \"ramp_gen.wiring_fF\": {total_ff}\n }}\n}}\n"
+    );
+    std::fs::write(dir.join("report.json"), report).unwrap();
+}
+
+#[test]
+fn block_report_from_a_made_up_run() {
+    let tech = tech();
+    for (ab, wording) in [(0.44, "0.3400 fF over the 0.1 fF budget"), (0.05, "within the 0.1 fF budget")] {
+        let dir = scratch("block");
+        fake_block_run(&dir, "OPEN", ab, ab + 152.0);
+        let figures = extraction::BlockFigures::measure(&tech, "ramp_gen", &dir).unwrap();
+        println!("{}", figures.summary());
+        assert!(close(figures.ab_klayout, ab, 1e-12));
+        assert!(close(figures.ab_magic, 0.41, 1e-12));
+        assert!(close(figures.ab_array, 0.4386, 1e-12));
+        assert!(close(figures.sum_klayout, 145.0, 1e-9));
+        assert!(close(figures.sum_magic, 140.0, 1e-9));
+        assert!(close(figures.sum_out_klayout, 120.0, 1e-12));
+        assert!(close(figures.b_klayout, ab + 8.0, 1e-9));
+        assert!(close(figures.b_magic, 6.41, 1e-9));
+        let page = figures.rst("signoff 9.9z, test");
+        println!("{page}");
+        assert!(page.starts_with(".. Generated by ``make block-report`` from src/extraction.rs"));
+        assert!(page.split_whitespace().collect::<Vec<_>>().join(" ").contains(wording), "{wording}");
+        std::fs::remove_dir_all(&dir).unwrap();
+    }
+
+    // A failed run, and a netlist that signoff did not sum, are refused
+    let dir = scratch("block_failed");
+    fake_block_run(&dir, "FAIL", 0.44, 152.44);
+    refusal("failed run", extraction::BlockFigures::measure(&tech, "ramp_gen", &dir));
+    fake_block_run(&dir, "OPEN", 0.44, 152.45);
+    assert!(refusal("stale netlist", extraction::BlockFigures::measure(&tech, "ramp_gen", &dir)).contains("report.json"));
+    std::fs::remove_file(dir.join("cells/ramp_gen/flat.spice")).unwrap();
+    refusal("no Magic netlist", extraction::BlockFigures::measure(&tech, "ramp_gen", &dir));
+    std::fs::remove_dir_all(&dir).unwrap();
+}
+
+#[test]
+fn block_report_command_names_the_run() {
+    let dir = scratch("block_command");
+    fake_block_run(&dir, "OPEN", 0.44, 152.44);
+    let out = dir.join("page.rst");
+    let run = |text: &str| {
+        gropa()
+            .args(["block-report", "--run", text, "--run-dir"])
+            .arg(&dir)
+            .arg("--out")
+            .arg(&out)
+            .output()
+            .unwrap()
+    };
+    let other = run("signoff 1.0, test");
+    assert!(!other.status.success());
+    assert!(!out.exists());
+    let good = run("signoff 9.9z, test");
+    println!("{}", String::from_utf8_lossy(&good.stdout));
+    assert!(good.status.success(), "{}", String::from_utf8_lossy(&good.stderr));
+    assert!(std::fs::read_to_string(&out).unwrap().contains("Run: signoff 9.9z, test"));
     std::fs::remove_dir_all(&dir).unwrap();
 }

@@ -162,7 +162,13 @@ fn ramp_cells_are_written_with_their_ports() {
     let result = gropa().args(["ramp", "--out"]).arg(&out).output().unwrap();
     println!("ramp: {}", String::from_utf8_lossy(&result.stdout).trim());
     assert!(result.status.success());
-    assert_eq!(files_under(&out), 4 * 9);
+
+    // eleven cells with four views each, and the block with its top cell alone in place of a full GDS
+    assert_eq!(files_under(&out), 4 * 11 + 4);
+    assert!(out.join("top/ramp_gen.gds").exists());
+    assert!(!out.join("gds/ramp_gen.gds").exists());
+    let top = gds21::GdsLibrary::load(out.join("top/ramp_gen.gds")).unwrap();
+    assert_eq!(top.structs.len(), 1);
     for (cell, ports) in [
         ("amplifier", "INP INN OUT IBIAS PD PDB VDD VSS"),
         ("bias", "IBIAS PD PDB VDD VSS"),
@@ -176,6 +182,9 @@ fn ramp_cells_are_written_with_their_ports() {
             "clock_generator",
             "CLK RST PD P1 P1B P1E P1EB P2 P2B P2E P2EB RSTI RSTIB PDB VDD VSS",
         ),
+        ("tgate_hv_n1x0p45_p1x0p45", "A B EN ENB VDD VSS"),
+        ("nmos_hv_w1_l0p5_f2_ring", "D G S B"),
+        ("ramp_gen", "VL VH CLK RST PD OUT VDD VSS"),
     ] {
         let spice = std::fs::read_to_string(out.join(format!("spice/{cell}.spice"))).unwrap();
         assert!(spice.contains(&format!(".subckt {cell} {ports}\n")), "{cell}: ports");

@@ -29,11 +29,12 @@ const USAGE: &str = "usage:
   gropa mim --w UM --l UM [--kit KIT] [--out DIR]
   gropa sizing [--offset-mv MV] [--offset-source TEXT] [--rst FILE]
   gropa array-report --run-dir DIR --run TEXT [--kit KIT] [--out FILE]
+  gropa block-report --run-dir DIR --run TEXT [--kit KIT] [--out FILE]
   gropa amp-report --values CSV --config TOML --run TEXT [--out FILE]
   gropa clock-report --values CSV --config TOML --run TEXT [--out FILE]";
 
 /// Every command and the options that it reads
-const COMMANDS: [(&str, &[&str]); 14] = [
+const COMMANDS: [(&str, &[&str]); 15] = [
     ("gallery", &["kit", "out"]),
     ("list", &["kit"]),
     ("ramp", &["kit", "out"]),
@@ -46,6 +47,7 @@ const COMMANDS: [(&str, &[&str]); 14] = [
     ("mim", &["w", "l", "kit", "out"]),
     ("sizing", &["offset-mv", "offset-source", "rst"]),
     ("array-report", &["run-dir", "run", "kit", "out"]),
+    ("block-report", &["run-dir", "run", "kit", "out"]),
     ("amp-report", &["values", "config", "run", "out"]),
     ("clock-report", &["values", "config", "run", "out"]),
 ];
@@ -274,6 +276,29 @@ fn array_report(options: &Options) -> Result<()> {
     deliver(options, &extraction::rst(&figures, run))
 }
 
+fn block_report(options: &Options) -> Result<()> {
+    let run_dir = options
+        .get("run-dir")
+        .ok_or_else(|| Error::parameter("block-report", "run-dir", "missing"))?;
+    let run = options
+        .get("run")
+        .filter(|text| !text.trim().is_empty())
+        .ok_or_else(|| Error::parameter("block-report", "run", "missing"))?;
+    let tech = Tech::load(options.get("kit").unwrap_or("ihp-sg13g2"))?;
+
+    // Measure before writing, so a bad run leaves the page as it was
+    let figures = gropa::extraction::BlockFigures::measure(&tech, ramp::block::NAME, std::path::Path::new(run_dir))?;
+    if !run.contains(&figures.version) {
+        return Err(Error::parameter(
+            "block-report",
+            "run",
+            format!("'{run}' does not name signoff {}, which made the run in {run_dir}", figures.version),
+        ));
+    }
+    println!("{}", figures.summary());
+    deliver(options, &figures.rst(run))
+}
+
 /// Writes a page to --out, or prints it when no file is named
 fn deliver(options: &Options, page: &str) -> Result<()> {
     match options.get("out") {
@@ -356,10 +381,11 @@ fn main() -> ExitCode {
     };
 
     // Run the commands that write no cells
-    if ["sizing", "array-report", "amp-report", "clock-report"].contains(&options.command.as_str()) {
+    if ["sizing", "array-report", "block-report", "amp-report", "clock-report"].contains(&options.command.as_str()) {
         let outcome = match options.command.as_str() {
             "sizing" => sizing(&options),
             "array-report" => array_report(&options),
+            "block-report" => block_report(&options),
             "clock-report" => report(&options, "clock-report", &CLOCK_ROWS),
             _ => report(&options, "amp-report", &AMPLIFIER_ROWS),
         };
@@ -386,11 +412,15 @@ fn main() -> ExitCode {
         }
         return ExitCode::SUCCESS;
     }
+    // A block goes out as its top cell alone, which make merges with its subcells' files
     let out = PathBuf::from(options.get("out").unwrap_or("build"));
-    if let Err(e) = writers::write_views(&cells, &out) {
+    let (blocks, cells): (Vec<Cell>, Vec<Cell>) = cells.into_iter().partition(|cell| cell.name == ramp::block::NAME);
+    let written = writers::write_views(&cells, &out).and_then(|()| blocks.iter().try_for_each(|block| writers::write_block(block, &out)));
+    if let Err(e) = written {
         eprintln!("gropa: {e}");
         return ExitCode::from(1);
     }
+    let cells: Vec<Cell> = cells.into_iter().chain(blocks).collect();
     for cell in &cells {
         println!("gropa: wrote {}", cell.name);
     }

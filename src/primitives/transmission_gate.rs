@@ -7,16 +7,24 @@ use super::mos::Mos;
 use super::name_um;
 use crate::cell::{Cell, Element, Netlist};
 use crate::error::{Error, Result};
-use crate::geometry::{Nm, Rect};
+use crate::geometry::{snap_down, Nm, Rect};
 use crate::tech::{Layer, Tech};
 
 /// Space between the NMOS ring's bounding box and the PMOS ring's well
 const RING_GAP: Nm = 400;
 /// Width of the A and B routes on Metal2
 const ROUTE: Nm = 300;
+/// Height of the gate's Via1 above the lower edge of its strap. With the Via1 end cap of the stub
+/// below it, the stub keeps Mn.b from the drain route, which lies one strap and a space lower.
+const GATE_VIA_LIFT: Nm = 60;
+/// Enclosure of Via1 by the stub on its long sides
+const STUB_SIDE: Nm = 5;
+/// Length of a gate stub above the rings, which holds its pin
+const STUB_REACH: Nm = 600;
 
 /// HV NMOS and HV PMOS in parallel between A and B, each in its own ring.
 /// EN drives the NMOS gate and ENB the PMOS gate; the NMOS ring is VSS and the PMOS ring VDD.
+/// Each gate is brought up on a Metal2 stub over its ring, whose upper end is the pin.
 #[derive(Clone, Debug, PartialEq, Eq)]
 pub struct TransmissionGate {
     pub nmos: Mos,
@@ -74,10 +82,15 @@ impl TransmissionGate {
             });
         }
 
+        // Gate stubs up past the taller ring
+        let top = n.cell.bbox().y1.max(p.cell.bbox().y1 + py);
+        let en = gate_stub(tech, &mut cell, n_gate, top);
+        let enb = gate_stub(tech, &mut cell, p_gate, top);
+
         cell.pin("A", Layer::Metal2, a);
         cell.pin("B", Layer::Metal2, b);
-        cell.pin("EN", Layer::Metal1, n_gate);
-        cell.pin("ENB", Layer::Metal1, p_gate);
+        cell.pin("EN", Layer::Metal2, en);
+        cell.pin("ENB", Layer::Metal2, enb);
         if let (Some(vdd), Some(vss)) = (vdd, vss) {
             cell.pin("VDD", Layer::Metal1, vdd);
             cell.pin("VSS", Layer::Metal1, vss);
@@ -128,6 +141,24 @@ impl TransmissionGate {
     }
 }
 
+/// Via1 near the lower edge of a gate strap, the strap grown up to hold its end cap, and a Metal2
+/// stub from the via up to `top` and on; returns the stub's upper end, where the pin goes
+fn gate_stub(tech: &Tech, cell: &mut Cell, gate: Rect, top: Nm) -> Rect {
+    let r = &tech.rules;
+    let x = snap_down((gate.x0 + gate.x1) / 2) - r.via1_size / 2;
+    let via = Rect::new(x, gate.y0 + GATE_VIA_LIFT, x + r.via1_size, gate.y0 + GATE_VIA_LIFT + r.via1_size);
+    cell.add(Layer::Metal1, Rect::new(gate.x0, gate.y0, gate.x1, via.y1 + r.metal1_endcap_via1));
+    cell.add(Layer::Via1, via);
+    let stub = Rect::new(
+        via.x0 - r.metal2_endcap_via1,
+        via.y0 - STUB_SIDE,
+        via.x1 + r.metal2_endcap_via1,
+        top + STUB_REACH,
+    );
+    cell.add(Layer::Metal2, stub);
+    Rect::new(stub.x0, top, stub.x1, stub.y1)
+}
+
 #[cfg(test)]
 mod tests {
     use super::*;
@@ -171,11 +202,12 @@ mod tests {
             let cell = TransmissionGate::new(&t, nmos_w, 0.45, pmos_w, 0.45).unwrap().build(&t).unwrap();
             println!("{}: checking the jogs of A and B", cell.name);
 
-            // Expect a run, an upright and a run for A, then the same for B
+            // Expect a run, an upright and a run for A, then the same for B, beside the two gate stubs
+            let gates: Vec<Rect> = ["EN", "ENB"].iter().map(|name| cell.pin_named(name).unwrap().rect).collect();
             let metal2: Vec<Rect> = cell
                 .shapes
                 .iter()
-                .filter(|s| s.layer == Layer::Metal2)
+                .filter(|s| s.layer == Layer::Metal2 && !gates.iter().any(|g| s.rect.contains(g)))
                 .map(|s| s.rect)
                 .collect();
             assert_eq!(metal2.len(), 6, "{}: A and B should both jog", cell.name);
@@ -190,6 +222,54 @@ mod tests {
                     assert!(!x.grow(t.rules.metal2_space).overlaps(y), "{}: A {x:?} is near B {y:?}", cell.name);
                 }
             }
+        }
+    }
+
+    #[test]
+    fn gate_stubs_keep_clear_of_the_routes_at_any_size() {
+        let t = tech();
+        let sizes = [
+            (0.3, 0.45, 0.3, 0.4),
+            (0.3, 0.45, 0.3, 0.45),
+            (1.0, 0.45, 1.0, 0.45),
+            (0.6, 0.45, 1.5, 0.45),
+            (1.5, 0.45, 0.6, 0.4),
+            (0.305, 0.455, 1.005, 0.405),
+            (2.0, 1.0, 4.0, 0.8),
+        ];
+        for (nmos_w, nmos_l, pmos_w, pmos_l) in sizes {
+            let cell = TransmissionGate::new(&t, nmos_w, nmos_l, pmos_w, pmos_l).unwrap().build(&t).unwrap();
+            println!("{}: checking the gate stubs", cell.name);
+            let stubs: Vec<Rect> = ["EN", "ENB"]
+                .iter()
+                .map(|name| {
+                    let pin = cell.pin_named(name).unwrap();
+                    assert_eq!(pin.layer, Layer::Metal2, "{}: {name}", cell.name);
+                    cell.shapes.iter().find(|s| s.layer == Layer::Metal2 && s.rect.contains(&pin.rect)).unwrap().rect
+                })
+                .collect();
+            let routes: Vec<Rect> = cell
+                .shapes
+                .iter()
+                .filter(|s| s.layer == Layer::Metal2 && !stubs.contains(&s.rect))
+                .map(|s| s.rect)
+                .collect();
+            assert!(!routes.is_empty());
+
+            // Euclidean space from each stub to each route piece, and between the stubs
+            let space = |a: &Rect, b: &Rect| -> f64 {
+                let dx = (b.x0 - a.x1).max(a.x0 - b.x1).max(0) as f64;
+                let dy = (b.y0 - a.y1).max(a.y0 - b.y1).max(0) as f64;
+                (dx * dx + dy * dy).sqrt()
+            };
+            for stub in &stubs {
+                for route in &routes {
+                    assert!(space(stub, route) >= t.rules.metal2_space as f64, "{}: {stub:?} near {route:?}", cell.name);
+                }
+                assert!(stub.y1 >= cell.bbox().y1, "{}: the stub ends inside the cell", cell.name);
+            }
+            assert!(space(&stubs[0], &stubs[1]) >= t.rules.metal2_space as f64);
+            assert!(cell.flat_shapes().iter().all(|s| s.rect.on_grid()), "{}: a shape is off the grid", cell.name);
         }
     }
 

@@ -8,6 +8,7 @@ use crate::primitives::mirror::Mirror;
 use crate::primitives::mos::Mos;
 use crate::primitives::pair::Pair;
 use crate::primitives::resistor::Resistor;
+use crate::route::Side;
 use crate::tech::Tech;
 
 use super::RowBlock;
@@ -57,5 +58,11 @@ pub fn build(tech: &Tech) -> Result<Cell> {
     let miller = MimCap::new(tech, 30.0, 30.0)?;
     row.add(miller.build(tech)?.cell, &[("TOP", "XR"), ("BOT", "OUT")])?;
 
-    row.finish(tech, &["VDD", "TAIL", "VSS"], &PORTS)
+    // The inputs and OUT face the switches and the array at the right, the bias and logic at the left
+    let sides = PORTS.map(|port| match port {
+        "INP" | "INN" | "OUT" => (port, Side::Right),
+        "VDD" | "VSS" => (port, Side::Both),
+        _ => (port, Side::Left),
+    });
+    row.finish(tech, &["VDD", "TAIL", "VSS"], &sides)
 }

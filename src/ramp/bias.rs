@@ -6,6 +6,7 @@ use crate::primitives::guard_ring::RingedMos;
 use crate::primitives::mirror::Mirror;
 use crate::primitives::mos::Mos;
 use crate::primitives::resistor::Resistor;
+use crate::route::Side;
 use crate::tech::Tech;
 
 use super::RowBlock;
@@ -51,5 +52,10 @@ pub fn build(tech: &Tech) -> Result<Cell> {
     row.add(ringed("sg13_hv_nmos", 1.0, 0.5, 2)?, &[("D", "VN"), ("G", "PD"), ("S", "VSS"), ("B", "VSS")])?;
     row.add(ringed("sg13_hv_nmos", 1.0, 0.5, 2)?, &[("D", "SX"), ("G", "PD"), ("S", "VSS"), ("B", "VSS")])?;
 
-    row.finish(tech, &["VDD", "VSS"], &PORTS)
+    // Every port faces the amplifier at the right; the supplies run through to both ends
+    let sides = PORTS.map(|port| match port {
+        "VDD" | "VSS" => (port, Side::Both),
+        _ => (port, Side::Right),
+    });
+    row.finish(tech, &["VDD", "VSS"], &sides)
 }

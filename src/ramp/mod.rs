@@ -2,6 +2,7 @@
 
 pub mod amplifier;
 pub mod bias;
+pub mod block;
 pub mod clock;
 
 use std::collections::BTreeMap;
@@ -10,17 +11,32 @@ use std::rc::Rc;
 use crate::cell::{Cell, Element, Netlist};
 use crate::error::{Error, Result};
 use crate::geometry::Nm;
+use crate::gallery;
 use crate::logic::Library;
-use crate::route::Router;
+use crate::primitives::cap_array::CapArray;
+use crate::route::{Router, Side};
 use crate::tech::Tech;
 
-/// Every cell of the ramp that the generator writes: the amplifier, its bias, the 3.3 V gates and the clock generator
+/// Every cell of the ramp that the generator writes: the amplifier, its bias, the 3.3 V gates, the
+/// clock generator, the reset switch, the clamp and, last, the block that places them
 pub fn cells(tech: &Tech) -> Result<Vec<Cell>> {
     let mut out = vec![amplifier::build(tech)?, bias::build(tech)?];
     for gate in Library::new(tech)?.gates() {
         out.push(gate.build(tech)?);
     }
     out.push(clock::build(tech)?);
+    out.push(block::reset_switch(tech)?.build(tech)?);
+    out.push(block::clamp_cell(tech)?);
+    let parts = block::Parts {
+        amplifier: out[0].clone(),
+        bias: out[1].clone(),
+        clock: out[out.len() - 3].clone(),
+        array: CapArray::ramp(tech)?.build(tech)?,
+        switch: gallery::minimum_gate(tech)?.build(tech)?,
+        reset: out[out.len() - 2].clone(),
+        clamp: out[out.len() - 1].clone(),
+    };
+    out.push(block::build(tech, &parts)?);
     Ok(out)
 }
 
@@ -71,8 +87,8 @@ impl RowBlock {
     }
 
     /// Routes every connection; nets in `lower` run below the row and all others above.
-    /// Ports get pins at the left end of their tracks, in the order given.
-    pub fn finish(mut self, tech: &Tech, lower: &[&str], ports: &[&str]) -> Result<Cell> {
+    /// Each port's track runs out to the side given, where its pin is; the netlist keeps the order given.
+    pub fn finish(mut self, tech: &Tech, lower: &[&str], ports: &[(&str, Side)]) -> Result<Cell> {
         let name = self.cell.name.clone();
         let row = self.cell.bbox();
 
@@ -97,8 +113,7 @@ impl RowBlock {
             }
         }
         router.route(tech, &mut self.cell)?;
-        let left = row.x0 - GAP;
-        router.finish(&mut self.cell, ports, left)?;
+        router.finish(&mut self.cell, ports, row.x0 - GAP, row.x1 + GAP)?;
 
         // The netlist: one subcircuit line a subcell, its nodes in its own port order
         let mut elements = Vec::new();
@@ -112,7 +127,7 @@ impl RowBlock {
             });
         }
         self.cell.netlist = Netlist {
-            ports: ports.iter().map(|s| s.to_string()).collect(),
+            ports: ports.iter().map(|(port, _)| port.to_string()).collect(),
             elements,
         };
         self.cell.normalise();
@@ -144,16 +159,17 @@ mod tests {
         let mut row = RowBlock::new("test_row");
         row.add(device(&tech), &[("D", "OUT"), ("G", "IN"), ("S", "VSS"), ("B", "VSS")]).unwrap();
         row.add(device(&tech), &[("D", "VDD"), ("G", "OUT"), ("S", "VSS"), ("B", "VSS")]).unwrap();
-        let cell = row.finish(&tech, &["VSS"], &["IN", "OUT", "VDD", "VSS"]).unwrap();
+        let ports = [("IN", Side::Left), ("OUT", Side::Right), ("VDD", Side::Left), ("VSS", Side::Both)];
+        let cell = row.finish(&tech, &["VSS"], &ports).unwrap();
         assert_eq!(cell.netlist.ports, vec!["IN", "OUT", "VDD", "VSS"]);
         assert_eq!(cell.netlist.elements.len(), 2);
-        assert_eq!(cell.pins.len(), 4);
+        assert_eq!(cell.pins.len(), 5);
         let (b, origin) = (cell.bbox(), (0, 0));
         assert_eq!((b.x0, b.y0), origin);
 
         // a port that no pin joins fails
         let mut row = RowBlock::new("test_row");
         row.add(device(&tech), &[("D", "OUT"), ("G", "IN"), ("S", "VSS"), ("B", "VSS")]).unwrap();
-        assert!(row.finish(&tech, &["VSS"], &["IN", "OUT", "VDD", "VSS"]).is_err());
+        assert!(row.finish(&tech, &["VSS"], &ports).is_err());
     }
 }

@@ -31,6 +31,19 @@ pub fn write(cell: &Cell, path: &Path) -> Result<()> {
     })
 }
 
+/// Writes the top cell alone, with references to subcells that other files define; make merges
+/// them into one library
+pub fn write_top(cell: &Cell, path: &Path) -> Result<()> {
+    let mut lib = GdsLibrary::new(cell.name.clone());
+    lib.units = GdsUnits::new(1e-3, 1e-9);
+    lib.dates = fixed_dates();
+    lib.structs.push(structure(cell, true));
+    lib.save(path).map_err(|e| Error::Io {
+        path: path.display().to_string(),
+        message: format!("{e:?}"),
+    })
+}
+
 /// Writes the cell with every subcell's shapes copied into it, for extraction.
 /// The shapes keep the generator's order, so a rebuilt file is identical.
 pub fn write_flat(cell: &Cell, path: &Path) -> Result<()> {

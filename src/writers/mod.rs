@@ -27,3 +27,19 @@ pub fn write_views(cells: &[Cell], out: &Path) -> Result<()> {
     }
     Ok(())
 }
+
+/// Writes a block's views: its top cell alone under top/, for make to merge with the files of its
+/// subcells, and its flat GDS, LEF and SPICE as for any cell
+pub fn write_block(cell: &Cell, out: &Path) -> Result<()> {
+    for dir in ["top", "flat", "lef", "spice"] {
+        let path = out.join(dir);
+        std::fs::create_dir_all(&path).map_err(|e| Error::Io {
+            path: path.display().to_string(),
+            message: e.to_string(),
+        })?;
+    }
+    gds::write_top(cell, &out.join("top").join(format!("{}.gds", cell.name)))?;
+    gds::write_flat(cell, &out.join("flat").join(format!("{}.gds", cell.name)))?;
+    lef::write(cell, &out.join("lef").join(format!("{}.lef", cell.name)))?;
+    spice::write(cell, &out.join("spice").join(format!("{}.spice", cell.name)))
+}

@@ -6,11 +6,12 @@ primitive is a struct whose fields are its electrical parameters. Building it
 gives a cell with its shapes, pins, subcells and netlist, and the cell is
 written three ways: a SPICE subcircuit from the parameters, a GDS cell from the
 shapes (gds21) and a LEF abstract (lef21). LVS therefore compares two views
-that were drawn apart. The first block built from the primitives will be the
+that were drawn apart. The first block built from the primitives is the
 charge-integral ramp generator of a single-slope column ADC
-([doc/ramp_gen.rst](doc/ramp_gen.rst)). Its amplifier and bias are built and
-signed off as cells ([doc/amplifier.rst](doc/amplifier.rst)), and so are its
-3.3 V gates and clock generator.
+([doc/ramp_gen.rst](doc/ramp_gen.rst)). It is drawn in xschem, laid out whole by
+the library and extracted in KLayout. Its amplifier and bias
+([doc/amplifier.rst](doc/amplifier.rst)), 3.3 V gates, clock generator and
+switches are signed off as cells of their own.
 
 The crate uses gds21 0.2.0 and lef21 0.2.0, the versions that the registry
 serves. lef21 0.2.0 ends the MACRO line with a semicolon, which LEF does not
@@ -70,13 +71,28 @@ generator (`src/ramp/clock.rs`) is one such row of 28 gates. Its netlist lists
 the gates, which LVS flattens, and `benches/clock.sp` measures its dead times,
 early copies, reset and power-down at every corner.
 
+## The block
+
+`src/ramp/block.rs` places the cells of the ramp as instances in one top cell,
+`ramp_gen`, and routes it: the array at the right, the amplifier at its left
+edge with the switches above its right end, and the bias and clock generator
+at the far left. The generator writes the top cell alone to
+`build/top/ramp_gen.gds`, and `make` merges it with the files of the cells that
+it places into `build/gds/ramp_gen.gds` (`scripts/merge_gds.py`, run in
+KLayout), checking the merge against the flat view. Its schematic is
+`design/ramp_gen.sch`. After a sign-off run of the ramp, `make block-report`
+writes the block's extracted C(A,B) and summing-node capacitance into
+`doc/ramp_gen_layout.rst`. `benches/ramp_probe.py NETLIST` times one whole
+1024-step ramp of a netlist of the block at tt on one core
+(`benches/ramp_probe.sp`); it is not part of the sign-off.
+
 ## Setting up and running
 
 You need the machine's EDA tools on PATH (ngspice, Magic, Netgen, KLayout),
 the IHP SG13G2 kit under `PDK_ROOT`, Rust, Python 3.12 from pyenv for
 KLayout-PEX, and the `signoff` command. From a fresh clone:
 
-    make         # builds the generator, build/gds, build/lef, build/spice and the schematic netlists
+    make         # builds the generator, build/gds (the merged block too), build/lef, build/spice and the schematic netlists
     make test    # cargo test, extraction, then signoff on the gallery and the ramp
 
 `make pex` creates `.venv/kpex` with klayout-pex 0.6.12 on first use and
@@ -110,7 +126,7 @@ line of its output is signed off.
 | Configuration | What it signs off |
 |---|---|
 | `signoff/primitives.toml` | The gallery: DRC, LVS, LEF, the KLayout extraction, the transmission-gate rows `tg_ron` and `tg_leak`, the ramp array's rows `array_ratio` and `array_ratio_mc` (stretch), the committed views, and the faults `ntap_ring_removed` and `cs_unit_dropped` |
-| `signoff/ramp_gen.toml` | The ramp generator. Its amplifier, bias, capacitor array, gates and clock generator are signed off as cells, with their own rows; the block has no schematic or layout yet, so the run ends in `SIGNOFF OPEN` |
+| `signoff/ramp_gen.toml` | The ramp generator: DRC, LVS, LEF and the KLayout extraction of the whole block and of each of its cells, the amplifier's and the clock generator's own rows, and the faults. The block's own rows need the staircase, wakeup, powerdown and noise benches, which are not built yet, so the run ends in `SIGNOFF OPEN` |
 
 Every figure of the specification that is not met yet, and every cell and
 fault that is not built yet, is a row of `signoff/pending` with its reason.
@@ -121,10 +137,11 @@ fault that is not built yet, is a row of `signoff/pending` with its reason.
 | Folder | Contents |
 |---|---|
 | src/ | The library: technology, geometry, cells, writers, primitives, gallery, routing, the ramp's cells |
-| design/ | xschem schematics of the ramp's cells |
+| design/ | xschem schematics and symbols of the ramp and its cells |
 | benches/ | ngspice decks |
 | signoff/ | Configurations, the locked limits copies and the pending list |
 | lef/, spice/ | Committed views, held to the built ones by signoff |
 | doc/ | Gallery datasheet, ramp description and design review |
 | tests/cases/ | Test inputs written for this project |
 | tests/faults/ | Fault patches |
+| scripts/ | KLayout script that merges the block's GDS |
