@@ -73,8 +73,10 @@ Review of the plan
      - 60 s a staircase run on one core, maximum step from the clock edges,
        KLU, tolerances chosen by comparison, timed on the first extracted
        netlist.
-     - One timed staircase run on the extracted block (not yet run); the CI
-       time of each run is given in its closing note.
+     - The timed probe of one whole ramp on the extracted block, 1542 s at tt
+       on one core (``doc/ramp_gen.rst``, Simulation time), and row 47; the
+       staircase bench's own run is not yet timed. The CI time of each run is
+       given in its closing note.
    * - 6
      - An asynchronous RST release inside P2 cuts step 1 anywhere from 0 to
        1 LSB, so DNL(1) reaches -1 LSB and steps can read 1023.
@@ -543,3 +545,87 @@ ramps of 1 us and 0.1 us. Not checked: Monte Carlo, including the power-on
 state of the flip-flop with RST low, the real loads of the laid-out block,
 slow or uneven CLK edges, supply bounce, PDB's timing against the amplifier
 and bias, and the minimum RST pulse width.
+
+Review of the assembled block
+-----------------------------
+
+The assembled block (``doc/ramp_gen.rst``, Schematic and Layout) was read
+against the plan and the specification alone, with the block's netlist, its
+schematic, the layout generator and the KLayout-extracted netlist of commit
+59e76e1. The review ran ngspice on that extracted netlist: eight steps at
+every corner, the reset at ss_hot with shortened pulses, power-down at ff_hot
+with CLK running, and a wake at every corner. Rows 44 to 47 are its findings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 44
+     - The reset switch was sized but the page gave no minimum RST width. On
+       the extracted block at ss_hot an internal reset of 225 ns from 2.0 V
+       left the ramp starting 0.8 LSB high, and one of 525 ns matched a long
+       reset to 0.1 uV.
+     - minor
+     - ``doc/ramp_gen.rst`` states 0.5 us, from R Ci ln(1024) of 187 ns and a
+       reset transient that settled to 1 LSB in 236 ns at ss_hot.
+     - ``benches/ramp_reset.sp``; the staircase case at exactly the minimum
+       width (``case:reset_pulse_width``, not yet run).
+   * - 45
+     - The first read after release carries the reset switch's charge
+       pedestal, 0.19 LSB at ss_hot to 0.36 LSB at ff_hot above the settled
+       reset level. A reset too short by half still read 0.99 LSB from that
+       level, so the 1 LSB rule passed a ramp that started 0.8 LSB high.
+     - minor
+     - The staircase rule now also holds the first read after the
+       minimum-width reset within 0.1 LSB of the first read after a long
+       reset at the same corner.
+     - The staircase bench (not yet run); a 0.2 us pulse at ss_hot must be
+       refused.
+   * - 46
+     - Node B carries 10.4 fF of wiring besides its 1.0 fF to SUM, where the
+       array alone has 7.0 fF. Each step carries (Cs + C_B) Vos rather than
+       Cs Vos, so a 1 mV offset moved the step by 0.53 % at tt, where the
+       swing budget assumes 0.40 %. At 0.57 mV of offset sigma the random
+       total is then 1.54 % at 4 sigma, which leaves 0.46 % for the
+       systematic terms.
+     - minor
+     - None in this layout: two thirds of C_B lies in the array, and the
+       block's routes add 3.4 fF. The swing_mc row on the extracted block
+       includes the term. A shorter B lane or a tighter offset target is the
+       fix if that row fails.
+     - The swing_mc row (not yet run).
+   * - 47
+     - The extracted block simulates at 8.7 s a microsecond at tt and
+       12.1 s at ss_hot, so one staircase run takes 15 to 26 minutes against
+       the plan's 60 s, and the 68 staircase runs of CI would take about 20
+       CPU hours.
+     - serious
+     - The staircase bench must cut the time points or their cost, and decide
+       which runs need the full extracted ramp, before the other benches are
+       written.
+     - The timed probe (``benches/ramp_probe.sp``, 1542 s at tt) and the
+       staircase bench's own timing (not yet run).
+
+Checked and found sound in that review: every switch, its phases and the early
+copies on S3 and S4, the reset switch and the clamp, and the polarity of the
+amplifier's inputs, traced on the extracted netlist from the array's units;
+C(A,B) of 0.440 fF in the block against 0.439 fF in the array alone; B coupled
+only to the gates of its own two switches, about 0.1 fF each, and SUM to the
+gates of S4 and the reset switch only; the step within -0.28 % to +0.03 % of the
+ideal over eight steps at every corner, and alike near 1.0 V and 2.0 V, so the
+bow stays under 0.02 LSB; the dead times with the block's own loads at ff_cold
+(1.48 ns and 1.70 ns); the off reset switch at ff_hot (2.05 pA, 29 uV over a
+ramp); power-down at ff_hot with CLK running (4.2 nA from VDD, 42 pA from VH,
+28 pA from VL); and the wake at every corner. The review left one question
+open, whether the supply routes carry their current, and it was answered
+afterwards from the kit's technology LEF: the routes are 0.3 um of Metal3 or
+Metal4 with one Via3 at each end, and they carry at most the 229 uA of the
+amplifier and bias at ff_hot against the 0.6 mA that such a wire and the
+0.4 mA that one Via3 cut may carry. Not checked: Monte Carlo, whole ramps at the other corners, the release cases,
+noise, the active current, the references' source impedance and substrate
+coupling.

@@ -154,6 +154,21 @@ writes the figures below from the last signoff run of the ramp.
 
 .. include:: ramp_gen_layout.rst
 
+Simulation time
+---------------
+
+``benches/ramp_probe.py`` times one whole ramp of a netlist of the block at tt
+on one core (``benches/ramp_probe.sp``): RST high for 2.6 us with CLK running,
+then 1024 steps at 10 MHz into 5 pF, with OUT read 1 ns before each rising edge
+of CLK. The deck uses KLU, Gear integration at the default tolerances and a
+maximum time step of 1 ns. On the extracted block of commit 59e76e1 the run took
+1542 s, with 2817 equations, 226,765 accepted time points and 59,674 rejected
+ones. It gave a swing of 1.00039 V with all 1024 steps, the smallest 0.970 mV
+and the largest 0.977 mV. A hand run before that commit, on the generator's
+own netlists of the same cells, took 1137 s for a swing of 1.00078 V. The
+staircase bench must bring one run on the extracted netlist to
+60 s, so it needs about 25 times fewer time points or cheaper ones.
+
 Reset and clock
 ---------------
 
@@ -181,9 +196,9 @@ throughout.
 The minimum RST width is 0.5 us. A transient of the extracted block
 (``benches/ramp_reset.sp``, run by ``python3 benches/ramp_probe.py
 build/pex/ramp_gen.spice --deck reset --corner ss_hot``) charges OUT to 2.0 V,
-stops CLK low and raises RST. OUT came within 1 LSB of its reset level 236 ns
-after RST rose at ss_hot and 138 ns at tt, on the netlist extracted from the
-layout described above. The width of 0.5 us leaves about a factor of two over
+stops CLK low and raises RST. On the extracted block of commit 59e76e1, OUT
+came within 1 LSB of its reset level 236 ns after RST rose at ss_hot and 138 ns
+at tt. The width of 0.5 us leaves about a factor of two over
 the simulated figure. A wider switch would shorten it, but it would also inject
 more charge onto the summing node when RSTI falls, which shifts the start of
 the ramp, and leak more from OUT into Ci during the ramp.
@@ -197,7 +212,12 @@ The staircase bench refuses its figures unless the first read after release
 lies within 1 LSB of the same run's settled reset level. It includes a reset
 from 2.0 V with CLK stopped low, run with exactly the minimum RST pulse width,
 because swing, DNL and INL are taken from the end points and cannot see a ramp
-that starts high.
+that starts high. The 1 LSB rule alone cannot catch a reset that is too short.
+When RSTI falls, the reset switch leaves a pedestal of charge on Ci, which puts
+the first read 0.19 LSB (ss_hot) to 0.36 LSB (ff_hot) above the settled reset
+level, so a ramp that starts 0.8 LSB high still passes it. The first read after
+the minimum-width reset must therefore also lie within 0.1 LSB of the first
+read after a long reset at the same corner.
 
 Clock generator
 ---------------

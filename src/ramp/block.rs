@@ -451,3 +451,63 @@ fn gate_nets(other: &'static str, node: &'static str, en: &'static str, enb: &'s
 pub fn clamp_cell(tech: &Tech) -> Result<Cell> {
     Ok(RingedMos::build(tech, &clamp(tech)?)?.cell)
 }
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn block() -> Cell {
+        let tech = Tech::load("ihp-sg13g2").unwrap();
+        let cells = crate::ramp::cells(&tech).unwrap();
+        cells.into_iter().find(|cell| cell.name == NAME).unwrap()
+    }
+
+    #[test]
+    fn every_port_is_one_pin_on_drawn_metal_and_every_shape_on_the_grid() {
+        let cell = block();
+        let mut names: Vec<&str> = cell.pins.iter().map(|p| p.name.as_str()).collect();
+        names.sort();
+        let mut ports = PORTS.to_vec();
+        ports.sort();
+        assert_eq!(names, ports);
+        for pin in &cell.pins {
+            assert!(
+                cell.shapes.iter().any(|s| s.layer == pin.layer && s.rect.contains(&pin.rect)),
+                "{} floats",
+                pin.name
+            );
+            assert!(pin.rect.on_grid(), "{} is off the grid", pin.name);
+        }
+        let shapes = cell.flat_shapes();
+        println!("{} shapes in the block", shapes.len());
+        assert!(shapes.iter().all(|s| s.rect.on_grid()));
+        assert_eq!((cell.bbox().x0, cell.bbox().y0), (0, 0));
+    }
+
+    #[test]
+    fn netlist_places_each_cell_with_its_ports_in_order() {
+        let cell = block();
+        assert_eq!(cell.netlist.ports, PORTS.map(String::from).to_vec());
+        let line = |name: &str| -> (String, Vec<String>) {
+            cell.netlist
+                .elements
+                .iter()
+                .find_map(|e| match e {
+                    Element::Subcell { name: n, cell, nodes } if n == name => Some((cell.clone(), nodes.clone())),
+                    _ => None,
+                })
+                .unwrap()
+        };
+
+        // S3 and S4 are one cell and meet B on the same port
+        let (s3_cell, s3) = line("s3");
+        let (s4_cell, s4) = line("s4");
+        assert_eq!(s3_cell, s4_cell);
+        assert_eq!((s3[1].as_str(), s4[1].as_str()), ("B", "B"));
+        assert_eq!((s3[2].as_str(), s4[2].as_str()), ("P1E", "P2E"));
+        let (_, amp) = line("amp");
+        assert_eq!(amp[..3], ["VL", "SUM", "OUT"].map(String::from));
+        assert_eq!(line("reset").1[..4], ["SUM", "OUT", "RSTI", "RSTIB"].map(String::from));
+        assert_eq!(cell.netlist.elements.len(), 10);
+    }
+}
