@@ -65,17 +65,21 @@ struct Placed {
     nets: Vec<(&'static str, &'static str)>,
 }
 
-/// A pin of a placed cell in the block's coordinates; with several pins of one name, the one
-/// furthest towards `right` (or left)
-fn pin(block: &Cell, index: usize, name: &str, right: bool) -> Result<Rect> {
-    let instance = &block.instances[index];
-    let mut found: Vec<&Pin> = instance.cell.pins.iter().filter(|p| p.name == name).collect();
+/// A pin of a cell; with several pins of one name, the one furthest towards `right` (or left)
+fn pin_of(cell: &Cell, name: &str, right: bool) -> Result<Rect> {
+    let mut found: Vec<&Pin> = cell.pins.iter().filter(|p| p.name == name).collect();
     found.sort_by_key(|p| p.rect.x0);
     let chosen = if right { found.last() } else { found.first() };
-    chosen.map(|p| p.rect.translate(instance.dx, instance.dy)).ok_or_else(|| Error::Layout {
+    chosen.map(|p| p.rect).ok_or_else(|| Error::Layout {
         cell: NAME.to_string(),
-        message: format!("{} has no pin {name}", instance.cell.name),
+        message: format!("{} has no pin {name}", cell.name),
     })
+}
+
+/// The same for a placed cell, in the block's coordinates
+fn pin(block: &Cell, index: usize, name: &str, right: bool) -> Result<Rect> {
+    let instance = &block.instances[index];
+    Ok(pin_of(&instance.cell, name, right)?.translate(instance.dx, instance.dy))
 }
 
 fn middle(r: &Rect) -> Nm {
@@ -128,15 +132,7 @@ pub fn build(tech: &Tech, parts: &Parts) -> Result<Cell> {
     // Amplifier left of the array, with INN level with the array's SUM
     let amp_part = &parts.amplifier;
     let amp_box = amp_part.bbox();
-    let inn = amp_part
-        .pins
-        .iter()
-        .filter(|p| p.name == "INN")
-        .max_by_key(|p| p.rect.x0)
-        .ok_or_else(|| Error::Layout {
-            cell: NAME.to_string(),
-            message: "the amplifier has no INN pin".to_string(),
-        })?;
+    let inn = pin_of(amp_part, "INN", true)?;
     let amp_x1 = -RIGHT_GAP;
     let amp = put(
         &mut cell,
@@ -144,7 +140,7 @@ pub fn build(tech: &Tech, parts: &Parts) -> Result<Cell> {
         "amp",
         amp_part,
         amp_x1 - amp_box.x1,
-        sum_y - middle(&inn.rect),
+        sum_y - middle(&inn),
         &[("INP", "VL"), ("INN", "SUM"), ("OUT", "OUT"), ("IBIAS", "IBIAS"), ("PD", "PD"), ("PDB", "PDB"), ("VDD", "VDD"), ("VSS", "VSS")],
     );
     let amp_box = amp_box.translate(cell.instances[amp].dx, cell.instances[amp].dy);
@@ -289,21 +285,14 @@ pub fn build(tech: &Tech, parts: &Parts) -> Result<Cell> {
     let right_edge = amp_box.x0 - LEFT_GAP;
     let amp_ibias = pin(&cell, amp, "IBIAS", false)?;
     let bias_part = &parts.bias;
-    let bias_ibias = bias_part
-        .pins
-        .iter()
-        .find(|p| p.name == "IBIAS")
-        .ok_or_else(|| Error::Layout {
-            cell: NAME.to_string(),
-            message: "the bias has no IBIAS pin".to_string(),
-        })?;
+    let bias_ibias = pin_of(bias_part, "IBIAS", true)?;
     let bias = put(
         &mut cell,
         &mut placed,
         "bias",
         bias_part,
         right_edge - bias_part.bbox().x1,
-        middle(&amp_ibias) - middle(&bias_ibias.rect),
+        middle(&amp_ibias) - middle(&bias_ibias),
         &[("IBIAS", "IBIAS"), ("PD", "PD"), ("PDB", "PDB"), ("VDD", "VDD"), ("VSS", "VSS")],
     );
     let clock_part = &parts.clock;
