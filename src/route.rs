@@ -452,6 +452,42 @@ mod tests {
     }
 
     #[test]
+    fn a_short_pin_with_its_own_drop_is_reached_through_the_drop() {
+        let t = tech();
+
+        // A 0.4 um Metal1 pin, a Via1 in it and a Metal2 drop through it, with a second drop
+        // beside it that leaves no room for a pad
+        let mut sub = Cell::new("short_pin");
+        let pin = Rect::new(0, 0, 400, 260);
+        sub.add(Layer::Metal1, pin);
+        sub.add(Layer::Via1, Rect::new(105, 35, 295, 225));
+        sub.add(Layer::Metal2, Rect::new(70, -2000, 330, 2000));
+        sub.add(Layer::Metal2, Rect::new(540, -2000, 800, 2000));
+        sub.pin("P", Layer::Metal1, pin);
+        let mut cell = Cell::new("holder");
+        cell.place(std::rc::Rc::new(sub), 0, 0);
+
+        let mut router = Router::new("holder", &Router::band(&["P"], 5000)).unwrap();
+        router.connect(0, "P", "P");
+        router.route(&t, &mut cell).unwrap();
+        let via2: Vec<Rect> = cell.shapes.iter().filter(|s| s.layer == Layer::Via2).map(|s| s.rect).collect();
+        assert_eq!(via2, vec![Rect::new(105, 35, 295, 225)]);
+        assert!(!cell.shapes.iter().any(|s| s.layer == Layer::Metal2), "a pad was drawn");
+
+        // Without the drop there is no way up
+        let mut bare = Cell::new("short_pin");
+        bare.add(Layer::Metal1, pin);
+        bare.add(Layer::Metal2, Rect::new(540, -2000, 800, 2000));
+        bare.add(Layer::Metal2, Rect::new(-400, -2000, -140, 2000));
+        bare.pin("P", Layer::Metal1, pin);
+        let mut cell = Cell::new("holder");
+        cell.place(std::rc::Rc::new(bare), 0, 0);
+        let mut router = Router::new("holder", &Router::band(&["P"], 5000)).unwrap();
+        router.connect(0, "P", "P");
+        assert!(router.route(&t, &mut cell).is_err());
+    }
+
+    #[test]
     fn spacing_of_rectangles() {
         let a = Rect::new(0, 0, 100, 100);
         assert_eq!(spaced(&a, &Rect::new(300, 0, 400, 100)), 200);
