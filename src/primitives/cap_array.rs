@@ -23,10 +23,10 @@ const TOPVIA1_MIM_SPACE: Nm = 900;
 const LINE: Nm = 400;
 const B_LINE: Nm = 300;
 /// Margin of the Metal3 floor around A and the shield, and the pitch of its vias to the shield
-const FLOOR_MARGIN: Nm = 400;
+pub const FLOOR_MARGIN: Nm = 400;
 const STITCH: Nm = 5000;
 /// Length of Metal4 left of the ring, where the pins are
-const PIN_REACH: Nm = 2000;
+pub const PIN_REACH: Nm = 2000;
 const PIN_LENGTH: Nm = 500;
 
 /// Least space from the B island to the A plate

@@ -1,11 +1,11 @@
 //! Ramp generator block
 
-use std::collections::BTreeMap;
 use std::rc::Rc;
 
 use crate::cell::{Cell, Element, Netlist, Pin};
 use crate::error::{Error, Result};
 use crate::geometry::{subtract_all, Nm, Rect};
+use crate::primitives::cap_array::{FLOOR_MARGIN, PIN_REACH};
 use crate::primitives::guard_ring::RingedMos;
 use crate::primitives::mos::Mos;
 use crate::primitives::transmission_gate::TransmissionGate;
@@ -25,8 +25,6 @@ const SWITCH_GAP: Nm = 2000;
 const CLEARANCE: Nm = 1500;
 /// Centre spacing of the risers in the gaps
 const LINE_PITCH: Nm = 1000;
-/// Margin of the Metal3 floor around the A lane and the shield, as in the array
-const FLOOR_MARGIN: Nm = 400;
 /// Clearance of the floor from a riser of another net
 const FLOOR_WINDOW: Nm = 250;
 /// Centre distance that keeps two Via3 apart (V3.b) with room to spare
@@ -187,8 +185,7 @@ pub fn build(tech: &Tech, parts: &Parts) -> Result<Cell> {
     let mut switches = Vec::new();
     for (name, part, nets) in &row {
         let b = part.bbox();
-        let nets: Vec<(&'static str, &'static str)> = nets.clone();
-        switches.push(put(&mut cell, &mut placed, name, part, x - b.x0, row_y - b.y0, &nets));
+        switches.push(put(&mut cell, &mut placed, name, part, x - b.x0, row_y - b.y0, nets));
         x += b.width() + SWITCH_GAP;
     }
 
@@ -237,7 +234,10 @@ pub fn build(tech: &Tech, parts: &Parts) -> Result<Cell> {
 
     // The array's lanes for A and the shield are wider than a track
     for (net, lane_pin) in [("A", a_pin), ("VSS", shield_pin)] {
-        let (x0, _) = router.span(net).unwrap_or((array_reach, array_reach));
+        let (x0, _) = router.span(net).ok_or_else(|| Error::Layout {
+            cell: NAME.to_string(),
+            message: format!("no switch reaches {net}"),
+        })?;
         cell.add(Layer::Metal4, Rect::new(x0 - RISER / 2, lane_pin.y0, array_reach + RISER / 2, lane_pin.y1));
     }
 
@@ -247,7 +247,14 @@ pub fn build(tech: &Tech, parts: &Parts) -> Result<Cell> {
         cell: NAME.to_string(),
         message: "no switch reaches B".to_string(),
     })?;
-    let floor = Rect::new(b_x0 - RISER / 2 - LINE_PITCH, a_pin.y0 - FLOOR_MARGIN, a_pin.x0 + 2500, shield_pin.y1 + FLOOR_MARGIN);
+    // The array's own floor starts PIN_REACH inside its edge, and this one overlaps it there
+    let array_floor = a_pin.x0 + PIN_REACH;
+    let floor = Rect::new(
+        b_x0 - RISER / 2 - LINE_PITCH,
+        a_pin.y0 - FLOOR_MARGIN,
+        array_floor + LINE_PITCH / 2,
+        shield_pin.y1 + FLOOR_MARGIN,
+    );
     let mut all_risers = router.risers();
     all_risers.append(&mut gap_risers);
     let windows: Vec<Rect> = all_risers
@@ -266,7 +273,7 @@ pub fn build(tech: &Tech, parts: &Parts) -> Result<Cell> {
         if piece.width() < RISER {
             continue;
         }
-        let joined = piece.x1 > a_pin.x0 + 2000 || ties.iter().any(|t| t.overlaps(&piece));
+        let joined = piece.x1 > array_floor || ties.iter().any(|t| t.overlaps(&piece));
         let reach = tech.rules.via_n_size / 2 + tech.rules.metal_n_enc_via;
         let stitch = (piece.x0 + reach..=piece.x1 - reach)
             .step_by(5)
@@ -304,24 +311,7 @@ pub fn build(tech: &Tech, parts: &Parts) -> Result<Cell> {
         clock_part,
         right_edge - clock_box.x1,
         bus_y0 - CLEARANCE - clock_box.y1,
-        &[
-            ("CLK", "CLK"),
-            ("RST", "RST"),
-            ("PD", "PD"),
-            ("P1", "P1"),
-            ("P1B", "P1B"),
-            ("P1E", "P1E"),
-            ("P1EB", "P1EB"),
-            ("P2", "P2"),
-            ("P2B", "P2B"),
-            ("P2E", "P2E"),
-            ("P2EB", "P2EB"),
-            ("RSTI", "RSTI"),
-            ("RSTIB", "RSTIB"),
-            ("PDB", "PDB"),
-            ("VDD", "VDD"),
-            ("VSS", "VSS"),
-        ],
+        &super::clock::PORTS.map(|port| (port, port)),
     );
     let clock_y0 = cell.instances[clock].dy + clock_box.y0;
     let bias_top = cell.instances[bias].dy + bias_part.bbox().y1;
@@ -350,8 +340,14 @@ pub fn build(tech: &Tech, parts: &Parts) -> Result<Cell> {
     let amp_pin = |name: &str| pin(&cell, amp, name, false);
     let (bias_pdb, bias_pd, bias_vdd, bias_vss) = (bias_pin("PDB")?, bias_pin("PD")?, bias_pin("VDD")?, bias_pin("VSS")?);
     let (amp_pdb, amp_pd, amp_vdd, amp_vss) = (amp_pin("PDB")?, amp_pin("PD")?, amp_pin("VDD")?, amp_pin("VSS")?);
-    let track = |net: &str| left_router.track(net).unwrap_or(0);
-    let (pdb_y, pd_y, vdd_low_y, vss_low_y) = (track("PDB"), track("PD"), track("VDD"), track("VSS"));
+    let track = |router: &Router, net: &str| {
+        router.track(net).ok_or_else(|| Error::Layout {
+            cell: NAME.to_string(),
+            message: format!("{net} has no track"),
+        })
+    };
+    let (pdb_y, pd_y) = (track(&left_router, "PDB")?, track(&left_router, "PD")?);
+    let (vdd_low_y, vss_low_y) = (track(&left_router, "VDD")?, track(&left_router, "VSS")?);
     for (x, bias_end, amp_end, top) in [
         (x_pdb, bias_pdb, amp_pdb, pdb_y),
         (x_pd, bias_pd, amp_pd, pd_y),
@@ -384,9 +380,12 @@ pub fn build(tech: &Tech, parts: &Parts) -> Result<Cell> {
     let at_left = |y: Nm| Rect::new(left_edge, y - TRACK / 2, left_edge + 2 * RISER, y + TRACK / 2);
     let mut pins: Vec<(&str, Rect)> = Vec::new();
     for net in ["CLK", "RST", "PD"] {
-        pins.push((net, at_left(left_router.track(net).unwrap_or(0))));
+        pins.push((net, at_left(track(&left_router, net)?)));
     }
-    let vh_x0 = router.span("VH").map(|(x0, _)| x0).unwrap_or(row_x0);
+    let vh_x0 = router.span("VH").map(|(x0, _)| x0).ok_or_else(|| Error::Layout {
+        cell: NAME.to_string(),
+        message: "VH reaches no switch".to_string(),
+    })?;
     pins.push(("VH", Rect::new(vh_x0 - RISER / 2, vh_y - TRACK / 2, vh_x0 + 3 * RISER / 2, vh_y + TRACK / 2)));
     pins.push(("VL", Rect::new(amp_x1 - RISER, amp_inp.y0, amp_x1 + RISER / 2, amp_inp.y1)));
     pins.push(("OUT", Rect::new(x_out - 2 * RISER, out_y - TRACK / 2, x_out, out_y + TRACK / 2)));
@@ -400,28 +399,11 @@ pub fn build(tech: &Tech, parts: &Parts) -> Result<Cell> {
         cell.pin(name, Layer::Metal4, rect);
     }
 
-    // Netlist in placement order, each subcell's nodes in its own port order
-    let mut elements = Vec::new();
-    for part in &placed {
-        let lookup: BTreeMap<&str, &str> = part.nets.iter().copied().collect();
-        let nodes = part
-            .cell
-            .netlist
-            .ports
-            .iter()
-            .map(|port| {
-                lookup.get(port.as_str()).map(|net| net.to_string()).ok_or_else(|| Error::Layout {
-                    cell: NAME.to_string(),
-                    message: format!("port {port} of {} has no net", part.cell.name),
-                })
-            })
-            .collect::<Result<Vec<String>>>()?;
-        elements.push(Element::Subcell {
-            name: part.name.to_string(),
-            cell: part.cell.name.clone(),
-            nodes,
-        });
-    }
+    // Netlist in placement order
+    let elements = placed
+        .iter()
+        .map(|part| super::subcell_line(NAME, part.name, &part.cell, &part.nets))
+        .collect::<Result<Vec<Element>>>()?;
     cell.netlist = Netlist {
         ports: PORTS.iter().map(|s| s.to_string()).collect(),
         elements,

@@ -40,6 +40,27 @@ pub fn cells(tech: &Tech) -> Result<Vec<Cell>> {
     Ok(out)
 }
 
+/// The subcircuit line of a placed cell, its nodes in the cell's own port order
+pub fn subcell_line(parent: &str, name: &str, sub: &Cell, nets: &[(&str, &str)]) -> Result<Element> {
+    let lookup: BTreeMap<&str, &str> = nets.iter().copied().collect();
+    let nodes = sub
+        .netlist
+        .ports
+        .iter()
+        .map(|port| {
+            lookup.get(port.as_str()).map(|net| net.to_string()).ok_or_else(|| Error::Layout {
+                cell: parent.to_string(),
+                message: format!("port {port} of {} has no net", sub.name),
+            })
+        })
+        .collect::<Result<Vec<String>>>()?;
+    Ok(Element::Subcell {
+        name: name.to_string(),
+        cell: sub.name.clone(),
+        nodes,
+    })
+}
+
 /// Space between neighbouring subcells of a row; it clears every well, implant and oxide rule
 pub const GAP: Nm = 2000;
 /// Space between a row and the nearest track of a channel
@@ -118,13 +139,8 @@ impl RowBlock {
         // The netlist: one subcircuit line a subcell, its nodes in its own port order
         let mut elements = Vec::new();
         for (index, nets) in self.connections.iter().enumerate() {
-            let sub = &self.cell.instances[index].cell;
-            let lookup: BTreeMap<&str, &str> = nets.iter().map(|(p, n)| (p.as_str(), n.as_str())).collect();
-            elements.push(Element::Subcell {
-                name: format!("{}", index + 1),
-                cell: sub.name.clone(),
-                nodes: sub.netlist.ports.iter().map(|p| lookup[p.as_str()].to_string()).collect(),
-            });
+            let pairs: Vec<(&str, &str)> = nets.iter().map(|(p, n)| (p.as_str(), n.as_str())).collect();
+            elements.push(subcell_line(&name, &format!("{}", index + 1), &self.cell.instances[index].cell, &pairs)?);
         }
         self.cell.netlist = Netlist {
             ports: ports.iter().map(|(port, _)| port.to_string()).collect(),
