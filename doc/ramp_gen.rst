@@ -188,7 +188,11 @@ RST must stay high long enough for Ci to discharge from full swing to within
 slowest corner, plus margin. The reset switch is a transmission gate of 1 um by
 0.45 um devices (``tgate_hv_n1x0p45_p1x0p45``). At ss_hot its extracted
 on-resistance is 3.43 kOhm with both ends at 1.00 V, where the last of the
-discharge happens, and 12.4 kOhm with both ends at 2.00 V. Ci is 7.85 pF at
+discharge happens, and 12.4 kOhm with both ends at 2.00 V. These come from
+``signoff sim signoff/ramp_gen.toml reset_switch --corner ss_hot``
+(``benches/reset_switch.sp``) on commit 9e54680, whose extracted switch is the
+one placed since commit 59e76e1; no row judges that bench, so a sign-off run
+leaves it out. Ci is 7.85 pF at
 ss_hot, since the wcs corner raises the MIM's area term by 10 %. R Ci ln(1024)
 is therefore 187 ns, and 675 ns even if the switch kept its 2.00 V resistance
 throughout.

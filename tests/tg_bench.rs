@@ -171,3 +171,24 @@ fn leak_picks_the_a_side_when_larger() {
 fn leak_picks_the_b_side_when_larger() {
     check_leak_pick("leak-b", "tests/cases/tg_stub_leak_larger_at_b.spice", 2.0, 4.0);
 }
+
+const RESET_BENCH: &str = "benches/reset_switch.sp";
+
+#[test]
+fn reset_switch_reads_both_ends_of_the_range() {
+    let run = simulate("reset-switch", &read(&project(RESET_BENCH)), Some(&project("tests/cases/reset_switch_stub.spice")));
+    assert!(run.printed(&["reset_ron_1v00_kohm", "reset_ron_2v00_kohm"]), "{}", run.log);
+    assert_close(run.figure("reset_ron_1v00_kohm"), 3.4, 1e-3, "ron at 1.00 V");
+    assert_close(run.figure("reset_ron_2v00_kohm"), 12.4, 1e-3, "ron at 2.00 V");
+    println!("reset-switch: 3.4 and 12.4 kOhm read back");
+}
+
+#[test]
+fn reset_switch_that_conducts_nothing_or_is_missing_fails() {
+    for (label, cell) in [("reset-open", Some(project("tests/cases/reset_switch_stub_open.spice"))), ("reset-missing", None)] {
+        let run = simulate(label, &read(&project(RESET_BENCH)), cell.as_deref());
+        assert!(!run.printed(&["reset_ron_1v00_kohm"]), "{label} printed a figure:\n{}", run.log);
+        assert!(!run.exited_cleanly, "{label}: ngspice exited cleanly");
+        println!("{label}: refused as expected");
+    }
+}
