@@ -64,20 +64,23 @@ $(KPEX):
 # so two netlists in one deck disagree; the flat netlist has neither fault. The generator's
 # flat GDS keeps one order of shapes, so the devices, and with them the Monte Carlo draws
 # that each device gets, come out in the same order in every run.
-# PEX_CELLS narrows the run to the cells named, as a fault that changes one cell needs.
+# PEX_CELLS narrows the run to the cells named, as a fault that changes one cell needs. The cells
+# are extracted side by side, PEX_JOBS at a time, each on one thread.
 PEX_CELLS ?=
+PEX_JOBS ?= $(shell nproc)
 pex: views $(KPEX)
 	@mkdir -p $(BUILD)/pex
 	@set -e; cells="$(PEX_CELLS)"; \
 	if [ -z "$$cells" ]; then cells=$$(for gds in $(BUILD)/gds/*.gds; do basename $$gds .gds; done); fi; \
 	for cell in $$cells; do \
 	  test -f $(BUILD)/flat/$$cell.gds || { echo "pex: no layout of $$cell"; exit 1; }; \
-	  echo "pex: $$cell"; \
+	done; \
+	printf '%s\n' $$cells | xargs -P $(PEX_JOBS) -I CELL sh -c '\
+	  echo "pex: CELL"; \
 	  $(KPEX) extract --pdk ihp-sg13g2 --2.5D --mode CC --threads 1 --blackbox True \
-	    --gds $(BUILD)/flat/$$cell.gds --schematic $(BUILD)/spice/$$cell.spice \
-	    --out-dir $(BUILD)/pex/run/$$cell --out-netlist $(BUILD)/pex/$$cell.spice \
-	    > $(BUILD)/pex/$$cell.log 2>&1 || { tail -20 $(BUILD)/pex/$$cell.log; exit 1; }; \
-	done
+	    --gds $(BUILD)/flat/CELL.gds --schematic $(BUILD)/spice/CELL.spice \
+	    --out-dir $(BUILD)/pex/run/CELL --out-netlist $(BUILD)/pex/CELL.spice \
+	    > $(BUILD)/pex/CELL.log 2>&1 || { tail -20 $(BUILD)/pex/CELL.log; exit 1; }'
 
 # Unit tests, then both sign-off runs; every run is printed before the verdict
 test: pex schematics

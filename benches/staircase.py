@@ -1,0 +1,540 @@
+"""Staircase bench of the ramp generator: runs benches/staircase.sp and prints its figures
+
+signoff runs it as a command bench, once for each corner and sample, with SIGNOFF_HEADER,
+SIGNOFF_NETLIST and SIGNOFF_DIR set. By hand it takes a netlist and a corner of its own:
+
+    python3 benches/staircase.py --netlist NETLIST --corner tt [--steps N] [--out DIR]
+    python3 benches/staircase.py --measure staircase.txt --vdd 3.3 --steps 1024
+
+The last form reads a waveform written by the deck and prints the figures alone.
+"""
+
+import argparse
+import math
+import os
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+KIT = "ihp-sg13g2"
+BLOCK = "ramp_gen"
+PORTS = ["VL", "VH", "CLK", "RST", "PD", "OUT", "VDD", "VSS"]
+REPOSITORY = Path(__file__).resolve().parent.parent
+DECK = REPOSITORY / "benches" / "staircase.sp"
+
+# The deck's references and the array's ratio: one ideal step is (Cs / Ci)(VH - VL)
+VL = 1.0
+VH = 1.25
+CS_OVER_CI = 1 / 256
+IDEAL_STEP = CS_OVER_CI * (VH - VL)
+# Steps of each short ramp after the main one, as in the deck's .param shorts
+SHORTS = 4
+# The deck's resets, in the order of RST falling: the ramp itself, the minimum-width reset with
+# CLK stopped low, and the releases 5 ns and 45 ns into a high phase
+RAMPS = ["ramp", "stopped_low", "release_5ns", "release_45ns"]
+# A read is taken this long before a rising edge of CLK
+READ_LEAD = 1e-9
+# Limits of the rules in doc/ramp_gen.rst: the first read of every ramp within 1 LSB of the settled
+# reset level, and the first read after the minimum-width reset within 0.1 LSB of the ramp's own
+FIRST_READ_LSB = 1.0
+MIN_WIDTH_LSB = 0.1
+
+# Corners of the specification for hand runs: sections of the model libraries, supply, temperature
+LIBRARIES = ["cornerMOShv.lib", "cornerCAP.lib", "cornerRES.lib"]
+CORNERS = {
+    "tt": (["mos_tt", "cap_typ", "res_typ"], 3.3, 27),
+    "ss_hot": (["mos_ss", "cap_wcs", "res_wcs"], 3.0, 85),
+    "ff_cold": (["mos_ff", "cap_bcs", "res_bcs"], 3.6, -40),
+    "ff_hot": (["mos_ff", "cap_bcs", "res_bcs"], 3.6, 85),
+    "sf": (["mos_sf", "cap_typ", "res_typ"], 3.3, 27),
+    "fs": (["mos_fs", "cap_typ", "res_typ"], 3.3, 27),
+}
+
+# An ideal switch for the comparison with the drawn ones: on while EN is high, no charge, no capacitance
+IDEAL_TG = """* S1 to S4 as ideal switches, for the charge-injection comparison only
+.subckt tgate_hv_n0p3x0p45_p0p3x0p45 A B EN ENB VDD VSS
+Sideal A B EN VSS ideal_switch
+.model ideal_switch sw vt = {vdd / 2} vh = 0.1 ron = 1k roff = 1e12
+.ends tgate_hv_n0p3x0p45_p0p3x0p45
+"""
+
+
+class Refused(Exception):
+    """A run whose waveform or figures break a rule of the bench"""
+
+
+def fail(message):
+    print(f"staircase: error: {message}", file=sys.stderr)
+    sys.exit(1)
+
+
+# Netlist: parallel devices combined
+
+def logical_lines(text):
+    """Lines with their '+' continuations joined, comments and blank lines dropped"""
+    lines = []
+    for raw in text.splitlines():
+        stripped = raw.strip()
+        if not stripped or stripped.startswith("*"):
+            continue
+        if stripped.startswith("+"):
+            if not lines:
+                raise Refused("the netlist starts with a continuation line")
+            lines[-1] += " " + stripped[1:].strip()
+        else:
+            lines.append(stripped)
+    return lines
+
+
+def combine_parallel(text):
+    """The netlist with each set of MOS devices that share gate, bulk, model, size and both
+    channel ends written as one device with m = their number.
+
+    The kit's HV devices scale their mismatch of threshold and mobility with 1/sqrt(m w l), so a
+    combined device draws the spread of the mean of its fingers. Drain and source areas and
+    perimeters are summed on each net and divided by m. A device that carries m already is kept
+    as it is. Returns the text and the device counts
+    before and after."""
+    out = []
+    groups = {}
+    order = []
+    before = 0
+    inside = False
+    for line in logical_lines(text):
+        words = line.split()
+        head = words[0].lower()
+        if head == ".subckt":
+            inside = True
+        elif head == ".ends":
+            for key in order:
+                out.append(combined_line(groups[key]))
+            groups.clear()
+            order.clear()
+            inside = False
+        elif inside and head.startswith("x") and any(w.lower() in ("sg13_hv_nmos", "sg13_hv_pmos")
+                                                      for w in words):
+            before += 1
+            device = parse_mos(words)
+            if "m" in device["params"]:
+                # a device with a multiplier of its own is kept as it is
+                out.append(line)
+                continue
+            key = (device["model"], device["g"], device["b"], frozenset((device["d"], device["s"])),
+                   tuple(sorted((k, v) for k, v in device["params"].items()
+                                if k not in ("as", "ad", "ps", "pd"))))
+            if key not in groups:
+                groups[key] = []
+                order.append(key)
+            groups[key].append(device)
+            continue
+        out.append(line)
+    if inside:
+        raise Refused("the netlist ends inside a .subckt")
+    after = sum(1 for line in out if line.split()[0].lower().startswith("x")
+                and re.search(r"\bsg13_hv_[np]mos\b", line, re.IGNORECASE))
+    return "\n".join(out) + "\n", before, after
+
+
+SCALES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+
+
+def spice_number(text):
+    """A SPICE number such as 5e-07, 0.45u or 2meg; None where text is none"""
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?[a-z]*", text.lower())
+    if not match:
+        return None
+    return float(match.group(1)) * SCALES.get(match.group(2), 1.0)
+
+
+def parse_mos(words):
+    models = [index for index, word in enumerate(words) if word.lower() in ("sg13_hv_nmos", "sg13_hv_pmos")]
+    if models[0] != 5:
+        raise Refused(f"device {words[0]} has {models[0] - 1} nets where a MOS has 4")
+    params = {}
+    for word in words[6:]:
+        if word.count("=") != 1:
+            raise Refused(f"device {words[0]}: cannot read '{word}'")
+        name, value = word.split("=")
+        name = name.lower()
+        number = spice_number(value)
+        if number is None:
+            raise Refused(f"device {words[0]}: {name} is not a number: '{value}'")
+        params[name] = number
+    for needed in ("w", "l"):
+        if needed not in params:
+            raise Refused(f"device {words[0]} has no {needed}")
+    return {"name": words[0], "d": words[1], "g": words[2], "s": words[3], "b": words[4],
+            "model": words[5].lower(), "params": params}
+
+
+def combined_line(devices):
+    first = devices[0]
+    count = len(devices)
+    drain, source = first["d"], first["s"]
+
+    # area and perimeter on the first device's drain net and on its source net, each finger
+    # counted by the side that meets that net
+    def on_net(same_side, other_side):
+        total = 0.0
+        for device in devices:
+            params = device["params"]
+            name = same_side if device["d"] == drain else other_side
+            if name not in params:
+                return None
+            total += params[name]
+        return total / count
+
+    params = {k: v for k, v in first["params"].items() if k not in ("as", "ad", "ps", "pd")}
+    words = [first["name"], drain, first["g"], source, first["b"], first["model"]]
+    words += [f"{k}={v:.6g}" for k, v in params.items()]
+    if count > 1:
+        words.append(f"m={count}")
+    for name, same_side, other_side in (("ad", "ad", "as"), ("as", "as", "ad"), ("pd", "pd", "ps"), ("ps", "ps", "pd")):
+        value = on_net(same_side, other_side)
+        if value is not None:
+            words.append(f"{name}={value:.6g}")
+    return " ".join(words)
+
+
+# Waveform and figures
+
+def read_waveform(path):
+    """Columns time, v(out), v(clk), v(rst), i(vvdd) of the deck's wrdata file"""
+    if not path.is_file():
+        raise Refused(f"no waveform at {path}")
+    lines = path.read_text(errors="replace").splitlines()
+    if not lines:
+        raise Refused(f"{path} is empty")
+    header = lines[0].split()
+    expected = ["time", "v(out)", "v(clk)", "v(rst)", "i(vvdd)"]
+    if [word.lower() for word in header] != expected:
+        raise Refused(f"{path} has columns {' '.join(header)}, not {' '.join(expected)}")
+    columns = [[] for _ in expected]
+    for number, line in enumerate(lines[1:], start=2):
+        words = line.split()
+        if len(words) != len(expected):
+            raise Refused(f"{path} line {number} has {len(words)} values, not {len(expected)}")
+        try:
+            values = [float(word) for word in words]
+        except ValueError:
+            raise Refused(f"{path} line {number} is not numeric: {line.strip()}") from None
+        if not all(math.isfinite(value) for value in values):
+            raise Refused(f"{path} line {number} holds a value that is not finite")
+        if columns[0] and values[0] < columns[0][-1]:
+            raise Refused(f"{path} line {number}: time runs backwards")
+        for column, value in zip(columns, values):
+            column.append(value)
+    if len(columns[0]) < 2:
+        raise Refused(f"{path} holds fewer than two points")
+    return columns
+
+
+def crossings(time, values, level, rising):
+    """Times at which values cross level, rising or falling, interpolated between points"""
+    found = []
+    for index in range(len(values) - 1):
+        a, b = values[index], values[index + 1]
+        if (rising and a < level <= b) or (not rising and a >= level > b):
+            found.append(time[index] + (level - a) * (time[index + 1] - time[index]) / (b - a))
+    return found
+
+
+def at(time, values, instant):
+    """values at instant, interpolated linearly"""
+    if not time[0] <= instant <= time[-1]:
+        raise Refused(f"no waveform at {instant:.4g} s")
+    low, high = 0, len(time) - 1
+    while high - low > 1:
+        middle = (low + high) // 2
+        if time[middle] <= instant:
+            low = middle
+        else:
+            high = middle
+    if time[high] == time[low]:
+        return values[high]
+    return values[low] + (values[high] - values[low]) * (instant - time[low]) / (time[high] - time[low])
+
+
+def ramps(columns, vdd):
+    """Reads of each ramp and the settled reset level before the first release.
+
+    A release is the first falling edge of CLK after RST falls. The ramp's reads are OUT just
+    before every rising edge of CLK from the release until RST rises again or the run ends."""
+    time, out, clk, rst, _ = columns
+    level = vdd / 2
+    clk_rise = crossings(time, clk, level, True)
+    clk_fall = crossings(time, clk, level, False)
+    rst_rise = crossings(time, rst, level, True)
+    rst_fall = crossings(time, rst, level, False)
+    if len(rst_fall) != len(RAMPS):
+        raise Refused(f"RST falls {len(rst_fall)} times, where the deck has {len(RAMPS)} releases")
+
+    earlier = [edge for edge in clk_rise if edge < rst_fall[0]]
+    if not earlier:
+        raise Refused("CLK never rises before the first release, so no reset level is read")
+    reset_level = at(time, out, earlier[-1] - READ_LEAD)
+
+    reads = []
+    for index, falling in enumerate(rst_fall):
+        releases = [edge for edge in clk_fall if edge > falling]
+        if not releases:
+            raise Refused(f"CLK never falls after RST falls for the {RAMPS[index]} ramp")
+        later = [edge for edge in rst_rise if edge > falling]
+        end = later[0] if later else time[-1]
+        edges = [edge for edge in clk_rise if releases[0] < edge < end]
+        reads.append([at(time, out, edge - READ_LEAD) for edge in edges])
+    return reset_level, reads, rst_fall
+
+
+def staircase(levels, ideal_step):
+    """Figures of one ramp from its reads: counted steps, swing, and peak DNL and INL in LSB of
+    the average step, taken from the end points"""
+    if len(levels) < 3:
+        raise Refused(f"{len(levels)} reads, too few for a staircase")
+    steps = len(levels) - 1
+    rises = [levels[k + 1] - levels[k] for k in range(steps)]
+    swing = levels[-1] - levels[0]
+    average = swing / steps
+    if average <= 0:
+        raise Refused(f"the ramp does not rise: swing {swing:.6g} V")
+    dnl = [rise / average - 1 for rise in rises]
+    inl = [(levels[k] - levels[0] - k * average) / average for k in range(steps + 1)]
+    return {
+        "steps": sum(1 for rise in rises if rise >= ideal_step / 2),
+        "swing_v": swing,
+        "average_step_v": average,
+        "dnl": dnl,
+        "inl": inl,
+        "dnl_peak_lsb": max(abs(value) for value in dnl),
+        "inl_peak_lsb": max(abs(value) for value in inl),
+    }
+
+
+def average_current(columns, start, stop):
+    """Mean current drawn from VDD between two instants, trapezoidal, in A"""
+    time, _, _, _, current = columns
+    if not time[0] <= start < stop <= time[-1]:
+        raise Refused("the averaging window lies outside the waveform")
+    points = [(start, at(time, current, start))]
+    points += [(t, i) for t, i in zip(time, current) if start < t < stop]
+    points.append((stop, at(time, current, stop)))
+    charge = sum((t1 - t0) * (i0 + i1) / 2 for (t0, i0), (t1, i1) in zip(points, points[1:]))
+    # ngspice gives a source's current flowing into its positive end, so the supply's is negative
+    return -charge / (stop - start)
+
+
+def measure(waveform, vdd, steps, ideal_step=IDEAL_STEP, shorts=SHORTS):
+    """Every figure of one run, in the order printed; raises Refused where a rule fails"""
+    columns = read_waveform(waveform)
+    reset_level, reads, rst_fall = ramps(columns, vdd)
+    main = reads[0]
+    if len(main) != steps + 1:
+        raise Refused(f"the ramp has {len(main)} reads, where {steps} steps need {steps + 1}")
+    for name, ramp in zip(RAMPS[1:], reads[1:]):
+        if len(ramp) != shorts + 1:
+            raise Refused(f"the {name} ramp has {len(ramp)} reads, where {shorts} steps need {shorts + 1}")
+
+    # every ramp must start at the reset level, the minimum-width reset also at the ramp's own start
+    for name, ramp in zip(RAMPS, reads):
+        offset = (ramp[0] - reset_level) / ideal_step
+        if abs(offset) > FIRST_READ_LSB:
+            raise Refused(f"the {name} ramp's first read lies {offset:+.3f} LSB from the settled reset "
+                          f"level, beyond {FIRST_READ_LSB} LSB")
+    min_width = (reads[1][0] - main[0]) / ideal_step
+    if abs(min_width) > MIN_WIDTH_LSB:
+        raise Refused(f"after the minimum-width reset the first read lies {min_width:+.3f} LSB from the "
+                      f"ramp's, beyond {MIN_WIDTH_LSB} LSB")
+
+    # the short ramps must count every step from the first falling edge after RST falls
+    for name, ramp in zip(RAMPS[1:], reads[1:]):
+        counted = staircase(ramp, ideal_step)["steps"]
+        if counted != shorts:
+            raise Refused(f"the {name} ramp counts {counted} of its {shorts} steps, so its first step "
+                          "does not follow the release")
+
+    figures = staircase(main, ideal_step)
+    time = columns[0]
+    clk_rise = crossings(time, columns[2], vdd / 2, True)
+    release = [edge for edge in crossings(time, columns[2], vdd / 2, False) if edge > rst_fall[0]][0]
+    last_read = [edge for edge in clk_rise if edge > release][steps] - READ_LEAD
+    current = average_current(columns, release, last_read)
+    return {
+        "steps": figures["steps"],
+        "swing_v": figures["swing_v"],
+        "dnl_peak_lsb": figures["dnl_peak_lsb"],
+        "inl_peak_lsb": figures["inl_peak_lsb"],
+        "active_current_ua": current * 1e6,
+        "reset_level_v": reset_level,
+        "first_read_lsb": (main[0] - reset_level) / ideal_step,
+        "min_width_first_read_lsb": min_width,
+        "average_step_mv": figures["average_step_v"] * 1e3,
+    }, figures, main
+
+
+def write_reads(path, main, figures):
+    """Reads, DNL and INL of the ramp for plots and tables"""
+    with open(path, "w") as handle:
+        handle.write("code read_v dnl_lsb inl_lsb\n")
+        for code, level in enumerate(main):
+            dnl = figures["dnl"][code - 1] if code else 0.0
+            handle.write(f"{code} {level:.9g} {dnl:.6g} {figures['inl'][code]:.6g}\n")
+
+
+# Running the deck
+
+def run_deck(folder, header, netlist_text, deck_text, label, combine=True):
+    folder.mkdir(parents=True, exist_ok=True)
+    if combine:
+        combined, before, after = combine_parallel(netlist_text)
+    else:
+        combined = netlist_text
+        before = after = sum(1 for line in logical_lines(netlist_text)
+                             if re.search(r"\bsg13_hv_[np]mos\b", line, re.IGNORECASE))
+    (folder / "staircase_models.spice").write_text(header)
+    (folder / "staircase_dut.spice").write_text(
+        f"* {label}, {before} MOS devices combined into {after} (benches/staircase.py)\n" + combined)
+    (folder / "staircase.sp").write_text(deck_text)
+    spiceinit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / KIT / "libs.tech" / "ngspice" / ".spiceinit"
+    if not spiceinit.is_file():
+        raise Refused(f"{KIT} is incomplete: {spiceinit} is missing")
+    shutil.copyfile(spiceinit, folder / ".spiceinit")
+    waveform = folder / "staircase.txt"
+    if waveform.exists():
+        waveform.unlink()
+    if shutil.which("ngspice") is None:
+        raise Refused("ngspice is not on the PATH")
+    environment = dict(os.environ, PDK=KIT, OMP_NUM_THREADS="1")
+    # trapezoidal integration first; Gear where it stops on a time step too small
+    for method in ("trap", "gear"):
+        if method == "gear":
+            text = deck_text.replace(".option method = trap", ".option method = gear")
+            if text == deck_text:
+                raise Refused("the deck has no '.option method = trap' line to change")
+            (folder / "staircase.sp").write_text(text)
+            print("staircase: trapezoidal integration stopped on a time step too small; running the deck "
+                  "again with Gear")
+        with open(folder / "staircase.log", "w") as log:
+            status = subprocess.run(["ngspice", "-b", "staircase.sp"], cwd=folder, env=environment,
+                                    stdin=subprocess.DEVNULL, stdout=log, stderr=subprocess.STDOUT).returncode
+        text = (folder / "staircase.log").read_text(errors="replace")
+        if method == "trap" and "Timestep too small" in text:
+            continue
+        if status != 0 or re.search(r"simulation\(s\) aborted|Timestep too small|^Error", text, re.MULTILINE):
+            raise Refused(f"ngspice failed (exit {status}); see {folder / 'staircase.log'}")
+        break
+    print(f"staircase: integration {method}")
+    for line in text.splitlines():
+        if re.search(r"Transient (time ?points|iterations)|Accepted|Rejected|analysis time|Equations", line):
+            print(f"staircase: {line.strip()}")
+    return waveform
+
+
+def print_figures(figures):
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Staircase bench of ramp_gen")
+    parser.add_argument("--netlist", type=Path, help="a netlist holding ramp_gen, for a hand run")
+    parser.add_argument("--corner", choices=sorted(CORNERS), default="tt")
+    parser.add_argument("--steps", type=int, help="steps of the ramp in a hand run (default the corner's 1024)")
+    parser.add_argument("--options", default="", help="a line of ngspice options for a hand run")
+    parser.add_argument("--tmax", help="maximum time step for a hand run, as '1n'")
+    parser.add_argument("--ideal-switches", action="store_true", help="replace S1 to S4 by ideal switches")
+    parser.add_argument("--keep-parallel", action="store_true",
+                        help="in a hand run, simulate the netlist as given, its parallel devices apart")
+    parser.add_argument("--out", type=Path, default=REPOSITORY / "build" / "staircase", help="run folder")
+    parser.add_argument("--measure", type=Path, help="only read this waveform and print its figures")
+    parser.add_argument("--vdd", type=float, help="supply of the waveform given to --measure")
+    parser.add_argument("--reads", type=Path, help="with --measure, write the reads, DNL and INL here")
+    arguments = parser.parse_args()
+
+    try:
+        if arguments.measure:
+            if arguments.vdd is None or arguments.steps is None:
+                fail("--measure needs --vdd and --steps")
+            if arguments.steps < 2:
+                fail("--steps must be 2 or more")
+            figures, staircase_figures, main_reads = measure(arguments.measure, arguments.vdd, arguments.steps)
+            if arguments.reads:
+                write_reads(arguments.reads, main_reads, staircase_figures)
+            print_figures(figures)
+            return
+
+        deck = DECK.read_text()
+        if arguments.netlist is None:
+            # a run of signoff
+            for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_STEPS"):
+                if not os.environ.get(name):
+                    fail(f"{name} is not set; give --netlist for a hand run")
+            folder = Path(os.environ["SIGNOFF_DIR"])
+            header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
+            netlist_text = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+            vdd = float(os.environ["SIGNOFF_VDD"])
+            steps = int(float(os.environ["SIGNOFF_STEPS"]))
+            label = f"{os.environ['SIGNOFF_NETLIST']} at {os.environ.get('SIGNOFF_CORNER', '?')}"
+        else:
+            if not arguments.netlist.is_file():
+                fail(f"no netlist at {arguments.netlist}")
+            sections, vdd, temperature = CORNERS[arguments.corner]
+            steps = arguments.steps or 1024
+            if steps < 2:
+                fail("--steps must be 2 or more")
+            ngspice = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / KIT / "libs.tech" / "ngspice" / "models"
+            header = (f"* {arguments.corner}, by hand\n"
+                      + "".join(f".lib {ngspice / library} {section}\n" for library, section in zip(LIBRARIES, sections))
+                      + f".option seed=1\n.temp {temperature}\n.param vdd={vdd}\n"
+                      + f".param fclk=10e6\n.param steps={steps}\n.param cload=5e-12\n")
+            netlist_text = in_port_order(arguments.netlist.read_text())
+            if arguments.ideal_switches:
+                netlist_text = replace_subckt(netlist_text, "tgate_hv_n0p3x0p45_p0p3x0p45", IDEAL_TG)
+            if arguments.options:
+                deck = deck.replace(".option method = trap", f".option method = trap\n.option {arguments.options}")
+            if arguments.tmax:
+                deck, count = re.subn(r"^\.param tmax = \S+$", f".param tmax = {arguments.tmax}", deck, flags=re.MULTILINE)
+                if count != 1:
+                    fail("no '.param tmax' line in the deck")
+            folder = arguments.out
+            label = f"{arguments.netlist} at {arguments.corner}"
+
+        waveform = run_deck(folder, header, netlist_text, deck, label,
+                            combine=not (arguments.netlist and arguments.keep_parallel))
+        figures, staircase_figures, main_reads = measure(waveform, vdd, steps)
+        write_reads(folder / "staircase_reads.txt", main_reads, staircase_figures)
+        print_figures(figures)
+    except Refused as refusal:
+        fail(str(refusal))
+
+
+def in_port_order(text):
+    """text with ramp_gen's ports in the schematic's order, which signoff gives its netlists; an
+    extraction that orders them its own way is wrapped by name"""
+    lines = logical_lines(text)
+    starts = [line for line in lines if re.match(rf"\.subckt\s+{BLOCK}\s", line, re.IGNORECASE)]
+    if len(starts) != 1:
+        raise Refused(f"the netlist defines {BLOCK} {len(starts)} times, not once")
+    ports = starts[0].split()[2:]
+    if [port.upper() for port in ports] == PORTS:
+        return text
+    if sorted(port.upper() for port in ports) != sorted(PORTS):
+        raise Refused(f"{BLOCK} has ports {' '.join(ports)}; the bench needs {' '.join(PORTS)}")
+    renamed = "\n".join(re.sub(rf"^(\.(subckt|ends))\s+{BLOCK}\b", rf"\1 {BLOCK}_layout", line,
+                               flags=re.IGNORECASE) for line in lines)
+    return (renamed + f"\n.subckt {BLOCK} {' '.join(PORTS)}\n"
+            + f"Xlayout {' '.join(port.upper() for port in ports)} {BLOCK}_layout\n.ends {BLOCK}\n")
+
+
+def replace_subckt(text, name, replacement):
+    """text with the .subckt name ... .ends block swapped for replacement"""
+    pattern = re.compile(rf"^\.subckt\s+{name}\b.*?^\.ends\b[^\n]*\n", re.IGNORECASE | re.MULTILINE | re.DOTALL)
+    new, count = pattern.subn(replacement, text)
+    if count != 1:
+        raise Refused(f"the netlist defines {name} {count} times, not once")
+    return new
+
+
+if __name__ == "__main__":
+    main()

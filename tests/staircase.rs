@@ -1,0 +1,405 @@
+//! Measurement of the staircase bench (benches/staircase.py) on waveforms written here, and its
+//! combining of parallel devices
+
+use std::collections::BTreeMap;
+use std::path::{Path, PathBuf};
+use std::process::{Command, Output};
+
+const T: f64 = 100e-9;
+const VDD: f64 = 3.3;
+const LSB: f64 = 0.25 / 256.0;
+
+fn root() -> &'static Path {
+    Path::new(env!("CARGO_MANIFEST_DIR"))
+}
+
+fn scratch(name: &str) -> PathBuf {
+    let dir = std::env::temp_dir().join(format!("gropa_staircase_{}_{}", name, std::process::id()));
+    let _ = std::fs::remove_dir_all(&dir);
+    std::fs::create_dir_all(&dir).unwrap();
+    dir
+}
+
+fn case(name: &str) -> PathBuf {
+    root().join("tests/cases").join(name)
+}
+
+/// A run as the deck makes it: a settled reset level, the ramp's reads, the reads of the three
+/// short ramps, and the current that VDD's source carries
+struct Plan {
+    reset: f64,
+    main: Vec<f64>,
+    shorts: [Vec<f64>; 3],
+    current: f64,
+}
+
+impl Plan {
+    /// A ramp of ideal steps from a first read 0.25 LSB above a reset level of 1.0 V
+    fn ideal(steps: usize) -> Plan {
+        let first = 1.0 + 0.25 * LSB;
+        let ramp = |n: usize| (0..=n).map(|k| first + k as f64 * LSB).collect::<Vec<_>>();
+        Plan { reset: 1.0, main: ramp(steps), shorts: [ramp(4), ramp(4), ramp(4)], current: -200e-6 }
+    }
+
+    /// The waveform on a 1 ns grid, with the deck's timing: 3 periods of reset, RST falling 25 ns
+    /// into a high phase, CLK stopped low for the minimum-width reset, then releases 5 ns and
+    /// 45 ns into a high phase
+    fn waveform(&self) -> String {
+        let steps = self.main.len() - 1;
+        let fall1 = 3.5 * T + 25e-9;
+        let stop1 = (3 + steps + 2) as f64 * T;
+        let rise2 = stop1 + T;
+        let fall2 = rise2 + 0.5e-6;
+        let end2 = fall2 + 6.0 * T;
+        let (rise3, fall3, end3) = (end2 + 0.25 * T, end2 + 6.5 * T + 5e-9, end2 + 12.0 * T);
+        let (rise4, fall4, end4) = (end3 + 0.25 * T, end3 + 6.5 * T + 45e-9, end3 + 12.0 * T);
+        // each ramp: its release and its reads, which change 25 ns into the high phase after each read
+        let ramps = [
+            (4.0 * T, &self.main, fall1),
+            (fall2 + T, &self.shorts[0], rise2),
+            (end2 + 7.0 * T, &self.shorts[1], rise3),
+            (end3 + 7.0 * T, &self.shorts[2], rise4),
+        ];
+        let level = |t: f64| -> f64 {
+            let mut value = self.reset;
+            for (release, reads, reset_from) in ramps {
+                if t < reset_from {
+                    break;
+                }
+                value = self.reset;
+                if t >= release {
+                    let since = ((t - release - 0.75 * T) / T).floor();
+                    let index = if since < 0.0 { 0 } else { (since as usize + 1).min(reads.len() - 1) };
+                    value = reads[index];
+                }
+            }
+            value
+        };
+        let mut text = String::from("time v(out) v(clk) v(rst) i(vvdd)\n");
+        let points = (end4 / 1e-9).round() as usize;
+        for n in 0..=points {
+            let t = n as f64 * 1e-9;
+            let phase = (t / T).fract();
+            let running = !(t > stop1 + 10e-9 && t < fall2 + 10e-9);
+            let clk = if running && phase >= 0.5 - 1e-9 && phase < 1.0 - 1e-9 { VDD } else { 0.0 };
+            let rst_high = t < fall1 || (rise2..fall2).contains(&t) || (rise3..fall3).contains(&t)
+                || (rise4..fall4).contains(&t);
+            let rst = if rst_high { VDD } else { 0.0 };
+            text += &format!("{:.9e} {:.9e} {:.3} {:.3} {:.6e}\n", t, level(t), clk, rst, self.current);
+        }
+        text
+    }
+}
+
+/// Measures a waveform file; the figures it printed, and the reads file with the signed DNL and INL
+fn measure_file(path: &Path, steps: usize) -> (Output, BTreeMap<String, f64>, Vec<Vec<f64>>) {
+    let reads = path.with_extension("reads");
+    let output = Command::new("python3")
+        .arg(root().join("benches/staircase.py"))
+        .args(["--measure"])
+        .arg(path)
+        .args(["--vdd", &VDD.to_string(), "--steps", &steps.to_string(), "--reads"])
+        .arg(&reads)
+        .output()
+        .expect("python3 must be on the PATH");
+    println!("{}", String::from_utf8_lossy(&output.stdout).trim());
+    println!("{}", String::from_utf8_lossy(&output.stderr).trim());
+    let figures = String::from_utf8_lossy(&output.stdout)
+        .lines()
+        .filter_map(|line| {
+            let (name, value) = line.trim().split_once(" = ")?;
+            Some((name.to_string(), value.trim().parse::<f64>().ok()?))
+        })
+        .collect();
+    let table = std::fs::read_to_string(&reads)
+        .map(|text| {
+            text.lines()
+                .skip(1)
+                .map(|line| line.split_whitespace().map(|word| word.parse().unwrap()).collect())
+                .collect()
+        })
+        .unwrap_or_default();
+    (output, figures, table)
+}
+
+fn measure(name: &str, plan: &Plan) -> (Output, BTreeMap<String, f64>, Vec<Vec<f64>>) {
+    let dir = scratch(name);
+    let path = dir.join("staircase.txt");
+    std::fs::write(&path, plan.waveform()).unwrap();
+    measure_file(&path, plan.main.len() - 1)
+}
+
+fn refused(output: &Output, words: &str) {
+    assert!(!output.status.success(), "the run must be refused");
+    let stderr = String::from_utf8_lossy(&output.stderr);
+    assert!(stderr.contains(words), "refusal '{}' does not say '{}'", stderr.trim(), words);
+}
+
+#[test]
+fn step_dnl_and_inl_match_a_hand_calculation() {
+    // Reads of 4 steps written here, in volts. By hand: swing 3.9 mV, average step 0.975 mV,
+    // steps 1.0, 0.8, 1.1 and 1.0 mV, so DNL +0.02564, -0.17949, +0.12821, +0.02564 LSB
+    // (peak 0.17949), and INL at codes 1 to 3 +0.02564, -0.15385, -0.02564 LSB (peak 0.15385).
+    let mut plan = Plan::ideal(4);
+    plan.main = vec![1.0002, 1.0012, 1.0020, 1.0031, 1.0041];
+    let (output, figures, table) = measure("hand", &plan);
+    assert!(output.status.success());
+    assert_eq!(figures["steps"], 4.0);
+    assert!((figures["swing_v"] - 0.0039).abs() < 1e-9);
+    assert!((figures["average_step_mv"] - 0.975).abs() < 1e-6);
+    assert!((figures["dnl_peak_lsb"] - 0.179487).abs() < 1e-5, "{}", figures["dnl_peak_lsb"]);
+    assert!((figures["inl_peak_lsb"] - 0.153846).abs() < 1e-5, "{}", figures["inl_peak_lsb"]);
+    // the sign and the code of each: the short step is code 2, the low point of INL is code 2
+    assert!((table[2][2] - -0.179487).abs() < 1e-5, "DNL at code 2: {:?}", table[2]);
+    assert!((table[2][3] - -0.153846).abs() < 1e-5, "INL at code 2: {:?}", table[2]);
+    assert!((table[3][2] - 0.128205).abs() < 1e-5, "DNL at code 3: {:?}", table[3]);
+    // first read against the reset level: 0.2 mV over 1.0 V is 0.2048 LSB
+    assert!((figures["first_read_lsb"] - 0.2048).abs() < 1e-3);
+}
+
+#[test]
+fn current_is_the_mean_drawn_from_vdd() {
+    // a constant 200 uA into the supply's source reads 200 uA drawn
+    let (output, figures, _) = measure("current", &Plan::ideal(8));
+    assert!(output.status.success());
+    assert!((figures["active_current_ua"] - 200.0).abs() < 1e-6);
+}
+
+#[test]
+fn swing_just_past_each_limit_reads_past_it() {
+    // 1024 steps of 0.9565 mV and of 0.9962 mV: swings of 0.97946 V and 1.02011 V
+    for (step, low, high) in [(0.9565e-3, 0.9794, 0.9795), (0.9962e-3, 1.0201, 1.0202)] {
+        let mut plan = Plan::ideal(1024);
+        plan.main = (0..=1024).map(|k| 1.0002 + k as f64 * step).collect();
+        let (output, figures, _) = measure("swing", &plan);
+        assert!(output.status.success());
+        assert_eq!(figures["steps"], 1024.0);
+        assert!(figures["swing_v"] > low && figures["swing_v"] < high, "{}", figures["swing_v"]);
+    }
+}
+
+#[test]
+fn dnl_and_inl_just_past_their_limits_read_past_them() {
+    // one step of 1.76 average steps in 64 reads DNL just over 0.75; a bow of 1.01 LSB, INL just over 1
+    let steps = 64;
+    let mut plan = Plan::ideal(steps);
+    let mut rises = vec![1.0; steps];
+    rises[10] = 1.77;
+    rises[11] = 1.0 - 0.77;
+    let mut level = 1.0002;
+    plan.main = std::iter::once(level)
+        .chain(rises.iter().map(|rise| {
+            level += rise * LSB;
+            level
+        }))
+        .collect();
+    let (output, figures, _) = measure("dnl_limit", &plan);
+    assert!(output.status.success());
+    assert!(figures["dnl_peak_lsb"] > 0.75 && figures["dnl_peak_lsb"] < 0.78, "{}", figures["dnl_peak_lsb"]);
+
+    // a parabola whose middle lies 1.01 average steps above the end-point line
+    plan.main = (0..=steps)
+        .map(|k| {
+            let x = k as f64 / steps as f64;
+            1.0002 + k as f64 * LSB + 4.0 * 1.01 * LSB * x * (1.0 - x)
+        })
+        .collect();
+    let (output, figures, _) = measure("inl_limit", &plan);
+    assert!(output.status.success());
+    assert!(figures["inl_peak_lsb"] > 1.0 && figures["inl_peak_lsb"] < 1.02, "{}", figures["inl_peak_lsb"]);
+}
+
+#[test]
+fn the_larger_of_two_peaks_is_picked_in_either_order() {
+    // a wide step of +0.3 LSB and a narrow one of -0.5 LSB, then the two swapped
+    for (first, second) in [(0.3, -0.5), (-0.5, 0.3)] {
+        let steps = 16;
+        let mut rises = vec![1.0; steps];
+        rises[3] += first;
+        rises[4] -= first;
+        rises[9] += second;
+        rises[10] -= second;
+        let mut level = 1.0002;
+        let mut plan = Plan::ideal(steps);
+        plan.main = std::iter::once(level)
+            .chain(rises.iter().map(|rise| {
+                level += rise * LSB;
+                level
+            }))
+            .collect();
+        let (output, figures, _) = measure("order", &plan);
+        assert!(output.status.success());
+        // the swing is unchanged, so the average step is one LSB and the peaks are exact
+        assert!((figures["dnl_peak_lsb"] - 0.5).abs() < 1e-6, "{first} {second}: {}", figures["dnl_peak_lsb"]);
+        assert!((figures["inl_peak_lsb"] - 0.5).abs() < 1e-6, "{first} {second}: {}", figures["inl_peak_lsb"]);
+    }
+}
+
+#[test]
+fn a_stalled_step_is_not_counted() {
+    // a step of 0.45 of the ideal one, and one of 0.55, among 8
+    for (fraction, counted) in [(0.45, 7.0), (0.55, 8.0)] {
+        let mut plan = Plan::ideal(8);
+        let mut rises = vec![1.0; 8];
+        rises[5] = fraction;
+        let mut level = plan.main[0];
+        plan.main = std::iter::once(level)
+            .chain(rises.iter().map(|rise| {
+                level += rise * LSB;
+                level
+            }))
+            .collect();
+        let (output, figures, _) = measure("stalled", &plan);
+        assert!(output.status.success());
+        assert_eq!(figures["steps"], counted, "step of {fraction}");
+    }
+}
+
+#[test]
+fn a_ramp_that_starts_away_from_the_reset_level_is_refused() {
+    // first reads 0.9 and 1.1 LSB above the reset level
+    for (offset, passes) in [(0.9, true), (1.1, false)] {
+        let mut plan = Plan::ideal(8);
+        plan.main = (0..=8).map(|k| 1.0 + (offset + k as f64) * LSB).collect();
+        plan.shorts = std::array::from_fn(|_| (0..=4).map(|k| 1.0 + (offset + k as f64) * LSB).collect());
+        let (output, _, _) = measure("first_read", &plan);
+        if passes {
+            assert!(output.status.success());
+        } else {
+            refused(&output, "from the settled reset level");
+        }
+    }
+}
+
+#[test]
+fn the_minimum_width_reset_must_start_where_the_long_one_did() {
+    // the first read after the minimum-width reset 0.09 and 0.11 LSB above the ramp's own
+    for (offset, passes) in [(0.09, true), (0.11, false)] {
+        let mut plan = Plan::ideal(8);
+        plan.shorts[0] = (0..=4).map(|k| plan.main[0] + (offset + k as f64) * LSB).collect();
+        let (output, _, _) = measure("min_width", &plan);
+        if passes {
+            assert!(output.status.success());
+        } else {
+            refused(&output, "minimum-width reset");
+        }
+    }
+}
+
+#[test]
+fn a_short_ramp_whose_first_step_comes_late_is_refused() {
+    // each short ramp in turn holds its first read for one period, as a release one edge late would
+    for ramp in 0..3 {
+        let mut plan = Plan::ideal(8);
+        let first = plan.shorts[ramp][0];
+        plan.shorts[ramp] = vec![first, first, first + LSB, first + 2.0 * LSB, first + 3.0 * LSB];
+        let (output, _, _) = measure("late", &plan);
+        refused(&output, "does not follow the release");
+    }
+}
+
+#[test]
+fn a_missing_or_garbled_waveform_is_refused() {
+    let dir = scratch("garbled");
+    let good = Plan::ideal(8).waveform();
+    let (output, _, _) = measure_file(&dir.join("none.txt"), 8);
+    refused(&output, "no waveform");
+
+    let mut lines: Vec<&str> = good.lines().collect();
+    let cases = [
+        ("header", {
+            let mut copy = lines.clone();
+            copy[0] = "time v(out) v(clk)";
+            copy.join("\n")
+        }, "columns"),
+        ("word", {
+            let mut copy = lines.clone();
+            copy[500] = "5.0e-07 1.0 nan? 0 0";
+            copy.join("\n")
+        }, "not numeric"),
+        ("short", {
+            let mut copy = lines.clone();
+            copy[500] = "5.0e-07 1.0 0";
+            copy.join("\n")
+        }, "has 3 values"),
+        ("truncated", {
+            lines.truncate(lines.len() / 2);
+            lines.join("\n")
+        }, "RST falls"),
+        ("empty", String::new(), "empty"),
+    ];
+    for (name, text, words) in cases {
+        let path = dir.join(format!("{name}.txt"));
+        std::fs::write(&path, text).unwrap();
+        let (output, _, _) = measure_file(&path, 8);
+        refused(&output, words);
+    }
+    let (output, _, _) = measure_file(&case("staircase_nan.txt"), 8);
+    refused(&output, "not finite");
+}
+
+#[test]
+fn a_ramp_with_too_few_reads_is_refused() {
+    // 8 steps measured as if the corner asked for 9
+    let dir = scratch("count");
+    let path = dir.join("staircase.txt");
+    std::fs::write(&path, Plan::ideal(8).waveform()).unwrap();
+    let (output, _, _) = measure_file(&path, 9);
+    refused(&output, "9 steps need 10");
+}
+
+/// The netlist that the bench writes from one given to it
+fn combined(input: &Path, name: &str) -> (Output, String) {
+    let dir = scratch(name);
+    let script = format!(
+        "import sys; sys.path.insert(0, {:?}); import staircase\n\
+         try:\n    text, before, after = staircase.combine_parallel(open({:?}).read())\n\
+         except staircase.Refused as refusal:\n    sys.exit(f'refused: {{refusal}}')\n\
+         print(f'{{before}} {{after}}'); print(text)",
+        root().join("benches").display().to_string(),
+        input.display().to_string()
+    );
+    let output = Command::new("python3").args(["-c", &script]).current_dir(&dir).output().unwrap();
+    println!("{}", String::from_utf8_lossy(&output.stderr).trim());
+    (output.clone(), String::from_utf8_lossy(&output.stdout).to_string())
+}
+
+#[test]
+fn parallel_fingers_become_one_device_with_their_areas_on_each_net() {
+    let (output, text) = combined(&case("staircase_parallel.spice"), "parallel");
+    assert!(output.status.success());
+    println!("{text}");
+    let mut lines = text.lines();
+    assert_eq!(lines.next(), Some("5 3"));
+    // three fingers of A, two facing each way: drain side on OUT holds ad, ad and as of the flipped one
+    let finger = text.lines().find(|line| line.starts_with("XA1 ")).expect("combined finger");
+    assert!(finger.starts_with("XA1 OUT G VSS VSS sg13_hv_nmos"), "{finger}");
+    assert!(finger.contains(" m=3"), "{finger}");
+    // on OUT: 1e-13, 1e-13 and 3e-13 (the flipped finger's as), mean 1.66667e-13; on VSS 2e-13, 2e-13 and 4e-13
+    assert!(finger.contains(" ad=1.66667e-13"), "{finger}");
+    assert!(finger.contains(" as=2.66667e-13"), "{finger}");
+    // a different width and a different gate stay apart, with no m
+    assert!(text.lines().any(|line| line.starts_with("XB ") && !line.contains("m=")));
+    assert!(text.lines().any(|line| line.starts_with("XC ") && !line.contains("m=")));
+    // everything else is passed through
+    assert!(text.contains("C1 OUT VSS 1e-15"));
+
+    // a device with a multiplier of its own stays as it was written
+    let (output, text) = combined(&case("staircase_has_m.spice"), "has_m");
+    assert!(output.status.success());
+    assert!(text.lines().any(|line| line == "XB OUT G VSS VSS sg13_hv_nmos w=2e-06 l=5e-07 m=2 as=2e-13 ad=1e-13"), "{text}");
+    assert!(text.starts_with("5 3\n"), "{text}");
+}
+
+#[test]
+fn a_netlist_that_cannot_be_read_is_refused() {
+    for (name, words) in [
+        ("staircase_garbled_param.spice", "not a number"),
+        ("staircase_open_subckt.spice", "ends inside"),
+    ] {
+        let (output, _) = combined(&case(name), name);
+        assert!(!output.status.success(), "{name}");
+        let stderr = String::from_utf8_lossy(&output.stderr);
+        assert!(stderr.contains(words), "{name}: {stderr}");
+    }
+}
