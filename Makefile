@@ -3,6 +3,7 @@
 CARGO ?= cargo
 PYTHON312 ?= /root/.pyenv/versions/3.12.1/bin/python
 KPEX_VERSION := 0.6.12
+MATPLOTLIB_VERSION := 3.11.2
 VENV := .venv/kpex
 KPEX := $(VENV)/bin/kpex
 GROPA := target/release/gropa
@@ -15,7 +16,7 @@ KLAYOUT ?= klayout
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 SCHEMATICS := $(patsubst design/%.sch,$(BUILD)/schematic/%.spice,$(wildcard design/*.sch))
 
-.PHONY: all views schematics committed pex test lock clean sizing array-report block-report amp-report clock-report
+.PHONY: all views schematics committed pex test lock clean sizing array-report block-report amp-report clock-report staircase-report
 
 all: views schematics
 
@@ -133,6 +134,21 @@ clock-report: $(GROPA)
 	@set -e; $(call run-name,$(RAMP_RUN)); \
 	$(GROPA) clock-report --values $(RAMP_RUN)/spec/values.csv --config signoff/ramp_gen.toml \
 	  --out doc/clock_figures.rst --run "$$run"
+
+# Write the staircase's tables to doc/ramp_gen_staircase.rst from the same run, with the limits of
+# the locked specification, and plot the ramp at tt with its DNL and INL into doc/ramp_gen_staircase.png
+# (scripts/staircase_plot.py, in a virtual environment of its own with matplotlib)
+PLOT_VENV := .venv/plot
+$(PLOT_VENV)/bin/python:
+	$(PYTHON312) -m venv $(PLOT_VENV)
+	$(PLOT_VENV)/bin/pip install --quiet matplotlib==$(MATPLOTLIB_VERSION)
+
+staircase-report: $(GROPA) $(PLOT_VENV)/bin/python
+	@set -e; $(call run-name,$(RAMP_RUN)); \
+	$(GROPA) staircase-report --values $(RAMP_RUN)/spec/values.csv --config signoff/ramp_gen.limits.toml \
+	  --out doc/ramp_gen_staircase.rst --run "$$run"; \
+	$(PLOT_VENV)/bin/python scripts/staircase_plot.py --run-dir $(RAMP_RUN) --run "$$run" \
+	  --png doc/ramp_gen_staircase.png --samples doc/ramp_gen_samples.rst
 
 # Copy the locked specification; neither make nor make test runs this
 lock:

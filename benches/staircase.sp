@@ -35,13 +35,13 @@
 .csparam end4 = {end4}
 
 * Solver: trapezoidal integration at the default reltol, node and current tolerances of 10 uV and
-* 0.1 nA, and the time step capped at 2 ns so that the charge which the reset switch leaves on Ci
-* is resolved. On a 16-step staircase at tt the steps agree with a run of Gear at reltol 1e-5 and
-* a 1 ns cap within 3.9 uV (0.004 LSB, mean +1.4 uV) and the first read within 0.2 uV, in 15 % of
-* its time. Where trapezoidal integration stops on a time step too small, benches/staircase.py runs
-* the deck again with Gear (mean +0.6 uV). The whole ramp at reltol 1e-5 and 1e-6 is compared in
-* doc/ramp_gen.rst (Staircase).
-.param tmax = 2n
+* 0.1 nA, and the time step capped at 4 ns, which still resolves the charge that the reset switch
+* leaves on Ci. On a 16-step staircase at tt the steps agree with a run of Gear at reltol 1e-5 and
+* a 1 ns cap within 2.4 uV (0.0024 LSB, mean +1.7 uV) and the first read within 0.7 uV, with 40 %
+* of its time points. Where trapezoidal integration stops on a time step too small,
+* benches/staircase.py runs the deck again with Gear. The whole ramp at reltol 1e-5 and 1e-6 is
+* compared in doc/ramp_gen.rst (Staircase).
+.param tmax = 4n
 .csparam tmax = {tmax}
 .option klu
 .option method = trap

@@ -176,6 +176,15 @@ fn swing_just_past_each_limit_reads_past_it() {
         assert_eq!(figures["steps"], 1024.0);
         assert!(figures["swing_v"] > low && figures["swing_v"] < high, "{}", figures["swing_v"]);
     }
+
+    // 1024 ideal steps but one that stalls at 0.45 of a step: 1023 counted, just under the row's 1024
+    let mut plan = Plan::ideal(1024);
+    for level in plan.main.iter_mut().skip(501) {
+        *level -= 0.55 * LSB;
+    }
+    let (output, figures, _) = measure("steps_limit", &plan);
+    assert!(output.status.success());
+    assert_eq!(figures["steps"], 1023.0);
 }
 
 #[test]
@@ -350,7 +359,7 @@ fn a_ramp_with_too_few_reads_is_refused() {
 
 /// The netlist that the bench writes from one given to it
 fn combined(input: &Path, name: &str) -> (Output, String) {
-    let dir = scratch(name);
+    let dir = scratch(&format!("combine_{name}"));
     let script = format!(
         "import sys; sys.path.insert(0, {:?}); import staircase\n\
          try:\n    text, before, after = staircase.combine_parallel(open({:?}).read())\n\
@@ -401,5 +410,131 @@ fn a_netlist_that_cannot_be_read_is_refused() {
         assert!(!output.status.success(), "{name}");
         let stderr = String::from_utf8_lossy(&output.stderr);
         assert!(stderr.contains(words), "{name}: {stderr}");
+    }
+}
+
+/// Runs the bench by hand on the stand-in block with a fake ngspice that behaves as told for
+/// each integration method
+fn fake_run(name: &str, trap: &str, gear: &str) -> (Output, PathBuf) {
+    let dir = scratch(&format!("fake_{name}"));
+    let bin = dir.join("bin");
+    std::fs::create_dir_all(&bin).unwrap();
+    std::fs::copy(case("staircase_fake_ngspice.sh"), bin.join("ngspice")).unwrap();
+    let waveform = dir.join("waveform.txt");
+    std::fs::write(&waveform, Plan::ideal(8).waveform()).unwrap();
+    let out = dir.join("run");
+    let path = format!("{}:{}", bin.display(), std::env::var("PATH").unwrap_or_default());
+    let output = Command::new("python3")
+        .arg(root().join("benches/staircase.py"))
+        .arg("--netlist")
+        .arg(case("staircase_stub_block.spice"))
+        .args(["--corner", "tt", "--steps", "8", "--out"])
+        .arg(&out)
+        .env("PATH", path)
+        .env("PDK", "ihp-sg13g2")
+        .env("FAKE_TRAP", trap)
+        .env("FAKE_GEAR", gear)
+        .env("FAKE_WAVEFORM", &waveform)
+        .output()
+        .expect("python3 must be on the PATH");
+    println!("{}", String::from_utf8_lossy(&output.stdout).trim());
+    println!("{}", String::from_utf8_lossy(&output.stderr).trim());
+    (output, out)
+}
+
+#[test]
+fn gear_runs_only_where_trapezoidal_integration_stops() {
+    let (output, out) = fake_run("trap_ok", "pass", "fail");
+    assert!(output.status.success());
+    let stdout = String::from_utf8_lossy(&output.stdout);
+    assert!(stdout.contains("integration trap") && stdout.contains("steps = 8"), "{stdout}");
+    assert!(std::fs::read_to_string(out.join("staircase.sp")).unwrap().contains(".option method = trap"));
+
+    let (output, out) = fake_run("trap_stops", "fail", "pass");
+    assert!(output.status.success());
+    let stdout = String::from_utf8_lossy(&output.stdout);
+    assert!(stdout.contains("again with Gear") && stdout.contains("integration gear"), "{stdout}");
+    assert!(stdout.contains("steps = 8"), "{stdout}");
+    assert!(std::fs::read_to_string(out.join("staircase.sp")).unwrap().contains(".option method = gear"));
+    // the stand-in's two fingers were combined
+    let dut = std::fs::read_to_string(out.join("staircase_dut.spice")).unwrap();
+    assert!(dut.contains("2 MOS devices combined into 1") && dut.contains(" m=2"), "{dut}");
+}
+
+#[test]
+fn a_run_that_fails_both_ways_or_otherwise_is_refused() {
+    let (output, _) = fake_run("both_stop", "fail", "fail");
+    refused(&output, "ngspice failed");
+    // an error other than the time step is not retried
+    let (output, _) = fake_run("other_error", "error", "pass");
+    refused(&output, "ngspice failed");
+    assert!(!String::from_utf8_lossy(&output.stdout).contains("again with Gear"));
+}
+
+/// The samples' table of scripts/staircase_plot.py on a run folder written here
+fn sample_table(name: &str, samples: &[&str]) -> (Output, String) {
+    let dir = scratch(&format!("table_{name}"));
+    for (index, text) in samples.iter().enumerate() {
+        let folder = dir.join(format!("spec/staircase/tt_sample_{}", index + 1));
+        std::fs::create_dir_all(&folder).unwrap();
+        std::fs::write(folder.join("command.log"), text).unwrap();
+    }
+    let page = dir.join("samples.rst");
+    let output = Command::new("python3")
+        .arg(root().join("scripts/staircase_plot.py"))
+        .arg("--run-dir")
+        .arg(&dir)
+        .args(["--run", "a test run", "--samples"])
+        .arg(&page)
+        .output()
+        .unwrap();
+    println!("{}", String::from_utf8_lossy(&output.stderr).trim());
+    (output, std::fs::read_to_string(&page).unwrap_or_default())
+}
+
+fn sample_log(swing: f64, dnl: f64, steps: u32) -> String {
+    format!(
+        "staircase: integration trap\nsteps = {steps}\nswing_v = {swing}\ndnl_peak_lsb = {dnl}\n\
+         inl_peak_lsb = 0.2\nactive_current_ua = 200\n"
+    )
+}
+
+#[test]
+fn the_samples_table_gives_mean_sigma_and_the_worst_either_way_round() {
+    // swings of 0.99, 1.015 and 0.986 V: mean 0.997 and sigma 0.015716 by hand; 1.015 lies 5 mV
+    // from 1.02 and 0.986 lies 6 mV from 0.98, so 1.015 is the worst
+    let logs = [sample_log(0.99, 0.1, 1024), sample_log(1.015, 0.3, 1024), sample_log(0.986, 0.2, 1023)];
+    let (output, page) = sample_table("samples", &[&logs[0], &logs[1], &logs[2]]);
+    assert!(output.status.success());
+    println!("{page}");
+    let row = |name: &str| page.lines().find(|line| line.starts_with(name)).unwrap().to_string();
+    let swing: Vec<String> = row("swing_v").split_whitespace().map(String::from).collect();
+    assert_eq!(&swing[2..6], ["0.997", "0.01572", "1.015", "tt_sample_2"], "{swing:?}");
+    let dnl: Vec<String> = row("dnl_peak_lsb").split_whitespace().map(String::from).collect();
+    assert_eq!(&dnl[4..6], ["0.3", "tt_sample_2"], "{dnl:?}");
+    let steps: Vec<String> = row("steps").split_whitespace().map(String::from).collect();
+    assert_eq!(&steps[2..7], ["1023.67", "0.5774", "1023", "tt_sample_3", "-1"], "{steps:?}");
+    assert!(page.contains("Over 3 Monte Carlo samples") && page.contains("a test run"));
+
+    // the same figures in the other order pick the same worst, now in the first sample
+    let (output, page) = sample_table("samples_swapped", &[&logs[1], &logs[2], &logs[0]]);
+    assert!(output.status.success());
+    let swing = page.lines().find(|line| line.starts_with("swing_v")).unwrap();
+    assert!(swing.contains("1.015") && swing.contains("tt_sample_1"), "{swing}");
+}
+
+#[test]
+fn a_samples_table_from_a_partial_or_garbled_run_is_refused() {
+    let good = sample_log(0.99, 0.1, 1024);
+    for (name, logs, words) in [
+        ("one", vec![good.clone()], "too few"),
+        ("missing", vec![good.clone(), good.replace("dnl_peak_lsb = 0.1\n", "")], "prints no dnl_peak_lsb"),
+        ("garbled", vec![good.clone(), good.replace("swing_v = 0.99", "swing_v = 0.9x9")], "not a number"),
+        ("nan", vec![good.clone(), good.replace("swing_v = 0.99", "swing_v = nan")], "not finite"),
+    ] {
+        let texts: Vec<&str> = logs.iter().map(String::as_str).collect();
+        let (output, _) = sample_table(name, &texts);
+        assert!(!output.status.success(), "{name}");
+        assert!(String::from_utf8_lossy(&output.stderr).contains(words), "{name}");
     }
 }

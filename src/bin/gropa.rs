@@ -31,10 +31,11 @@ const USAGE: &str = "usage:
   gropa array-report --run-dir DIR --run TEXT [--kit KIT] [--out FILE]
   gropa block-report --run-dir DIR --run TEXT [--kit KIT] [--out FILE]
   gropa amp-report --values CSV --config TOML --run TEXT [--out FILE]
-  gropa clock-report --values CSV --config TOML --run TEXT [--out FILE]";
+  gropa clock-report --values CSV --config TOML --run TEXT [--out FILE]
+  gropa staircase-report --values CSV --config TOML --run TEXT [--out FILE]";
 
 /// Every command and the options that it reads
-const COMMANDS: [(&str, &[&str]); 15] = [
+const COMMANDS: [(&str, &[&str]); 16] = [
     ("gallery", &["kit", "out"]),
     ("list", &["kit"]),
     ("ramp", &["kit", "out"]),
@@ -50,6 +51,7 @@ const COMMANDS: [(&str, &[&str]); 15] = [
     ("block-report", &["run-dir", "run", "kit", "out"]),
     ("amp-report", &["values", "config", "run", "out"]),
     ("clock-report", &["values", "config", "run", "out"]),
+    ("staircase-report", &["values", "config", "run", "out"]),
 ];
 
 /// What the command line asks for
@@ -347,7 +349,13 @@ const CLOCK_ROWS: [&str; 13] = [
     "clock_pd_p2",
 ];
 
-/// Writes the datasheet tables of one cell's rows; `command` is amp-report or clock-report
+/// Rows of the ramp's staircase, with their limits in the locked specification
+const STAIRCASE_ROWS: [&str; 9] = [
+    "steps", "steps_mc", "swing", "swing_mc", "dnl", "dnl_mc", "inl", "inl_mc", "power",
+];
+
+/// Writes the datasheet tables of one cell's rows; `command` is amp-report, clock-report or
+/// staircase-report
 fn report(options: &Options, command: &'static str, names: &[&str]) -> Result<()> {
     let path = |key: &'static str| -> Result<String> {
         let path = options
@@ -381,12 +389,15 @@ fn main() -> ExitCode {
     };
 
     // Run the commands that write no cells
-    if ["sizing", "array-report", "block-report", "amp-report", "clock-report"].contains(&options.command.as_str()) {
+    if ["sizing", "array-report", "block-report", "amp-report", "clock-report", "staircase-report"]
+        .contains(&options.command.as_str())
+    {
         let outcome = match options.command.as_str() {
             "sizing" => sizing(&options),
             "array-report" => array_report(&options),
             "block-report" => block_report(&options),
             "clock-report" => report(&options, "clock-report", &CLOCK_ROWS),
+            "staircase-report" => report(&options, "staircase-report", &STAIRCASE_ROWS),
             _ => report(&options, "amp-report", &AMPLIFIER_ROWS),
         };
         return match outcome {

@@ -86,6 +86,23 @@ writes the block's extracted C(A,B) and summing-node capacitance into
 1024-step ramp of a netlist of the block at tt on one core
 (`benches/ramp_probe.sp`); it is not part of the sign-off.
 
+The staircase bench (`benches/staircase.sp`) resets the block, runs one whole
+ramp into the 5 pF column load and reads OUT just before each rising edge of
+CLK, then resets it for the minimum RST width with CLK stopped low and releases
+it twice more with CLK running. `benches/staircase.py` writes the deck's run
+folder, combining each set of parallel devices of the extracted block into one,
+runs ngspice and measures the waveform: steps, swing, peak DNL and INL, and the
+supply current while ramping, by the rules of `doc/ramp_gen.rst`. signoff runs
+it at every corner and over 40 samples. By hand:
+
+    python3 benches/staircase.py --netlist build/pex/ramp_gen.spice --corner tt --steps 64
+
+After a sign-off run of the ramp, `make staircase-report` writes the staircase
+rows into `doc/ramp_gen_staircase.rst`, the table of the samples into
+`doc/ramp_gen_samples.rst` and the plot `doc/ramp_gen_staircase.png`. The plot
+needs matplotlib, which the target installs (3.11.2, from PyPI) in
+`.venv/plot` on first use.
+
 ## Setting up and running
 
 You need the machine's EDA tools on PATH (ngspice, Magic, Netgen, KLayout),
@@ -97,7 +114,8 @@ KLayout-PEX, and the `signoff` command. From a fresh clone:
 
 `make pex` creates `.venv/kpex` with klayout-pex 0.6.12 on first use and
 extracts every cell from the flat GDS that the generator writes to
-`build/flat/`, into `build/pex/CELL.spice`, with each MIM unit left to its model. You need xschem and the kit's xschem symbols for
+`build/flat/`, into `build/pex/CELL.spice`, with each MIM unit left to its model,
+one cell on each core at a time. You need xschem and the kit's xschem symbols for
 `make schematics`. After a sign-off run of the gallery, `make array-report` writes
 the arrays' extracted capacitances into `doc/sizing_layout.rst`. `make lock` copies the
 locked specification into `signoff/`; neither `make` nor `make test` runs it.
@@ -126,7 +144,7 @@ line of its output is signed off.
 | Configuration | What it signs off |
 |---|---|
 | `signoff/primitives.toml` | The gallery: DRC, LVS, LEF, the KLayout extraction, the transmission-gate rows `tg_ron` and `tg_leak`, the ramp array's rows `array_ratio` and `array_ratio_mc` (stretch), the committed views, and the faults `ntap_ring_removed` and `cs_unit_dropped` |
-| `signoff/ramp_gen.toml` | The ramp generator: DRC, LVS, LEF and the KLayout extraction of the whole block and of each of its cells, the amplifier's and the clock generator's own rows, and the faults. The block's own rows need the staircase, wakeup, powerdown and noise benches, which are not built yet, so the run ends in `SIGNOFF OPEN` |
+| `signoff/ramp_gen.toml` | The ramp generator: DRC, LVS, LEF and the KLayout extraction of the whole block and of each of its cells, the amplifier's and the clock generator's own rows, the staircase rows (steps, swing, DNL, INL and the stretch row power) at every corner and over 40 samples, and the faults. The wakeup, powerdown and noise benches are not built yet, so the run ends in `SIGNOFF OPEN` |
 
 Every figure of the specification that is not met yet, and every cell and
 fault that is not built yet, is a row of `signoff/pending` with its reason.
@@ -144,4 +162,4 @@ fault that is not built yet, is a row of `signoff/pending` with its reason.
 | doc/ | Gallery datasheet, ramp description and design review |
 | tests/cases/ | Test inputs written for this project |
 | tests/faults/ | Fault patches |
-| scripts/ | KLayout script that merges the block's GDS |
+| scripts/ | KLayout script that merges the block's GDS, and the staircase's plot and samples table |
