@@ -34,18 +34,18 @@
 .param end4 = {end3 + (shorts + 8) * period}
 .csparam end4 = {end4}
 
-* Solver: trapezoidal integration at the default reltol, node and current tolerances of 10 uV and
-* 0.1 nA, and the time step capped at 4 ns, which still resolves the charge that the reset switch
-* leaves on Ci. On a 16-step staircase at tt the steps agree with a run of Gear at reltol 1e-5 and
-* a 1 ns cap within 2.4 uV (0.0024 LSB, mean +1.7 uV) and the first read within 0.7 uV, with 40 %
-* of its time points. Where trapezoidal integration stops on a time step too small,
-* benches/staircase.py runs the deck again with Gear. The whole ramp at reltol 1e-5 and 1e-6 is
-* compared in doc/ramp_gen.rst (Staircase).
-.param tmax = 4n
+* Solver: trapezoidal integration at the default reltol with the local error tolerance widened
+* from trtol 7 to 10, node and current tolerances of 10 uV and 0.1 nA, and the time step capped at
+* 5 ns, which still resolves the charge that the reset switch leaves on Ci. On a 16-step staircase
+* at tt the steps agree with a run of Gear at reltol 1e-5 and a 1 ns cap within 2.7 uV (0.003 LSB,
+* mean +0.2 uV) and the first read within 1.6 uV, with 35 % of its time points. Where trapezoidal
+* integration stops on a time step too small, benches/staircase.py runs the deck again with Gear.
+* The whole ramp at reltol 1e-5 and 1e-6 is compared in doc/ramp_gen.rst (Staircase).
+.param tmax = 5n
 .csparam tmax = {tmax}
 .option klu
 .option method = trap
-.option vntol = 1e-5 abstol = 1e-10
+.option vntol = 1e-5 abstol = 1e-10 trtol = 10
 
 Xdut VL VH CLK RST PD OUT VDD VSS ramp_gen
 VVDD VDD 0 {vdd}
