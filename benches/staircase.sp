@@ -38,7 +38,7 @@
 * from trtol 7 to 10, node and current tolerances of 10 uV and 0.1 nA, and the time step capped at
 * 5 ns, which still resolves the charge that the reset switch leaves on Ci. On a 16-step staircase
 * at tt the steps agree with a run of Gear at reltol 1e-5 and a 1 ns cap within 2.7 uV (0.003 LSB,
-* mean +0.2 uV) and the first read within 1.6 uV, with 35 % of its time points. Where trapezoidal
+* mean +0.2 uV) and the first read within 1.6 uV, with 11 % of its time points. Where trapezoidal
 * integration stops on a time step too small, benches/staircase.py runs the deck again with Gear.
 * The whole ramp at reltol 1e-5 and 1e-6 is compared in doc/ramp_gen.rst (Staircase).
 .param tmax = 5n

@@ -629,3 +629,52 @@ amplifier and bias at ff_hot against the 0.6 mA that such a wire and the
 0.4 mA that one Via3 cut may carry. Not checked: Monte Carlo, whole ramps at the other corners, the release cases,
 noise, the active current, the references' source impedance and substrate
 coupling.
+
+Review of the staircase bench
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 48
+     - One staircase run on the extracted block takes about 330 s at tt, not
+       the plan's 60 s, and CI holds 46 of them.
+     - serious
+     - Fingers combined (2.1 times), trapezoidal rule with widened
+       tolerances and a 5 ns cap; 60 s stays out of reach (about 100 time
+       points a period at the clock generator's edges).
+     - The run-time figures in ``doc/ramp_gen.rst`` (Staircase) and the CI
+       time of every closing note.
+   * - 49
+     - The trapezoidal rule stops on a time step too small: on the schematic
+       at ff_cold, and on the extracted block at ss_hot at 100.7 us.
+     - minor
+     - The runner reruns the deck with Gear; a run that fails both ways, or
+       fails otherwise, is refused.
+     - ``gear_runs_only_where_trapezoidal_integration_stops`` and
+       ``a_run_that_fails_both_ways_or_otherwise_is_refused``.
+   * - 50
+     - Combining fingers that face both ways put the flipped fingers'
+       source area on the drain net.
+     - minor
+     - Areas summed on each net by the side that meets it.
+     - ``parallel_fingers_become_one_device_with_their_areas_on_each_net``.
+   * - 51
+     - Settings of equal accuracy on 16 steps scatter by up to 0.4 % of the
+       swing and 0.2 LSB of INL over the whole ramp.
+     - minor
+     - Stated beside the figures; the margins are 0.68 % of swing (samples)
+       and 0.62 LSB of INL.
+     - The whole-ramp comparison in ``doc/ramp_gen.rst``.
+   * - 52
+     - signoff cannot judge spec:swing under cs_unit_dropped, because the
+       fault's extraction no longer matches the schematic.
+     - minor
+     - None here; a ``tool:`` row in ``signoff/pending``.
+     - The gallery's run of the same patch, caught by LVS.

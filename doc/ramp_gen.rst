@@ -157,17 +157,11 @@ writes the figures below from the last signoff run of the ramp.
 Simulation time
 ---------------
 
-``benches/ramp_probe.py`` times one whole ramp of a netlist of the block at tt
-on one core (``benches/ramp_probe.sp``): RST high for 2.6 us with CLK running,
-then 1024 steps at 10 MHz into 5 pF, with OUT read 1 ns before each rising edge
-of CLK. The deck uses KLU, Gear integration at the default tolerances and a
-maximum time step of 1 ns. On the extracted block of commit 59e76e1 the run took
-1542 s, with 2817 equations, 226,765 accepted time points and 59,674 rejected
-ones. It gave a swing of 1.00039 V with all 1024 steps, the smallest 0.970 mV
-and the largest 0.977 mV. A hand run before that commit, on the generator's
-own netlists of the same cells, took 1137 s for a swing of 1.00078 V. The
-staircase bench must bring one run on the extracted netlist to
-60 s, so it needs about 25 times fewer time points or cheaper ones.
+``benches/ramp_probe.py`` times one whole ramp at tt on one core with Gear at
+the default tolerances and a 1 ns cap (``benches/ramp_probe.sp``). On the
+extracted block of commit 59e76e1 it took 1542 s, with 2817 equations,
+226,765 accepted and 59,674 rejected time points, for a swing of 1.00039 V. The
+staircase bench below takes about a fifth of that.
 
 Reset and clock
 ---------------
@@ -306,6 +300,151 @@ test on commit 7f3635b.
 
 .. include:: clock_figures.rst
 
+
+Staircase
+---------
+
+The staircase bench (``benches/staircase.sp``) measures the rows steps, swing,
+DNL and INL and the stretch row power on the extracted block, at every corner
+of the specification and over 40 Monte Carlo samples at tt. signoff runs it
+through ``benches/staircase.py``, which writes the deck's run folder, runs
+ngspice on one thread and measures the waveform that the deck writes.
+
+One run holds four resets:
+
+#. RST high for 3 periods with CLK running, released 25 ns into a high phase
+   of CLK; then the whole ramp of ``steps`` steps (1024 at every corner) into
+   the 5 pF load. CLK stops low after the rising edge of the last read.
+#. A reset from the end of the ramp, near 2.0 V, with CLK stopped low and RST
+   high for exactly the minimum width of 0.5 us; CLK restarts 10 ns after RST
+   falls, and 4 steps follow.
+#. RST high for 0.63 us with CLK running, released 5 ns into a high phase, and 4
+   steps.
+#. The same, released 45 ns into a high phase, and 4 steps.
+
+Each ramp starts at its release, the first falling edge of CLK after RST falls,
+and its reads are OUT 1 ns before every rising edge of CLK that follows, up to
+the next rise of RST. With CLK stopped low, that edge comes a period after CLK
+restarts, which the read count holds: the ramp has 1025 reads and each short
+ramp 5. The settled reset level is OUT read the same way before the first
+release.
+
+From the ramp's reads, by the rules above:
+
+* a step is counted when OUT rises by at least half the ideal step of
+  (Cs/Ci)(VH - VL) = 0.977 mV; ``steps`` counts them;
+* ``swing_v`` is the last read less the first;
+* the LSB is the average step, swing / 1024; DNL of each step is its rise in
+  LSB less one, and INL of each code is its distance from the line through the
+  first and last reads, in LSB; ``dnl_peak_lsb`` and ``inl_peak_lsb`` are the
+  largest magnitudes;
+* ``active_current_ua`` is the mean current from VDD from the release to the
+  last read.
+
+The run is refused, and its figures are not given, unless
+
+* the first read of every ramp lies within 1 LSB (of the ideal step) of the
+  settled reset level,
+* the first read after the minimum-width reset lies within 0.1 LSB of the
+  ramp's own first read (design review row 45), and
+* each short ramp counts all 4 of its steps, so that its first step follows
+  the release at the falling edge, with CLK running or restarted.
+
+The tests in ``tests/staircase.rs`` feed the measurement waveforms written in
+the test: a four-step ramp whose step, DNL and INL were worked out by hand
+(0.975 mV, -0.17949 LSB at code 2, -0.15385 LSB at code 2), staircases just
+past each limit, two unequal DNL and INL peaks in both orders, a stalled step,
+first reads just inside and just outside each rule, a short ramp whose first
+step comes a period late, and missing, truncated and garbled waveforms.
+
+Combined devices and the solver
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The extracted block lists every finger as a device: 297 MOS devices, of which
+the clock generator holds 176. ``benches/staircase.py`` writes each set of
+fingers that share gate, bulk, model, size and both channel nets as one device
+with ``m`` set to their count, with the drain and source areas and perimeters
+summed on each net and divided by ``m``; 126 devices remain and the equations
+fall from 2817 to 1624. The kit scales the HV devices' threshold and mobility
+mismatch by 1/sqrt(m w l), so a combined device draws the spread of the mean of
+its fingers; its width and length mismatch, a few nm, is drawn once for all its
+fingers. The combining is checked in ``tests/staircase.rs`` against fingers that
+face both ways, and on the block by a run that keeps the fingers apart (below).
+
+The deck integrates with the trapezoidal rule at the default reltol, node and
+current tolerances of 10 uV and 0.1 nA, and a maximum time step of 2 ns, which
+resolves the charge that the reset switch leaves on Ci. Where the trapezoidal
+rule stops on a time step too small, the runner runs the deck again with Gear;
+hand runs on the schematic stopped so at ff_cold, and the extracted block at ss_hot.
+The choice came from 16-step staircases at tt, compared step by step with Gear
+at reltol 1e-6 and a 0.5 ns cap:
+
+============================================  ========  ========================  =============
+Setting (16 steps, tt, combined devices)      Points    Largest step error         First read
+============================================  ========  ========================  =============
+Gear, reltol 1e-5, cap 1 ns (reference)       51,119    --                        --
+Trapezoidal, reltol 1e-3, cap 2 ns            7,738     3.2 uV (mean +2.5 uV)     -0.2 uV
+Trapezoidal, 10 uV / 0.1 nA, cap 4 ns         6,673     2.4 uV (mean +1.7 uV)     -0.6 uV
+The deck: as above, trtol 10, cap 5 ns        5,448     2.7 uV (mean +0.2 uV)     -1.6 uV
+============================================  ========  ========================  =============
+
+On the whole ramp at tt (hand runs of ``benches/staircase.py`` on the
+extracted block of commit 41da01f):
+
+=================================================  ========  =======  =======  ==========
+Run of the whole ramp at tt                        Swing V   DNL      INL      Time
+=================================================  ========  =======  =======  ==========
+Gear, reltol 1e-5, cap 1 ns, combined devices      0.997654  0.0038   0.0273   3686 s
+Trapezoidal, reltol 1e-3, cap 2 ns, combined       1.000548  0.0044   0.2028   420 s
+The same with the fingers kept apart               0.996212  0.0128   0.0813   922 s
+The deck (sign-off run on commit e79334c)          0.997446  0.0049   0.0377   332 s
+=================================================  ========  =======  =======  ==========
+
+The times are ngspice's analysis times on one core while other runs shared the
+machine's eight. Settings of the same accuracy on 16 steps scatter by up to
+0.4 % of the swing and 0.2 LSB of INL over the whole ramp, and combining the
+fingers moved the swing by less than that scatter, so the swing, DNL and INL
+above carry about that much of the solver. A run at reltol 1e-6 over the whole
+ramp was started and stopped: the combined netlist stops on a time step too
+small at the first edge of CLK at that tolerance, and with the fingers apart it
+would take about 2.5 hours. A 128-step run at reltol 1e-6 was also not
+finished, so the comparison with 1e-6 stands only on 16 steps (against Gear at
+0.5 ns: 0.6 uV for Gear at 1e-5).
+
+Run time
+~~~~~~~~
+
+One run of the bench on the extracted block took 332 s of analysis at tt and
+331 s to 356 s at the other corners and samples (sign-off run on commit
+e79334c, eight runs at a time on eight cores). At ss_hot the trapezoidal rule
+stopped at 100.7 us, on the output stage's bias node, and the rerun with Gear
+took 509 s, about 13.5 minutes for that corner in all. The plan's 60 s is not
+met. A period of CLK costs about 100 accepted and 25 rejected time points at
+the edges of the clock generator's chain of gates, each of about four Newton
+iterations over 126 PSP devices; three attempts are recorded above: tolerances
+and the time-step cap, the combining of fingers (2.1 times faster), and the
+integration method with its local error tolerance (together about 4.6 times
+faster than the probe's 1542 s).
+
+Charge injection
+~~~~~~~~~~~~~~~~
+
+Not run in this issue: the staircase with ideal switches in place of S1 to S4
+was started on the schematic at every corner and stopped to leave the machine
+to the sign-off run. An earlier 64-step run of it with the deck's first
+settings gave the drawn switches' step -0.80 % (tt) to +0.33 % (ss_hot) from
+the ideal ones, against the plan's 0.2 % budget, while the whole extracted ramp
+at tt lands within 0.3 % of the ideal swing; it stays open.
+
+Figures
+~~~~~~~
+
+.. include:: ramp_gen_staircase.rst
+
+.. include:: ramp_gen_samples.rst
+
+.. image:: ramp_gen_staircase.png
+   :alt: OUT at each read, DNL and INL against code, at tt
 
 Power-down and wake
 -------------------
