@@ -1,7 +1,7 @@
 """Staircase bench of the ramp generator: runs benches/staircase.sp and prints its figures
 
 signoff runs it as a command bench, once for each corner and sample, with SIGNOFF_HEADER,
-SIGNOFF_NETLIST and SIGNOFF_DIR set. By hand it takes a netlist and a corner of its own:
+SIGNOFF_NETLIST and SIGNOFF_DIR set. Outside signoff it takes a netlist and a corner of its own:
 
     python3 benches/staircase.py --netlist NETLIST --corner tt [--steps N] [--out DIR]
     python3 benches/staircase.py --measure staircase.txt --vdd 3.3 --steps 1024
@@ -484,7 +484,7 @@ def main():
             if steps < 2:
                 fail("--steps must be 2 or more")
             ngspice = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / KIT / "libs.tech" / "ngspice" / "models"
-            header = (f"* {arguments.corner}, by hand\n"
+            header = (f"* {arguments.corner}, outside signoff\n"
                       + "".join(f".lib {ngspice / library} {section}\n" for library, section in zip(LIBRARIES, sections))
                       + f".option seed=1\n.temp {temperature}\n.param vdd={vdd}\n"
                       + f".param fclk=10e6\n.param steps={steps}\n.param cload=5e-12\n")

@@ -351,7 +351,7 @@ The run is refused, and its figures are not given, unless
   the release at the falling edge, with CLK running or restarted.
 
 The tests in ``tests/staircase.rs`` feed the measurement waveforms written in
-the test: a four-step ramp whose step, DNL and INL were worked out by hand
+the test: a four-step ramp whose step, DNL and INL are written in the test from the definitions above
 (0.975 mV, -0.17949 LSB at code 2, -0.15385 LSB at code 2), staircases just
 past each limit, two unequal DNL and INL peaks in both orders, a stalled step,
 first reads just inside and just outside each rule, a short ramp whose first

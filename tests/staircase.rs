@@ -137,7 +137,7 @@ fn refused(output: &Output, words: &str) {
 
 #[test]
 fn step_dnl_and_inl_match_a_hand_calculation() {
-    // Reads of 4 steps written here, in volts. By hand: swing 3.9 mV, average step 0.975 mV,
+    // Reads of 4 steps written here, in volts. From the definitions: swing 3.9 mV, average step 0.975 mV,
     // steps 1.0, 0.8, 1.1 and 1.0 mV, so DNL +0.02564, -0.17949, +0.12821, +0.02564 LSB
     // (peak 0.17949), and INL at codes 1 to 3 +0.02564, -0.15385, -0.02564 LSB (peak 0.15385).
     let mut plan = Plan::ideal(4);
@@ -413,7 +413,7 @@ fn a_netlist_that_cannot_be_read_is_refused() {
     }
 }
 
-/// Runs the bench by hand on the stand-in block with a fake ngspice that behaves as told for
+/// Runs the bench outside signoff on the stand-in block with a fake ngspice that behaves as told for
 /// each integration method
 fn fake_run(name: &str, trap: &str, gear: &str) -> (Output, PathBuf) {
     let dir = scratch(&format!("fake_{name}"));
@@ -501,7 +501,7 @@ fn sample_log(swing: f64, dnl: f64, steps: u32) -> String {
 
 #[test]
 fn the_samples_table_gives_mean_sigma_and_the_worst_either_way_round() {
-    // swings of 0.99, 1.015 and 0.986 V: mean 0.997 and sigma 0.015716 by hand; 1.015 lies 5 mV
+    // swings of 0.99, 1.015 and 0.986 V: mean 0.997 and sigma 0.015716 from the definitions; 1.015 lies 5 mV
     // from 1.02 and 0.986 lies 6 mV from 0.98, so 1.015 is the worst
     let logs = [sample_log(0.99, 0.1, 1024), sample_log(1.015, 0.3, 1024), sample_log(0.986, 0.2, 1023)];
     let (output, page) = sample_table("samples", &[&logs[0], &logs[1], &logs[2]]);

@@ -93,7 +93,7 @@ it twice more with CLK running. `benches/staircase.py` writes the deck's run
 folder, combining each set of parallel devices of the extracted block into one,
 runs ngspice and measures the waveform: steps, swing, peak DNL and INL, and the
 supply current while ramping, by the rules of `doc/ramp_gen.rst`. signoff runs
-it at every corner and over 40 samples. By hand:
+it at every corner and over 40 samples. On a netlist of your choice:
 
     python3 benches/staircase.py --netlist build/pex/ramp_gen.spice --corner tt --steps 64
 
