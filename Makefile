@@ -92,12 +92,11 @@ test: pex schematics
 	signoff run signoff/ramp_gen.toml || status=1; \
 	exit $$status
 
-# Write the sizing study of the ramp's capacitors to doc/sizing.rst, at the 95 % upper bound of the
-# amplifier's offset sigma over 200 samples: 0.5187 mV times 1.0904, from chi-square with 199 degrees
-OFFSET_MV ?= 0.57
-OFFSET_SOURCE ?= the 95 % upper bound of the amplifier's offset sigma over 200 Monte Carlo samples on its extracted netlist, 0.519 mV in the run of signoff 1.6c on commit f06c92b (doc/amplifier.rst)
+# Write the sizing study of the ramp's capacitors to doc/sizing.rst at the command's default offset
+# sigma, the measured figure that src/sizing.rs holds with its run, so that the page and a plain
+# `gropa sizing` give the same verdict
 sizing: $(GROPA)
-	$(GROPA) sizing --offset-mv $(OFFSET_MV) --offset-source "$(OFFSET_SOURCE)" --rst doc/sizing.rst
+	$(GROPA) sizing --rst doc/sizing.rst
 
 # Name the run in a report's folder $(1): signoff's version, the commit of the tree (dirty if it
 # has changes) and the UTC date of report.json. Run a report right after signoff and before you

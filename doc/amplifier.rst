@@ -118,12 +118,14 @@ Every bench instantiates the extracted bias and amplifier, with VL at 1.00 V.
 Bench         What it measures
 ============  ==========================================================================
 amp_loop      Loop gain in the integrate phase: the extracted capacitor array (Cs from VL to the
-              summing node, Ci from the summing node to OUT), cload on OUT, and a 1 MH inductor
-              from OUT to the summing node for the operating point only. Tian's method, with a
-              series voltage and a shunt current injected at INN, gives the unity loop-gain
-              frequency and the phase margin.
+              summing node, Ci from the summing node to OUT), cload on OUT, and a 1e9 H (1 GH)
+              inductor from OUT to the summing node for the operating point only. At 10 Hz,
+              where the sweep starts, its reactance is 63 GOhm against Ci's 2.2 GOhm, and it
+              resonates with Ci near 1.9 Hz, below the sweep. Tian's method, with a series
+              voltage and a shunt current injected at INN, gives the unity loop-gain frequency
+              and the phase margin.
 amp_gain      Open-loop DC gain with OUT held at 0.8, 1.0, 1.5, 2.0 and 2.2 V by a level shift and a
-              large inductor, and the least of the five.
+              1e9 H inductor, and the least of the five.
 amp_supply    Current from VDD with the amplifier as a follower at VL, the same with PD high
               and with PD and PDB both low, and a transient from power-down: the bias's
               start-up (the last time its current is below half its final value) and OUT's

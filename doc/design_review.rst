@@ -678,3 +678,58 @@ Review of the staircase bench
      - minor
      - None here; a ``tool:`` row in ``signoff/pending``.
      - The gallery's run of the same patch, caught by LVS.
+
+Review of the grid at odd sizes
+-------------------------------
+
+A random draw of sizes found shapes and labels off the kit's 5 nm grid
+wherever a length that is an odd multiple of 5 nm was halved.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 53
+     - ``Rect::centre`` and ``Rect::centred`` halved lengths in whole nm, so
+       a MIM of 10 x 10.005 um or 9.355 x 28.525 um put its top-plate
+       island, vias and strip 2.5 nm off the grid (DRC rule 3.1, Offgrid),
+       and pin labels of transistors, gates and resistors at odd widths
+       sat 2 to 3 nm off. The block's clock generator carried 11 such
+       labels and its set flip-flop one.
+     - serious
+     - Both snap to the grid point at or below the centre and keep the
+       size; the GDS and LEF writers refuse any shape, pin, label or
+       placement off the grid. The shapes of every existing cell and their
+       extracted netlists are unchanged; only labels moved.
+     - ``tests/grid.rs`` (every primitive at odd sizes, and the writers'
+       refusal), ``centres_stay_on_the_grid_at_odd_sides``, and eight
+       gallery cells at odd sizes through drc, lvs, lef and pex in
+       ``signoff/primitives.toml``.
+   * - 54
+     - The capacitor array cannot be drawn at a unit that is an odd
+       multiple of 5 nm.
+     - minor
+     - None: the array refuses such a unit with a message, so no odd half
+       can arise from it.
+     - ``capacitor_arrays_at_units_of_10_nm``.
+   * - 55
+     - ``gropa sizing`` with no option used an offset sigma of 1.8 mV and
+       chose M, where ``doc/sizing.rst`` is written at the measured 0.57 mV
+       and chooses B.
+     - serious
+     - The default is the measured figure, printed with the run that made
+       it; ``make sizing`` uses the same default, and a source given
+       without a figure is refused.
+     - ``sizing_without_options_writes_the_committed_page``.
+   * - 56
+     - ``doc/amplifier.rst`` said the loop bench breaks the loop with a
+       1 MH inductor; the bench uses 1e9 H.
+     - minor
+     - The page gives 1e9 H, its reactance at the sweep's start and its
+       resonance with Ci.
+     - None: a description.

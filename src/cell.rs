@@ -3,7 +3,7 @@
 use std::collections::BTreeMap;
 use std::rc::Rc;
 
-use crate::geometry::{bounding_box, Nm, Rect};
+use crate::geometry::{bounding_box, Nm, Rect, GRID};
 use crate::tech::Layer;
 
 #[derive(Clone, Debug, PartialEq, Eq)]
@@ -18,6 +18,13 @@ pub struct Pin {
     pub name: String,
     pub layer: Layer,
     pub rect: Rect,
+}
+
+impl Pin {
+    /// Where the GDS writer puts the pin's label: the rectangle's centre on the grid
+    pub fn label_point(&self) -> (Nm, Nm) {
+        self.rect.centre()
+    }
 }
 
 /// A placed subcell, moved by (dx, dy)
@@ -165,6 +172,30 @@ impl Cell {
 
     pub fn pin_named(&self, name: &str) -> Option<&Pin> {
         self.pins.iter().find(|p| p.name == name)
+    }
+
+    /// The first shape, pin, label or placement of this cell or a subcell that is off the
+    /// manufacturing grid, named for an error message; None when all are on it
+    pub fn off_grid(&self) -> Option<String> {
+        for cell in self.hierarchy() {
+            let at = |what: String| Some(format!("{} in {}", what, cell.name));
+            if let Some(s) = cell.shapes.iter().find(|s| !s.rect.on_grid()) {
+                return at(format!("{:?} shape {:?}", s.layer, s.rect));
+            }
+            for pin in &cell.pins {
+                let (x, y) = pin.label_point();
+                if !pin.rect.on_grid() {
+                    return at(format!("pin {} {:?}", pin.name, pin.rect));
+                }
+                if x % GRID != 0 || y % GRID != 0 {
+                    return at(format!("label {} at ({x}, {y})", pin.name));
+                }
+            }
+            if let Some(i) = cell.instances.iter().find(|i| i.dx % GRID != 0 || i.dy % GRID != 0) {
+                return at(format!("placement of {} at ({}, {})", i.cell.name, i.dx, i.dy));
+            }
+        }
+        None
     }
 }
 

@@ -24,9 +24,13 @@ impl Rect {
         }
     }
 
-    /// Rectangle of the given size centred on a point
+    /// Rectangle of the given size centred on a point. Its lower left corner is snapped down to
+    /// the grid, so a rectangle whose sides lie on the grid stays on it even when a side is an odd
+    /// multiple of the grid and the point cannot be its exact centre.
     pub fn centred(cx: Nm, cy: Nm, width: Nm, height: Nm) -> Self {
-        Rect::new(cx - width / 2, cy - height / 2, cx - width / 2 + width, cy - height / 2 + height)
+        let x0 = snap_down(cx - width.div_euclid(2));
+        let y0 = snap_down(cy - height.div_euclid(2));
+        Rect::new(x0, y0, x0 + width, y0 + height)
     }
 
     pub fn width(&self) -> Nm {
@@ -41,8 +45,10 @@ impl Rect {
         self.width() * self.height()
     }
 
+    /// The grid point at or just below and left of the centre; where a side is an odd multiple
+    /// of the grid, the true centre lies half a grid step above it
     pub fn centre(&self) -> (Nm, Nm) {
-        ((self.x0 + self.x1) / 2, (self.y0 + self.y1) / 2)
+        (midpoint(self.x0, self.x1), midpoint(self.y0, self.y1))
     }
 
     pub fn grow(&self, by: Nm) -> Rect {
@@ -73,6 +79,11 @@ impl Rect {
     pub fn on_grid(&self) -> bool {
         [self.x0, self.y0, self.x1, self.y1].iter().all(|v| v % GRID == 0)
     }
+}
+
+/// The grid point at or below the middle of two coordinates
+pub fn midpoint(a: Nm, b: Nm) -> Nm {
+    snap_down((a + b).div_euclid(2))
 }
 
 /// Rounds down to the manufacturing grid
@@ -135,6 +146,23 @@ pub fn bounding_box<'a>(rects: impl IntoIterator<Item = &'a Rect>) -> Option<Rec
 #[cfg(test)]
 mod tests {
     use super::*;
+
+    #[test]
+    fn centres_stay_on_the_grid_at_odd_sides() {
+        // 10 um x 10.005 um: the true centre is (5000, 5002.5)
+        assert_eq!(Rect::new(0, 0, 10000, 10005).centre(), (5000, 5000));
+        // the same below zero, where integer division would round towards zero
+        assert_eq!(Rect::new(-10005, -10000, 0, 0).centre(), (-5005, -5000));
+        assert_eq!(midpoint(5, 0), 0);
+        assert_eq!(midpoint(-5, 0), -5);
+        // a 195 nm side about a grid point: the odd 5 nm goes above, and the size is kept
+        let r = Rect::centred(1000, -1000, 195, 190);
+        assert_eq!(r, Rect::new(900, -1095, 1095, -905));
+        assert!(r.on_grid());
+        assert_eq!((r.width(), r.height()), (195, 190));
+        // an even side stays exactly centred
+        assert_eq!(Rect::centred(0, 0, 190, 420), Rect::new(-95, -210, 95, 210));
+    }
 
     #[test]
     fn cuts_fit_and_stay_centred() {

@@ -123,7 +123,9 @@ impl Router {
                 .and_then(|instance| instance.cell.pin_named(pin).map(|p| p.rect.translate(instance.dx, instance.dy)))
             {
                 let sum = sums.entry(net.clone()).or_insert((0, 0));
-                sum.0 += rect.centre().0;
+                // the true middle, not the grid point of Rect::centre: this only aims the
+                // riser, whose place is snapped to the grid below
+                sum.0 += (rect.x0 + rect.x1) / 2;
                 sum.1 += 1;
             }
         }

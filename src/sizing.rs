@@ -20,8 +20,13 @@ pub const READ_TIMES: [f64; 4] = [25.0, 50.0, 75.0, 100.0];
 /// Largest 3 sigma random swing error, from the swing row of 0.98 V to 1.02 V
 pub const SWING_LIMIT: f64 = 0.02;
 
-/// Amplifier offset sigma in mV when none is given
-pub const DEFAULT_OFFSET_MV: f64 = 1.8;
+/// Amplifier offset sigma in mV when none is given: the 95 % upper bound of the sigma that the
+/// amplifier's 200-sample run measured on its extracted netlist, 0.5187 mV times 1.0904 from
+/// chi-square with 199 degrees of freedom. doc/sizing.rst is written at this figure.
+pub const DEFAULT_OFFSET_MV: f64 = 0.57;
+
+/// Where the default offset sigma comes from, printed with every study that uses it
+pub const DEFAULT_OFFSET_SOURCE: &str = "the 95 % upper bound of the amplifier's offset sigma over 200 Monte Carlo samples on its extracted netlist, 0.519 mV in the run of signoff 1.6c on commit f06c92b (doc/amplifier.rst)";
 
 const BOLTZMANN: f64 = 1.380649e-23;
 const TEMPERATURE: f64 = 300.15;
@@ -484,6 +489,35 @@ impl Study {
         table
     }
 
+    /// Which variant has the least random swing error at this offset
+    fn best_sentence(&self) -> String {
+        let best = least_random_sigma(&self.figures).expect("the study has variants");
+        format!(
+            "At {} mV the least random swing error is that of {} ({:.3} % sigma, {:.2} LSB).",
+            self.offset_mv,
+            best.design.name,
+            best.random_sigma * 100.0,
+            best.random_sigma * STEPS as f64,
+        )
+    }
+
+    /// Whether the product, B, keeps 3 sigma of its random swing error within the budget
+    fn budget_sentence(&self) -> String {
+        let design = ramp();
+        let product = Figures::evaluate(&self.model, &design, self.offset_mv).expect("the ramp's design is valid");
+        let limit = SWING_LIMIT * 100.0;
+        match (product.within_budget(), design.offset_limit_mv(&self.model)) {
+            (true, Some(offset)) => {
+                format!("At 3 sigma B stays within {limit} % at this offset, and would up to {offset:.2} mV sigma.")
+            }
+            (false, Some(offset)) => format!(
+                "At 3 sigma B exceeds {limit} % at this offset. You must hold the amplifier's offset sigma \
+                 under {offset:.2} mV for B to pass."
+            ),
+            (_, None) => format!("The capacitors of B alone exceed the {limit} % budget."),
+        }
+    }
+
     fn crossover_sentence(&self) -> String {
         match self.crossover_mv {
             Some(limit) => format!(
@@ -495,10 +529,11 @@ impl Study {
 
     /// Plain-text tables for the terminal
     pub fn text(&self) -> String {
-        let mut out = format!(
-            "Capacitor sizing at an amplifier offset sigma of {} mV\n\n",
-            self.offset_mv
-        );
+        let mut out = format!("Capacitor sizing at an amplifier offset sigma of {} mV\n", self.offset_mv);
+        out += &match &self.offset_source {
+            Some(source) => format!("The offset sigma is {source}.\n\n"),
+            None => "The offset sigma was given with --offset-mv and no source was named.\n\n".to_string(),
+        };
         let sections = [
             ("Capacitors", self.design_table()),
             ("Sigma of swing error", self.swing_table()),
@@ -508,8 +543,7 @@ impl Study {
         for (title, table) in sections {
             out += &format!("{title}\n{}\n", table.text());
         }
-        out += &self.crossover_sentence();
-        out.push('\n');
+        out += &format!("{}\n{}\n{}\n", self.best_sentence(), self.crossover_sentence(), self.budget_sentence());
         out
     }
 
@@ -519,7 +553,6 @@ impl Study {
         let design = ramp();
         let product =
             Figures::evaluate(model, &design, self.offset_mv).expect("the ramp's design is valid");
-        let steps = STEPS as f64;
         let limit = SWING_LIMIT * 100.0;
         let mut page = String::new();
 
@@ -670,29 +703,12 @@ impl Study {
             READ_TIMES[3],
             join(&trend),
         ));
-        let best = least_random_sigma(&self.figures).expect("the study has variants");
         page += &paragraph(&format!(
-            "The offset term grows as VH - VL falls and decides the trade. At {} mV the least \
-             random swing error is that of {} ({:.3} % sigma, {:.2} LSB). {}",
-            self.offset_mv,
-            best.design.name,
-            best.random_sigma * 100.0,
-            best.random_sigma * steps,
+            "The offset term grows as VH - VL falls and decides the trade. {} {}",
+            self.best_sentence(),
             self.crossover_sentence(),
         ));
-        page += &paragraph(
-            &match (product.within_budget(), design.offset_limit_mv(model)) {
-                (true, Some(offset)) => format!(
-                    "At 3 sigma B stays within {limit} % at this offset, and would up to \
-                 {offset:.2} mV sigma."
-                ),
-                (false, Some(offset)) => format!(
-                    "At 3 sigma B exceeds {limit} % at this offset. You must hold the amplifier's \
-                 offset sigma under {offset:.2} mV for B to pass."
-                ),
-                (_, None) => format!("The capacitors of B alone exceed the {limit} % budget."),
-            },
-        );
+        page += &paragraph(&self.budget_sentence());
         page += &paragraph(&format!(
             "Every sample of the swing_mc row must hold, so the block is held to a stricter rule \
              than 3 sigma: 4 sigma of the random error plus the measured systematic terms must \
@@ -972,7 +988,7 @@ mod tests {
         assert_eq!(least_random_sigma(&backward).unwrap().design.name, "low");
         assert!(least_random_sigma(&[]).is_none());
 
-        // Default study: M wins at 1.8 mV (0.493 % against 0.512 % for A), B at 0.5 mV
+        // M wins at 1.8 mV (0.493 % against 0.512 % for A), B at 0.5 mV
         let m = model();
         let study = Study::run(&m, 1.8).unwrap();
         assert_eq!(least_random_sigma(&study.figures).unwrap().design.name, "M");

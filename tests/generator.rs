@@ -39,7 +39,7 @@ fn gallery_views_read_back() {
     // Read each GDS back and find its top cell and pins
     let names = gropa().arg("list").output().unwrap();
     let names = String::from_utf8(names.stdout).unwrap();
-    assert_eq!(names.lines().count(), 22);
+    assert_eq!(names.lines().count(), 30);
     for name in names.lines() {
         println!("reading {name}");
         let lib = gds21::GdsLibrary::load(out.join("gds").join(format!("{name}.gds"))).unwrap();
@@ -194,4 +194,43 @@ fn ramp_cells_are_written_with_their_ports() {
         }
     }
     std::fs::remove_dir_all(&out).unwrap();
+}
+
+/// `gropa sizing` with no option and doc/sizing.rst give the same verdict: the command takes the
+/// measured offset sigma, names its run, and writes the committed page byte for byte
+#[test]
+fn sizing_without_options_writes_the_committed_page() {
+    let out = scratch("sizing");
+    std::fs::create_dir_all(&out).unwrap();
+    let page = out.join("sizing.rst");
+    let run = gropa().args(["sizing", "--rst"]).arg(&page).output().unwrap();
+    assert!(run.status.success());
+    let text = String::from_utf8(run.stdout).unwrap();
+    let committed = Path::new(env!("CARGO_MANIFEST_DIR")).join("doc/sizing.rst");
+    assert_eq!(
+        std::fs::read_to_string(&page).unwrap(),
+        std::fs::read_to_string(&committed).unwrap(),
+        "doc/sizing.rst is not what a plain `gropa sizing` writes; run make sizing"
+    );
+    for words in [
+        "offset sigma of 0.57 mV",
+        "over 200 Monte Carlo samples on its extracted netlist",
+        "the least random swing error is that of B",
+        "At 3 sigma B stays within 2 %",
+    ] {
+        assert!(text.contains(words), "'{words}' missing from:\n{text}");
+    }
+
+    // The verdict follows the figure: at 1.8 mV M has the least error and B misses the budget
+    let run = gropa().args(["sizing", "--offset-mv", "1.8"]).output().unwrap();
+    let text = String::from_utf8(run.stdout).unwrap();
+    assert!(text.contains("the least random swing error is that of M"), "{text}");
+    assert!(text.contains("At 3 sigma B exceeds 2 %"), "{text}");
+    assert!(text.contains("no source was named"), "{text}");
+
+    // A source with no figure would name a run for a number it did not make
+    let run = gropa().args(["sizing", "--offset-source", "a run"]).output().unwrap();
+    assert!(!run.status.success());
+    assert!(String::from_utf8_lossy(&run.stderr).contains("--offset-source needs --offset-mv"));
+    let _ = std::fs::remove_dir_all(&out);
 }

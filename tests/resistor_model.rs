@@ -23,7 +23,7 @@ fn measured_ohms(cell: &str) -> f64 {
 #[test]
 fn gallery_resistors_match_the_hand_value() {
     let tech = Tech::load(common::KIT).unwrap();
-    for (w, l, segments) in gropa::gallery::RESISTORS {
+    for (w, l, segments) in gropa::gallery::RESISTORS.into_iter().chain([gropa::gallery::ODD_RESISTOR]) {
         let resistor = Resistor::new(&tech, w, l, segments).unwrap();
         let hand = segments as f64 * resistor.segment_ohms();
         let measured = measured_ohms(&resistor.name());
@@ -38,7 +38,7 @@ fn gallery_resistors_match_the_hand_value() {
 #[test]
 fn klayout_netlists_keep_every_segment_as_the_model_draws_it() {
     let tech = Tech::load(common::KIT).unwrap();
-    for (w, l, segments) in gropa::gallery::RESISTORS {
+    for (w, l, segments) in gropa::gallery::RESISTORS.into_iter().chain([gropa::gallery::ODD_RESISTOR]) {
         let resistor = Resistor::new(&tech, w, l, segments).unwrap();
         let path = project(&format!("build/pex/{}.spice", resistor.name()));
         let text = std::fs::read_to_string(&path)

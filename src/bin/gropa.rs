@@ -223,14 +223,19 @@ fn build(options: &Options) -> Result<Vec<Cell>> {
 }
 
 fn sizing(options: &Options) -> Result<()> {
-    use gropa::sizing::{CmimModel, Study, DEFAULT_OFFSET_MV};
+    use gropa::sizing::{CmimModel, Study, DEFAULT_OFFSET_MV, DEFAULT_OFFSET_SOURCE};
 
-    let offset_mv = match options.get("offset-mv") {
-        Some(_) => options.number("offset-mv")?,
-        None => DEFAULT_OFFSET_MV,
+    // Without --offset-mv the study takes the measured figure that doc/sizing.rst is written at,
+    // and names its run; a source without a figure would name a run for the wrong number
+    let (offset_mv, source) = match options.get("offset-mv") {
+        Some(_) => (options.number("offset-mv")?, options.get("offset-source").map(str::to_string)),
+        None if options.get("offset-source").is_some() => {
+            return Err(Error::parameter("sizing", "offset-source", "--offset-source needs --offset-mv"));
+        }
+        None => (DEFAULT_OFFSET_MV, Some(DEFAULT_OFFSET_SOURCE.to_string())),
     };
     let mut study = Study::run(&CmimModel::sg13g2(), offset_mv)?;
-    study.offset_source = options.get("offset-source").map(str::to_string);
+    study.offset_source = source;
     print!("{}", study.text());
 
     if let Some(path) = options.get("rst") {

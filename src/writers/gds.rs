@@ -24,7 +24,20 @@ pub fn library(cell: &Cell) -> GdsLibrary {
     lib
 }
 
+/// Refuses a cell with any shape, pin, label or placement off the kit's grid, so that no
+/// primitive can write one whatever its parameters
+pub fn refuse_off_grid(cell: &Cell) -> Result<()> {
+    match cell.off_grid() {
+        Some(what) => Err(Error::Layout {
+            cell: cell.name.clone(),
+            message: format!("{what} is off the {} nm grid", crate::geometry::GRID),
+        }),
+        None => Ok(()),
+    }
+}
+
 pub fn write(cell: &Cell, path: &Path) -> Result<()> {
+    refuse_off_grid(cell)?;
     library(cell).save(path).map_err(|e| Error::Io {
         path: path.display().to_string(),
         message: format!("{e:?}"),
@@ -34,6 +47,7 @@ pub fn write(cell: &Cell, path: &Path) -> Result<()> {
 /// Writes the top cell alone, with references to subcells that other files define; make merges
 /// them into one library
 pub fn write_top(cell: &Cell, path: &Path) -> Result<()> {
+    refuse_off_grid(cell)?;
     let mut lib = GdsLibrary::new(cell.name.clone());
     lib.units = GdsUnits::new(1e-3, 1e-9);
     lib.dates = fixed_dates();
@@ -92,7 +106,7 @@ fn structure(cell: &Cell, top: bool) -> GdsStruct {
                 s.elems.push(boundary(purpose, &pin.rect));
             }
             if let Some((layer, texttype)) = pin.layer.text_gds() {
-                let (cx, cy) = pin.rect.centre();
+                let (cx, cy) = pin.label_point();
                 s.elems.push(GdsElement::GdsTextElem(GdsTextElem {
                     string: pin.name.clone(),
                     layer,

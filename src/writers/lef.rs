@@ -112,6 +112,7 @@ pub fn text(cell: &Cell) -> std::result::Result<String, String> {
 }
 
 pub fn write(cell: &Cell, path: &Path) -> Result<()> {
+    super::gds::refuse_off_grid(cell)?;
     let text = text(cell).map_err(|message| Error::Io {
         path: path.display().to_string(),
         message,
