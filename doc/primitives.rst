@@ -408,12 +408,13 @@ The unit test ``segment_resistance_by_hand`` computes this from the netlist's
 parameters, and ``tests/resistor_model.rs`` runs the committed netlists in
 ngspice at tt and 27 C.
 
-===================  ========  ===========  ===========  ==========  ===========
-Cell                 Segments  Per segment  Formula      ngspice     Area, um2
-===================  ========  ===========  ===========  ==========  ===========
-rppd_w0p5_l5_s2      2         2679.1       5358.1       5358.2      23.47
-rppd_w1_l10_s5       5         2639.2       13195.8      13195.9     96.42
-===================  ========  ===========  ===========  ==========  ===========
+=====================  ========  ===========  ===========  ==========  ===========
+Cell                   Segments  Per segment  Formula      ngspice     Area, um2
+=====================  ========  ===========  ===========  ==========  ===========
+rppd_w0p5_l5_s2        2         2679.1       5358.1       5358.2      23.47
+rppd_w1_l10_s5         5         2639.2       13195.8      13195.9     96.42
+rppd_w0p505_l5p005_s2  2         2655.6       5311.3       5311.3      23.56
+=====================  ========  ===========  ===========  ==========  ===========
 
 Resistances are in ohm. Note that signoff's LVS merges the series segments into
 one resistor and does not compare resistor bodies. It therefore holds the ports,
@@ -427,7 +428,7 @@ The rppd model holds the capacitance of each body to its bulk (0.58 fF for a
 0.5 um by 5 um segment in ngspice), and KLayout-PEX leaves that to the model.
 Magic puts the same capacitance on a floating node of each body and counts it
 as wiring, so the KLayout netlist holds under half of Magic's wiring and
-signoff's pex check refuses it. The two resistors therefore stay open in
+signoff's pex check refuses it. The three resistors therefore stay open in
 ``signoff/pending`` on rows marked as a fault of the tool, and the gallery's
 run ends in SIGNOFF OPEN. In their place the test
 ``klayout_netlists_keep_every_segment_as_the_model_draws_it`` checks that the
@@ -474,6 +475,48 @@ of the LVS check, both from ``signoff run signoff/primitives.toml`` (signoff
 substrate, which the extracted netlist names ``sub!``, 1.7 fF from TOP to the
 substrate, most of it under the island, and 1.3 fF from TOP to BOT around the
 plate edge.
+
+Cells at odd sizes
+------------------
+
+A length that is an odd multiple of the kit's 5 nm grid has no half on the
+grid. ``Rect::centre`` therefore gives the grid point at or below the middle,
+and ``Rect::centred`` puts a rectangle's lower left corner on the grid and keeps
+its size, so the odd 5 nm goes above and to the right. A pin's label sits at
+that centre. The GDS and LEF writers refuse a cell with any shape, pin, label
+or placement off the grid, whatever the parameters that made it. The test
+``tests/grid.rs`` draws every primitive at such sizes and checks the same.
+Before the change, a MIM of 10 x 10.005 um put its top-plate island, TopVia1,
+Via4 and strip 2.5 nm off the grid, which the kit's DRC flags (rule 3.1,
+Offgrid), and odd widths put pin labels of transistors, gates and resistors
+2 to 3 nm off, which the deck does not flag.
+
+The gallery draws a cell of each primitive that centres anything at such a
+size, so that signoff's DRC and LEF checks guard the grid:
+
+====================================  ============================  =========  ==========
+Cell                                  Sizes, um                     Area, um2  Wiring, fF
+====================================  ============================  =========  ==========
+nmos_hv_w1p005_l0p455_f1_ring         W 1.005, L 0.455, 1 finger    11.85      0.66
+pmos_hv_w1p275_l0p405_f3_ring         W 1.275, L 0.405, 3 fingers   18.43      1.88
+tgate_hv_n0p425x0p455_p1p005x0p405    n 0.425 / 0.455,              33.66      2.65
+                                      p 1.005 / 0.405
+mirror_nmos_w1p005_l0p455_r1_o3       W 1.005, L 0.455, 1:3         49.02      5.64
+pair_pmos_w0p425_l1p005_u2_abba       W 0.425, L 1.005, 2 units     88.67      12.61
+rppd_w0p505_l5p005_s2                 w 0.505, l 5.005, 2 segments  23.56      (Magic)
+mim_w10_l10p005                       10 x 10.005                   159.45     6.02
+mim_w9p355_l28p525                    9.355 x 28.525                403.81     11.93
+====================================  ============================  =========  ==========
+
+The areas are those of the LVS check and the wiring capacitance that of the
+KLayout extraction, from ``signoff run signoff/primitives.toml`` (signoff
+1.6c, commit 8455792, 2026-12-23). Every cell passed DRC, LVS and the LEF
+check. The resistor's extraction stays open for the reason given under Poly
+resistor; in ngspice it measures 5311.3 ohm against 5311.3 ohm from the
+formula (``tests/resistor_model.rs``). The mirror's order is D OUT1 IN OUT1
+OUT1 D, since a 1:3 mirror cannot be symmetric. The capacitor array takes no
+odd unit: it refuses a unit that is not a multiple of 10 nm, so no half of a
+unit falls off the grid.
 
 3.3 V gates
 -----------

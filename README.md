@@ -43,12 +43,17 @@ minimum transmission gate that the ramp uses for its matched top-plate switches,
 two transmission gates with unequal NMOS and PMOS widths, the ramp's capacitor
 array and two smaller arrays, two current mirrors, four matched pairs, two rppd
 resistors and two MIM capacitors ([doc/primitives.rst](doc/primitives.rst)).
+Eight more cells draw each primitive that centres a shape or a label at sizes
+that are odd multiples of the 5 nm grid, where a half falls between grid points;
+the writers refuse any shape or label off the grid.
 
 The capacitors of the ramp are sized in `src/sizing.rs`, from equations (5),
 (19) and (20) of the charge-integral ramp paper and the kit's cap_cmim model.
 `make sizing` prints the trade study and writes
 [doc/sizing.rst](doc/sizing.rst); the array generator reads its unit size and
-counts from the same module.
+counts from the same module. `gropa sizing` with no option takes the amplifier's
+measured offset sigma, names the run that measured it, and gives the page's
+verdict; `--offset-mv` studies another figure.
 
 ## Ramp cells
 
