@@ -700,7 +700,8 @@ wherever a length that is an odd multiple of 5 nm was halved.
        island, vias and strip 2.5 nm off the grid (DRC rule 3.1, Offgrid),
        and pin labels of transistors, gates and resistors at odd widths
        sat 2 to 3 nm off. The block's clock generator carried 11 such
-       labels and its set flip-flop one.
+       labels and its set flip-flop one (a KLayout read of the GDS built
+       at 9b35879).
      - serious
      - Both snap to the grid point at or below the centre and keep the
        size; the GDS and LEF writers refuse any shape, pin, label or

@@ -489,7 +489,11 @@ or placement off the grid, whatever the parameters that made it. The test
 Before the change, a MIM of 10 x 10.005 um put its top-plate island, TopVia1,
 Via4 and strip 2.5 nm off the grid, which the kit's DRC flags (rule 3.1,
 Offgrid), and odd widths put pin labels of transistors, gates and resistors
-2 to 3 nm off, which the deck does not flag.
+2 to 3 nm off, which the deck does not flag. A KLayout read of the GDS of the
+MIMs of 10 x 10.005 um and 9.355 x 28.525 um, the NMOS of 1.005 / 0.455 um,
+the gate of n 0.425 / 0.455 um and p 1.005 / 0.405 um, and the resistor of
+0.505 x 5.005 um found 44 shapes and labels off the grid when built at commit
+9b35879 and none when built at 8455792.
 
 The gallery draws a cell of each primitive that centres anything at such a
 size, so that signoff's DRC and LEF checks guard the grid:

@@ -119,6 +119,11 @@ fn the_gds_writer_refuses_a_shape_or_label_off_the_grid() {
     assert!(gds::write(&shape, &path).is_err());
     assert!(gropa::writers::lef::write(&shape, &dir.join("cell.lef")).is_err());
 
+    // a pin off the grid over a shape on it
+    let mut pin = clean.clone();
+    pin.pin("B", Layer::Metal1, Rect::new(0, 0, 152, 200));
+    assert!(gds::write(&pin, &path).is_err());
+
     // a pin of 10 x 10.005 um: its label sits on the grid, below the true centre
     let mut label = Cell::new("label");
     label.add(Layer::Metal1, Rect::new(0, 0, 10000, 10005));
