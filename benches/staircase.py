@@ -41,7 +41,7 @@ READ_LEAD = 1e-9
 FIRST_READ_LSB = 1.0
 MIN_WIDTH_LSB = 0.1
 
-# Corners of the specification for hand runs: sections of the model libraries, supply, temperature
+# Corners of the specification for runs outside signoff: sections of the model libraries, supply, temperature
 LIBRARIES = ["cornerMOShv.lib", "cornerCAP.lib", "cornerRES.lib"]
 CORNERS = {
     "tt": (["mos_tt", "cap_typ", "res_typ"], 3.3, 27),
@@ -438,14 +438,14 @@ def print_figures(figures):
 
 def main():
     parser = argparse.ArgumentParser(description="Staircase bench of ramp_gen")
-    parser.add_argument("--netlist", type=Path, help="a netlist holding ramp_gen, for a hand run")
+    parser.add_argument("--netlist", type=Path, help="a netlist holding ramp_gen, for a run outside signoff")
     parser.add_argument("--corner", choices=sorted(CORNERS), default="tt")
-    parser.add_argument("--steps", type=int, help="steps of the ramp in a hand run (default the corner's 1024)")
-    parser.add_argument("--options", default="", help="a line of ngspice options for a hand run")
-    parser.add_argument("--tmax", help="maximum time step for a hand run, as '1n'")
+    parser.add_argument("--steps", type=int, help="steps of the ramp in a run outside signoff (default the corner's 1024)")
+    parser.add_argument("--options", default="", help="a line of ngspice options for a run outside signoff")
+    parser.add_argument("--tmax", help="maximum time step for a run outside signoff, as '1n'")
     parser.add_argument("--ideal-switches", action="store_true", help="replace S1 to S4 by ideal switches")
     parser.add_argument("--keep-parallel", action="store_true",
-                        help="in a hand run, simulate the netlist as given, its parallel devices apart")
+                        help="outside signoff, simulate the netlist as given, its parallel devices apart")
     parser.add_argument("--out", type=Path, default=REPOSITORY / "build" / "staircase", help="run folder")
     parser.add_argument("--measure", type=Path, help="only read this waveform and print its figures")
     parser.add_argument("--vdd", type=float, help="supply of the waveform given to --measure")
@@ -469,7 +469,7 @@ def main():
             # a run of signoff
             for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_STEPS"):
                 if not os.environ.get(name):
-                    fail(f"{name} is not set; give --netlist for a hand run")
+                    fail(f"{name} is not set; give --netlist for a run outside signoff")
             folder = Path(os.environ["SIGNOFF_DIR"])
             header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
             netlist_text = Path(os.environ["SIGNOFF_NETLIST"]).read_text()

@@ -704,8 +704,8 @@ wherever a length that is an odd multiple of 5 nm was halved.
        at 9b35879).
      - serious
      - Both snap to the grid point at or below the centre and keep the
-       size; the GDS and LEF writers refuse any shape, pin, label or
-       placement off the grid. The shapes of every existing cell and their
+       size, and labels sit at that centre; the GDS and LEF writers refuse
+       any shape, pin or placement off the grid. The shapes of every existing cell and their
        extracted netlists are unchanged; only labels moved.
      - ``tests/grid.rs`` (every primitive at odd sizes, and the writers'
        refusal), ``centres_stay_on_the_grid_at_odd_sides``, and eight

@@ -185,7 +185,7 @@ VSS    dummies, the ring and the shields
 The gaps are drawn for units from 3 um. A smaller unit widens the TopMetal1
 reach into the gaps, because its strip has less inset, and the B island would
 come closer than 1.5 um to the A plate. Units of 3, 3.5, 4 and 5 um on a 5 x 6
-field have passed the kit's DRC and LVS in hand runs. Each unit is written as
+field have passed the kit's DRC and LVS in runs outside signoff. Each unit is written as
 its own cap_cmim in the netlist, top plate first, and the dummies as devices
 with both plates on VSS.
 
@@ -483,8 +483,9 @@ A length that is an odd multiple of the kit's 5 nm grid has no half on the
 grid. ``Rect::centre`` therefore gives the grid point at or below the middle,
 and ``Rect::centred`` puts a rectangle's lower left corner on the grid and keeps
 its size, so the odd 5 nm goes above and to the right. A pin's label sits at
-that centre. The GDS and LEF writers refuse a cell with any shape, pin, label
-or placement off the grid, whatever the parameters that made it. The test
+that centre, so it is on the grid by construction. The GDS and LEF writers
+refuse a cell with any shape, pin or placement off the grid, whatever the
+parameters that made it. The test
 ``tests/grid.rs`` draws every primitive at such sizes and checks the same.
 Before the change, a MIM of 10 x 10.005 um put its top-plate island, TopVia1,
 Via4 and strip 2.5 nm off the grid, which the kit's DRC flags (rule 3.1,

@@ -371,13 +371,14 @@ its fingers; its width and length mismatch, a few nm, is drawn once for all its
 fingers. The combining is checked in ``tests/staircase.rs`` against fingers that
 face both ways, and on the block by a run that keeps the fingers apart (below).
 
-The deck integrates with the trapezoidal rule at the default reltol, node and
-current tolerances of 10 uV and 0.1 nA, and a maximum time step of 2 ns, which
-resolves the charge that the reset switch leaves on Ci. Where the trapezoidal
-rule stops on a time step too small, the runner runs the deck again with Gear;
-hand runs on the schematic stopped so at ff_cold, and the extracted block at ss_hot.
-The choice came from 16-step staircases at tt, compared step by step with Gear
-at reltol 1e-6 and a 0.5 ns cap:
+The deck integrates with the trapezoidal rule at the default reltol, trtol 10,
+node and current tolerances of 10 uV and 0.1 nA, and a maximum time step of
+5 ns, which still resolves the charge that the reset switch leaves on Ci.
+Where the trapezoidal rule stops on a time step too small, the runner runs the
+deck again with Gear; runs on the schematic stopped so at ff_cold, and the
+extracted block at ss_hot. The choice came from 16-step staircases at tt,
+compared step by step with Gear at reltol 1e-5 and a 1 ns cap, which itself
+agrees with Gear at reltol 1e-6 and a 0.5 ns cap within 0.6 uV:
 
 ============================================  ========  ========================  =============
 Setting (16 steps, tt, combined devices)      Points    Largest step error         First read
@@ -388,7 +389,7 @@ Trapezoidal, 10 uV / 0.1 nA, cap 4 ns         6,673     2.4 uV (mean +1.7 uV)   
 The deck: as above, trtol 10, cap 5 ns        5,448     2.7 uV (mean +0.2 uV)     -1.6 uV
 ============================================  ========  ========================  =============
 
-On the whole ramp at tt (hand runs of ``benches/staircase.py`` on the
+On the whole ramp at tt (runs of ``benches/staircase.py`` outside signoff, on the
 extracted block of commit 41da01f):
 
 =================================================  ========  =======  =======  ==========

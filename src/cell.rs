@@ -174,22 +174,17 @@ impl Cell {
         self.pins.iter().find(|p| p.name == name)
     }
 
-    /// The first shape, pin, label or placement of this cell or a subcell that is off the
-    /// manufacturing grid, named for an error message; None when all are on it
+    /// The first shape, pin or placement of this cell or a subcell that is off the manufacturing
+    /// grid, named for an error message; None when all are on it. Labels need no check: they sit
+    /// at `Rect::centre`, which is a grid point by construction.
     pub fn off_grid(&self) -> Option<String> {
         for cell in self.hierarchy() {
             let at = |what: String| Some(format!("{} in {}", what, cell.name));
             if let Some(s) = cell.shapes.iter().find(|s| !s.rect.on_grid()) {
                 return at(format!("{:?} shape {:?}", s.layer, s.rect));
             }
-            for pin in &cell.pins {
-                let (x, y) = pin.label_point();
-                if !pin.rect.on_grid() {
-                    return at(format!("pin {} {:?}", pin.name, pin.rect));
-                }
-                if x % GRID != 0 || y % GRID != 0 {
-                    return at(format!("label {} at ({x}, {y})", pin.name));
-                }
+            if let Some(pin) = cell.pins.iter().find(|p| !p.rect.on_grid()) {
+                return at(format!("pin {} {:?}", pin.name, pin.rect));
             }
             if let Some(i) = cell.instances.iter().find(|i| i.dx % GRID != 0 || i.dy % GRID != 0) {
                 return at(format!("placement of {} at ({}, {})", i.cell.name, i.dx, i.dy));

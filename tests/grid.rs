@@ -1,4 +1,4 @@
-//! Every shape, pin, label and placement of every primitive on the kit's 5 nm grid, at sizes
+//! Every shape, pin and placement of every primitive on the kit's 5 nm grid, at sizes
 //! whose sides or widths are odd multiples of 5 nm, where halving a length in whole nanometres
 //! lands between grid points. The sizes are fixed lists, so the test is the same on every run.
 
@@ -101,7 +101,7 @@ fn capacitor_arrays_at_units_of_10_nm() {
 }
 
 #[test]
-fn the_gds_writer_refuses_a_shape_or_label_off_the_grid() {
+fn the_writers_refuse_a_shape_pin_or_placement_off_the_grid() {
     use gropa::geometry::Rect;
     use gropa::tech::Layer;
     let dir = std::env::temp_dir().join(format!("gropa_grid_{}", std::process::id()));

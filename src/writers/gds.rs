@@ -24,8 +24,8 @@ pub fn library(cell: &Cell) -> GdsLibrary {
     lib
 }
 
-/// Refuses a cell with any shape, pin, label or placement off the kit's grid, so that no
-/// primitive can write one whatever its parameters
+/// Refuses a cell with any shape, pin or placement off the kit's grid, so that no primitive can
+/// write one whatever its parameters; labels are placed on the grid by `Pin::label_point`
 pub fn refuse_off_grid(cell: &Cell) -> Result<()> {
     match cell.off_grid() {
         Some(what) => Err(Error::Layout {

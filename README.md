@@ -45,7 +45,8 @@ array and two smaller arrays, two current mirrors, four matched pairs, two rppd
 resistors and two MIM capacitors ([doc/primitives.rst](doc/primitives.rst)).
 Eight more cells draw each primitive that centres a shape or a label at sizes
 that are odd multiples of the 5 nm grid, where a half falls between grid points;
-the writers refuse any shape or label off the grid.
+the writers refuse any shape, pin or placement off the grid, and labels sit on it
+by construction.
 
 The capacitors of the ramp are sized in `src/sizing.rs`, from equations (5),
 (19) and (20) of the charge-integral ramp paper and the kit's cap_cmim model.
