@@ -88,35 +88,71 @@ def logical_lines(text):
     return lines
 
 
-def combine_parallel(text):
-    """The netlist with each set of MOS devices that share gate, bulk, model, size and both
-    channel ends written as one device with m = their number.
+MOS_MODELS = ("sg13_hv_nmos", "sg13_hv_pmos")
+MIM = "cap_cmim"
 
-    The kit's HV devices scale their mismatch of threshold and mobility with 1/sqrt(m w l), so a
-    combined device draws the spread of the mean of its fingers. Drain and source areas and
-    perimeters are summed on each net and divided by m. A device that carries m already is kept
-    as it is. Returns the text and the device counts
-    before and after."""
+
+class Combined:
+    """Device counts of a netlist before and after combining, for the run folder's header"""
+
+    def __init__(self):
+        self.mos_before = self.mos_after = self.mos_dropped = 0
+        self.mim_before = self.mim_after = self.mim_dropped = 0
+
+    def describe(self, mos, units):
+        mos_words = (f"{self.mos_before} MOS devices combined into {self.mos_after} with {self.mos_dropped} "
+                     "whose terminals share one net left out" if mos
+                     else f"{self.mos_before} MOS devices kept apart")
+        if not units:
+            return f"{mos_words}, {self.mim_before} {MIM} units kept apart"
+        return (f"{mos_words}, {self.mim_before} {MIM} units combined into {self.mim_after} with "
+                f"{self.mim_dropped} whose plates share one net left out")
+
+
+def combine_devices(text, mos=True, units=True):
+    """The netlist with parallel devices written as one, and the counts before and after.
+
+    MOS devices that share gate, bulk, model, size and both channel ends become one device with
+    m = their number. The kit's HV devices scale their mismatch of threshold and mobility with
+    1/sqrt(m w l), so a combined device draws the spread of the mean of its fingers. Drain and
+    source areas and perimeters are summed on each net and divided by m. A device that carries m
+    already is kept as it is. A device with all four terminals on one net carries no current and
+    no charge, so it is left out.
+
+    cap_cmim units between the same two nets, in the same orientation, become one unit with the
+    same total area and perimeter; a unit whose plates are on one net is left out. The combined
+    devices follow the subcircuit's other lines, MOS first, so that the Monte Carlo draws of the
+    MOS devices come in the same order whether or not the units are combined."""
     out = []
     groups = {}
     order = []
-    before = 0
+    mims = {}
+    mim_order = []
+    counts = Combined()
     inside = False
     for line in logical_lines(text):
         words = line.split()
         head = words[0].lower()
+        lowered = [word.lower() for word in words]
         if head == ".subckt":
             inside = True
         elif head == ".ends":
             for key in order:
-                out.append(combined_line(groups[key]))
+                out.extend(combined_mos(groups[key]) if mos else [device["line"] for device in groups[key]])
+            for key in mim_order:
+                out.extend(combined_mim(mims[key]) if units else [unit["line"] for unit in mims[key]])
             groups.clear()
             order.clear()
+            mims.clear()
+            mim_order.clear()
             inside = False
-        elif inside and head.startswith("x") and any(w.lower() in ("sg13_hv_nmos", "sg13_hv_pmos")
-                                                      for w in words):
-            before += 1
+        elif inside and head.startswith("x") and any(word in MOS_MODELS for word in lowered):
+            counts.mos_before += 1
             device = parse_mos(words)
+            device["line"] = line
+            if mos and len({device["d"], device["g"], device["s"], device["b"]}) == 1:
+                counts.mos_dropped += 1
+                continue
             if "m" in device["params"]:
                 # a device with a multiplier of its own is kept as it is
                 out.append(line)
@@ -129,39 +165,65 @@ def combine_parallel(text):
                 order.append(key)
             groups[key].append(device)
             continue
+        elif inside and head.startswith("x") and MIM in lowered:
+            counts.mim_before += 1
+            unit = parse_mim(words)
+            unit["line"] = line
+            if units and unit["plus"] == unit["minus"]:
+                counts.mim_dropped += 1
+                continue
+            key = (unit["plus"], unit["minus"])
+            if key not in mims:
+                mims[key] = []
+                mim_order.append(key)
+            mims[key].append(unit)
+            continue
         out.append(line)
     if inside:
         raise Refused("the netlist ends inside a .subckt")
-    after = sum(1 for line in out if line.split()[0].lower().startswith("x")
-                and re.search(r"\bsg13_hv_[np]mos\b", line, re.IGNORECASE))
-    return "\n".join(out) + "\n", before, after
+    combined = "\n".join(out) + "\n"
+    for line in out:
+        words = line.lower().split()
+        if words[0].startswith("x"):
+            counts.mos_after += any(word in MOS_MODELS for word in words)
+            counts.mim_after += MIM in words
+    return combined, counts
 
 
 SCALES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 
 
 def spice_number(text):
-    """A SPICE number such as 5e-07, 0.45u or 2meg; None where text is none"""
-    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?[a-z]*", text.lower())
+    """A SPICE number such as 5e-07, 0.45u or 2meg; None where text is none. An exponent marker
+    with no digits after it (1e, 2.5ef) is refused rather than read as a unit."""
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?([a-z]*)", text.lower())
     if not match:
+        return None
+    if match.group(2) is None and match.group(3).startswith("e"):
         return None
     return float(match.group(1)) * SCALES.get(match.group(2), 1.0)
 
 
-def parse_mos(words):
-    models = [index for index, word in enumerate(words) if word.lower() in ("sg13_hv_nmos", "sg13_hv_pmos")]
-    if models[0] != 5:
-        raise Refused(f"device {words[0]} has {models[0] - 1} nets where a MOS has 4")
+def parameters(words, name):
+    """name=value words of a device line as numbers"""
     params = {}
-    for word in words[6:]:
+    for word in words:
         if word.count("=") != 1:
-            raise Refused(f"device {words[0]}: cannot read '{word}'")
-        name, value = word.split("=")
-        name = name.lower()
+            raise Refused(f"device {name}: cannot read '{word}'")
+        key, value = word.split("=")
+        key = key.lower()
         number = spice_number(value)
         if number is None:
-            raise Refused(f"device {words[0]}: {name} is not a number: '{value}'")
-        params[name] = number
+            raise Refused(f"device {name}: {key} is not a number: '{value}'")
+        params[key] = number
+    return params
+
+
+def parse_mos(words):
+    models = [index for index, word in enumerate(words) if word.lower() in MOS_MODELS]
+    if models[0] != 5:
+        raise Refused(f"device {words[0]} has {models[0] - 1} nets where a MOS has 4")
+    params = parameters(words[6:], words[0])
     for needed in ("w", "l"):
         if needed not in params:
             raise Refused(f"device {words[0]} has no {needed}")
@@ -169,7 +231,7 @@ def parse_mos(words):
             "model": words[5].lower(), "params": params}
 
 
-def combined_line(devices):
+def combined_mos(devices):
     first = devices[0]
     count = len(devices)
     drain, source = first["d"], first["s"]
@@ -195,7 +257,54 @@ def combined_line(devices):
         value = on_net(same_side, other_side)
         if value is not None:
             words.append(f"{name}={value:.6g}")
-    return " ".join(words)
+    return [" ".join(words)]
+
+
+def parse_mim(words):
+    """A cap_cmim unit: its plates, and w and l in metres"""
+    index = [word.lower() for word in words].index(MIM)
+    if index != 3:
+        raise Refused(f"unit {words[0]} has {index - 1} nets where a {MIM} has 2")
+    params = parameters(words[4:], words[0])
+    for needed in ("w", "l"):
+        if needed not in params:
+            raise Refused(f"unit {words[0]} has no {needed}")
+        if params[needed] <= 0:
+            raise Refused(f"unit {words[0]} has {needed} = {params[needed]:g}, which is not positive")
+    # ngspice can drop m on a subcircuit, so a unit that carries another one is not trusted
+    if params.pop("m", 1.0) != 1.0:
+        raise Refused(f"unit {words[0]} has m other than 1")
+    others = sorted(set(params) - {"w", "l"})
+    if others:
+        raise Refused(f"unit {words[0]} sets {', '.join(others)}, which a combined unit cannot keep")
+    return {"name": words[0], "plus": words[1], "minus": words[2], "w": params["w"], "l": params["l"]}
+
+
+def equivalent_rectangle(area, half_perimeter):
+    """Sides of the rectangle with this area and half perimeter, the shorter first"""
+    if area <= 0 or half_perimeter <= 0:
+        raise Refused(f"no rectangle has area {area:.6g} and half perimeter {half_perimeter:.6g}")
+    discriminant = half_perimeter ** 2 - 4 * area
+    if discriminant < -1e-12 * half_perimeter ** 2:
+        raise Refused(f"no rectangle has area {area:.6g} m2 and perimeter {2 * half_perimeter:.6g} m: "
+                      "the perimeter is too small for the area")
+    root = math.sqrt(max(discriminant, 0.0))
+    # the shorter side from the area, which keeps its digits where the sides differ widely
+    return 2 * area / (half_perimeter + root), (half_perimeter + root) / 2
+
+
+def combined_mim(units):
+    """One unit of the same total area and perimeter as units, all between the same two nets.
+
+    The kit's cap_cmim scales each unit by 1 + (g - 1)/sqrt(w l) with a draw g of its own, so one
+    unit of the summed area draws the spread of the sum of the units it replaces."""
+    if len(units) == 1:
+        return [units[0]["line"]]
+    area = sum(unit["w"] * unit["l"] for unit in units)
+    half_perimeter = sum(unit["w"] + unit["l"] for unit in units)
+    width, length = equivalent_rectangle(area, half_perimeter)
+    first = units[0]
+    return [f"{first['name']} {first['plus']} {first['minus']} {MIM} w={width:.12g} l={length:.12g}"]
 
 
 # Waveform and figures
@@ -384,29 +493,27 @@ def write_reads(path, main, figures):
 
 # Running the deck
 
-def run_deck(folder, header, netlist_text, deck_text, label, combine=True):
+def run_deck(folder, header, netlist_text, deck_text, label, mos=True, units=True):
     folder.mkdir(parents=True, exist_ok=True)
-    if combine:
-        combined, before, after = combine_parallel(netlist_text)
-    else:
-        combined = netlist_text
-        before = after = sum(1 for line in logical_lines(netlist_text)
-                             if re.search(r"\bsg13_hv_[np]mos\b", line, re.IGNORECASE))
+    combined, counts = combine_devices(netlist_text, mos=mos, units=units)
     (folder / "staircase_models.spice").write_text(header)
     (folder / "staircase_dut.spice").write_text(
-        f"* {label}, {before} MOS devices combined into {after} (benches/staircase.py)\n" + combined)
+        f"* {label}: {counts.describe(mos, units)} (benches/staircase.py)\n" + combined)
     (folder / "staircase.sp").write_text(deck_text)
     spiceinit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / KIT / "libs.tech" / "ngspice" / ".spiceinit"
     if not spiceinit.is_file():
         raise Refused(f"{KIT} is incomplete: {spiceinit} is missing")
     shutil.copyfile(spiceinit, folder / ".spiceinit")
     waveform = folder / "staircase.txt"
-    if waveform.exists():
-        waveform.unlink()
+    for stale in [waveform] + [folder / f"staircase_{method}.log" for method in ("trap", "gear")]:
+        if stale.exists():
+            stale.unlink()
     if shutil.which("ngspice") is None:
         raise Refused("ngspice is not on the PATH")
     environment = dict(os.environ, PDK=KIT, OMP_NUM_THREADS="1")
-    # trapezoidal integration first; Gear where it stops on a time step too small
+
+    # trapezoidal integration first; Gear where it stops on a time step too small. Each method
+    # keeps its own log, so the time and node where the first one stopped stay in the folder.
     for method in ("trap", "gear"):
         if method == "gear":
             text = deck_text.replace(".option method = trap", ".option method = gear")
@@ -415,16 +522,23 @@ def run_deck(folder, header, netlist_text, deck_text, label, combine=True):
             (folder / "staircase.sp").write_text(text)
             print("staircase: trapezoidal integration stopped on a time step too small; running the deck "
                   "again with Gear")
-        with open(folder / "staircase.log", "w") as log:
+        log_path = folder / f"staircase_{method}.log"
+        with open(log_path, "w") as log:
             status = subprocess.run(["ngspice", "-b", "staircase.sp"], cwd=folder, env=environment,
                                     stdin=subprocess.DEVNULL, stdout=log, stderr=subprocess.STDOUT).returncode
-        text = (folder / "staircase.log").read_text(errors="replace")
+        text = log_path.read_text(errors="replace")
         if method == "trap" and "Timestep too small" in text:
+            for line in text.splitlines():
+                if re.search(r"Timestep too small|trouble with", line):
+                    print(f"staircase: trap: {line.strip()}")
             continue
         if status != 0 or re.search(r"simulation\(s\) aborted|Timestep too small|^Error", text, re.MULTILINE):
-            raise Refused(f"ngspice failed (exit {status}); see {folder / 'staircase.log'}")
+            raise Refused(f"ngspice failed (exit {status}); see {log_path}")
         break
-    print(f"staircase: integration {method}")
+    # a run outside signoff may set the method in its own options line, which then decides
+    chosen = re.findall(r"^\.option\b.*\bmethod\s*=\s*(\w+)", (folder / "staircase.sp").read_text(),
+                        re.MULTILINE | re.IGNORECASE)
+    print(f"staircase: integration {chosen[-1].lower() if chosen else method}")
     for line in text.splitlines():
         if re.search(r"Transient (time ?points|iterations)|Accepted|Rejected|analysis time|Equations", line):
             print(f"staircase: {line.strip()}")
@@ -445,7 +559,11 @@ def main():
     parser.add_argument("--tmax", help="maximum time step for a run outside signoff, as '1n'")
     parser.add_argument("--ideal-switches", action="store_true", help="replace S1 to S4 by ideal switches")
     parser.add_argument("--keep-parallel", action="store_true",
-                        help="outside signoff, simulate the netlist as given, its parallel devices apart")
+                        help="outside signoff, simulate the netlist as given, its parallel MOS devices and MIM units apart")
+    parser.add_argument("--keep-units", action="store_true",
+                        help="outside signoff, combine the MOS devices but keep the MIM units apart")
+    parser.add_argument("--sample", type=int,
+                        help="outside signoff, Monte Carlo sample N: the kit's mismatch sections and seed N")
     parser.add_argument("--out", type=Path, default=REPOSITORY / "build" / "staircase", help="run folder")
     parser.add_argument("--measure", type=Path, help="only read this waveform and print its figures")
     parser.add_argument("--vdd", type=float, help="supply of the waveform given to --measure")
@@ -470,6 +588,11 @@ def main():
             for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_STEPS"):
                 if not os.environ.get(name):
                     fail(f"{name} is not set; give --netlist for a run outside signoff")
+            for given, option in ((arguments.keep_parallel, "--keep-parallel"), (arguments.keep_units, "--keep-units"),
+                                  (arguments.sample is not None, "--sample"), (arguments.ideal_switches, "--ideal-switches"),
+                                  (arguments.options, "--options"), (arguments.tmax, "--tmax")):
+                if given:
+                    fail(f"{option} is for runs outside signoff, with --netlist")
             folder = Path(os.environ["SIGNOFF_DIR"])
             header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
             netlist_text = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
@@ -483,10 +606,16 @@ def main():
             steps = arguments.steps or 1024
             if steps < 2:
                 fail("--steps must be 2 or more")
+            seed = 1
+            if arguments.sample is not None:
+                if arguments.sample < 1:
+                    fail("--sample must be 1 or more")
+                sections = [f"{section}_mismatch" for section in sections]
+                seed = arguments.sample
             ngspice = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / KIT / "libs.tech" / "ngspice" / "models"
             header = (f"* {arguments.corner}, outside signoff\n"
                       + "".join(f".lib {ngspice / library} {section}\n" for library, section in zip(LIBRARIES, sections))
-                      + f".option seed=1\n.temp {temperature}\n.param vdd={vdd}\n"
+                      + f".option seed={seed}\n.temp {temperature}\n.param vdd={vdd}\n"
                       + f".param fclk=10e6\n.param steps={steps}\n.param cload=5e-12\n")
             netlist_text = in_port_order(arguments.netlist.read_text())
             if arguments.ideal_switches:
@@ -499,9 +628,11 @@ def main():
                     fail("no '.param tmax' line in the deck")
             folder = arguments.out
             label = f"{arguments.netlist} at {arguments.corner}"
+            if arguments.sample is not None:
+                label += f", sample {arguments.sample}"
 
-        waveform = run_deck(folder, header, netlist_text, deck, label,
-                            combine=not (arguments.netlist and arguments.keep_parallel))
+        waveform = run_deck(folder, header, netlist_text, deck, label, mos=not arguments.keep_parallel,
+                            units=not (arguments.keep_parallel or arguments.keep_units))
         figures, staircase_figures, main_reads = measure(waveform, vdd, steps)
         write_reads(folder / "staircase_reads.txt", main_reads, staircase_figures)
         print_figures(figures)

@@ -357,16 +357,27 @@ fn a_ramp_with_too_few_reads_is_refused() {
     refused(&output, "9 steps need 10");
 }
 
-/// The netlist that the bench writes from one given to it
+/// The netlist that the bench writes from one given to it, after a line of its counts: MOS devices
+/// before, after and left out, then MIM units before, after and left out
 fn combined(input: &Path, name: &str) -> (Output, String) {
-    let dir = scratch(&format!("combine_{name}"));
+    let script = format!(
+        "text, counts = staircase.combine_devices(open({:?}).read())\n\
+         print(counts.mos_before, counts.mos_after, counts.mos_dropped, counts.mim_before, counts.mim_after, counts.mim_dropped)\n\
+         print(text)",
+        input.display().to_string()
+    );
+    python(&script, &format!("combine_{name}"))
+}
+
+/// Runs lines of Python with benches/staircase.py imported as staircase; a refusal exits non-zero
+fn python(body: &str, name: &str) -> (Output, String) {
+    let dir = scratch(name);
+    let indented: String = body.lines().map(|line| format!("    {line}\n")).collect();
     let script = format!(
         "import sys; sys.path.insert(0, {:?}); import staircase\n\
-         try:\n    text, before, after = staircase.combine_parallel(open({:?}).read())\n\
-         except staircase.Refused as refusal:\n    sys.exit(f'refused: {{refusal}}')\n\
-         print(f'{{before}} {{after}}'); print(text)",
-        root().join("benches").display().to_string(),
-        input.display().to_string()
+         try:\n{indented}\
+         except staircase.Refused as refusal:\n    sys.exit(f'refused: {{refusal}}')\n",
+        root().join("benches").display().to_string()
     );
     let output = Command::new("python3").args(["-c", &script]).current_dir(&dir).output().unwrap();
     println!("{}", String::from_utf8_lossy(&output.stderr).trim());
@@ -379,7 +390,7 @@ fn parallel_fingers_become_one_device_with_their_areas_on_each_net() {
     assert!(output.status.success());
     println!("{text}");
     let mut lines = text.lines();
-    assert_eq!(lines.next(), Some("5 3"));
+    assert_eq!(lines.next(), Some("5 3 0 0 0 0"));
     // three fingers of A, two facing each way: drain side on OUT holds ad, ad and as of the flipped one
     let finger = text.lines().find(|line| line.starts_with("XA1 ")).expect("combined finger");
     assert!(finger.starts_with("XA1 OUT G VSS VSS sg13_hv_nmos"), "{finger}");
@@ -397,7 +408,7 @@ fn parallel_fingers_become_one_device_with_their_areas_on_each_net() {
     let (output, text) = combined(&case("staircase_has_m.spice"), "has_m");
     assert!(output.status.success());
     assert!(text.lines().any(|line| line == "XB OUT G VSS VSS sg13_hv_nmos w=2e-06 l=5e-07 m=2 as=2e-13 ad=1e-13"), "{text}");
-    assert!(text.starts_with("5 3\n"), "{text}");
+    assert!(text.starts_with("5 3 0 0 0 0\n"), "{text}");
 }
 
 #[test]
@@ -413,9 +424,115 @@ fn a_netlist_that_cannot_be_read_is_refused() {
     }
 }
 
+/// Width and length of a combined unit's line
+fn sides(text: &str, name: &str) -> (f64, f64) {
+    let line = text.lines().find(|line| line.starts_with(&format!("{name} "))).expect("combined unit");
+    let value = |key: &str| -> f64 {
+        line.split_whitespace()
+            .find_map(|word| word.strip_prefix(key))
+            .unwrap_or_else(|| panic!("{line} has no {key}"))
+            .parse()
+            .unwrap()
+    };
+    (value("w="), value("l="))
+}
+
+#[test]
+fn mim_units_on_each_net_pair_become_one_with_their_area_and_perimeter() {
+    let (output, text) = combined(&case("staircase_units.spice"), "units");
+    assert!(output.status.success());
+    println!("{text}");
+    // 3 MOS into 1, the one with every terminal on VSS left out; 7 units into 3, the one with both
+    // plates on VSS left out
+    assert_eq!(text.lines().next(), Some("3 1 1 7 3 1"));
+    assert!(!text.contains("XC4") && !text.contains("XM3"), "{text}");
+
+    // A to B: three 3 x 3 um units, 27 um2 and a half perimeter of 18 um
+    let (w, l) = sides(&text, "XC1");
+    assert!((w * l - 27e-12).abs() < 27e-12 * 1e-9, "area {}", w * l);
+    assert!((w + l - 18e-6).abs() < 18e-6 * 1e-9, "half perimeter {}", w + l);
+    assert!(w < l);
+
+    // SUM to OUT: 3 x 3 and 2 x 5 um, 19 um2 and a half perimeter of 6 + 7 = 13 um
+    let (w, l) = sides(&text, "XC2");
+    assert!((w * l - 19e-12).abs() < 19e-12 * 1e-9, "area {}", w * l);
+    assert!((w + l - 13e-6).abs() < 13e-6 * 1e-9, "half perimeter {}", w + l);
+
+    // the unit that faces the other way stays as written, and nothing else joins the groups
+    assert!(text.lines().any(|line| line == "XC7 B A cap_cmim w=3e-06 l=3e-06 m=1"), "{text}");
+    assert!(!text.contains("XC3") && !text.contains("XC5") && !text.contains("XC6"), "{text}");
+
+    // the MOS devices come before the units, after the other lines
+    let position = |start: &str| text.lines().position(|line| line.starts_with(start)).unwrap();
+    assert!(position("C1 ") < position("XM1 ") && position("XM1 ") < position("XC1 "), "{text}");
+}
+
+#[test]
+fn mim_units_can_be_kept_apart() {
+    let script = format!(
+        "text, counts = staircase.combine_devices(open({:?}).read(), units=False)\nprint(counts.describe(True, False))\nprint(text)",
+        case("staircase_units.spice").display().to_string()
+    );
+    let (output, text) = python(&script, "units_apart");
+    assert!(output.status.success());
+    assert!(text.starts_with("3 MOS devices combined into 1 with 1 whose terminals share one net left out, 7 cap_cmim units kept apart\n"), "{text}");
+    for unit in ["XC1 ", "XC2 ", "XC3 ", "XC4 ", "XC5 ", "XC6 ", "XC7 "] {
+        assert!(text.lines().any(|line| line.starts_with(unit)), "{unit} missing: {text}");
+    }
+}
+
+#[test]
+fn a_rectangle_whose_perimeter_is_too_small_for_its_area_is_refused() {
+    // a 5 x 5 um square is the least perimeter for 25 um2: a half perimeter of 10 um gives it exactly
+    let (output, text) = python("print(*staircase.equivalent_rectangle(25e-12, 10e-6))", "square");
+    assert!(output.status.success());
+    let sides: Vec<f64> = text.split_whitespace().map(|word| word.parse().unwrap()).collect();
+    assert!(sides.iter().all(|side| (side - 5e-6).abs() < 1e-12), "{sides:?}");
+
+    // 9.9 um is too little
+    let (output, _) = python("print(*staircase.equivalent_rectangle(25e-12, 9.9e-6))", "too_small");
+    assert!(!output.status.success());
+    assert!(String::from_utf8_lossy(&output.stderr).contains("too small for the area"));
+}
+
+#[test]
+fn a_garbled_mim_unit_is_refused() {
+    for (name, words) in [
+        ("staircase_unit_one_net.spice", "has 1 nets"),
+        ("staircase_unit_exponent.spice", "l is not a number: '3e'"),
+        ("staircase_unit_multiplier.spice", "m other than 1"),
+    ] {
+        let (output, _) = combined(&case(name), name);
+        assert!(!output.status.success(), "{name}");
+        let stderr = String::from_utf8_lossy(&output.stderr);
+        assert!(stderr.contains(words), "{name}: {stderr}");
+    }
+}
+
+#[test]
+fn an_exponent_marker_without_digits_is_not_a_number() {
+    let (output, text) = python(
+        "for word in ['1e', '2.5e', '3ef', '1e-', '1e3', '2meg', '0.45u', '5e-07']:\n    print(word, staircase.spice_number(word))",
+        "numbers",
+    );
+    assert!(output.status.success());
+    let read: BTreeMap<&str, &str> = text.lines().filter_map(|line| line.split_once(' ')).collect();
+    for word in ["1e", "2.5e", "3ef", "1e-"] {
+        assert_eq!(read[word], "None", "{word}");
+    }
+    for (word, value) in [("1e3", 1e3), ("2meg", 2e6), ("0.45u", 0.45e-6), ("5e-07", 5e-7)] {
+        let number: f64 = read[word].parse().unwrap();
+        assert!((number - value).abs() < value * 1e-12, "{word}: {number}");
+    }
+}
+
 /// Runs the bench outside signoff on the stand-in block with a fake ngspice that behaves as told for
 /// each integration method
 fn fake_run(name: &str, trap: &str, gear: &str) -> (Output, PathBuf) {
+    fake_run_with(name, trap, gear, &[])
+}
+
+fn fake_run_with(name: &str, trap: &str, gear: &str, extra: &[&str]) -> (Output, PathBuf) {
     let dir = scratch(&format!("fake_{name}"));
     let bin = dir.join("bin");
     std::fs::create_dir_all(&bin).unwrap();
@@ -430,6 +547,7 @@ fn fake_run(name: &str, trap: &str, gear: &str) -> (Output, PathBuf) {
         .arg(case("staircase_stub_block.spice"))
         .args(["--corner", "tt", "--steps", "8", "--out"])
         .arg(&out)
+        .args(extra)
         .env("PATH", path)
         .env("PDK", "ihp-sg13g2")
         .env("FAKE_TRAP", trap)
@@ -458,7 +576,29 @@ fn gear_runs_only_where_trapezoidal_integration_stops() {
     assert!(std::fs::read_to_string(out.join("staircase.sp")).unwrap().contains(".option method = gear"));
     // the stand-in's two fingers were combined
     let dut = std::fs::read_to_string(out.join("staircase_dut.spice")).unwrap();
-    assert!(dut.contains("2 MOS devices combined into 1") && dut.contains(" m=2"), "{dut}");
+    assert!(dut.contains("2 MOS devices combined into 1 with 0") && dut.contains(" m=2"), "{dut}");
+
+    // both logs stay, and the time where the trapezoidal run stopped is printed
+    let trap = std::fs::read_to_string(out.join("staircase_trap.log")).unwrap();
+    assert!(trap.contains("Timestep too small; time = 1e-06"), "{trap}");
+    assert!(std::fs::read_to_string(out.join("staircase_gear.log")).unwrap().contains("analysis time"));
+    assert!(stdout.contains("staircase: trap: doAnalyses: TRAN:  Timestep too small; time = 1e-06"), "{stdout}");
+}
+
+#[test]
+fn the_run_folder_says_what_was_combined() {
+    let (output, out) = fake_run_with("keep_parallel", "pass", "pass", &["--keep-parallel"]);
+    assert!(output.status.success());
+    let dut = std::fs::read_to_string(out.join("staircase_dut.spice")).unwrap();
+    let header = dut.lines().next().unwrap();
+    assert!(header.contains("2 MOS devices kept apart, 0 cap_cmim units kept apart"), "{header}");
+    assert!(!header.contains("combined"), "{header}");
+    assert!(!dut.contains(" m=2"), "{dut}");
+
+    let (output, out) = fake_run_with("keep_units", "pass", "pass", &["--keep-units"]);
+    assert!(output.status.success());
+    let header = std::fs::read_to_string(out.join("staircase_dut.spice")).unwrap().lines().next().unwrap().to_string();
+    assert!(header.contains("2 MOS devices combined into 1 with 0 whose terminals share one net left out, 0 cap_cmim units kept apart"), "{header}");
 }
 
 #[test]
