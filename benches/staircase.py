@@ -53,11 +53,13 @@ CORNERS = {
 }
 
 # An ideal switch for the comparison with the drawn ones: on while EN is high, no charge, no capacitance
-IDEAL_TG = """* S1 to S4 as ideal switches, for the charge-injection comparison only
-.subckt tgate_hv_n0p3x0p45_p0p3x0p45 A B EN ENB VDD VSS
+SWITCH_CELL = "tgate_hv_n0p3x0p45_p0p3x0p45"
+SWITCHES = ["s1", "s2", "s3", "s4"]
+IDEAL_TG = """* an ideal switch in place of a drawn one, for the charge-injection comparison only
+.subckt tgate_ideal A B EN ENB VDD VSS
 Sideal A B EN VSS ideal_switch
 .model ideal_switch sw vt = {vdd / 2} vh = 0.1 ron = 1k roff = 1e12
-.ends tgate_hv_n0p3x0p45_p0p3x0p45
+.ends tgate_ideal
 """
 
 
@@ -557,7 +559,8 @@ def main():
     parser.add_argument("--steps", type=int, help="steps of the ramp in a run outside signoff (default the corner's 1024)")
     parser.add_argument("--options", default="", help="a line of ngspice options for a run outside signoff")
     parser.add_argument("--tmax", help="maximum time step for a run outside signoff, as '1n'")
-    parser.add_argument("--ideal-switches", action="store_true", help="replace S1 to S4 by ideal switches")
+    parser.add_argument("--ideal-switches", nargs="?", const=",".join(SWITCHES),
+                        help="replace S1 to S4, or those listed (as s3,s4), by ideal switches in a schematic netlist")
     parser.add_argument("--keep-parallel", action="store_true",
                         help="outside signoff, simulate the netlist as given, its parallel MOS devices and MIM units apart")
     parser.add_argument("--keep-units", action="store_true",
@@ -619,7 +622,7 @@ def main():
                       + f".param fclk=10e6\n.param steps={steps}\n.param cload=5e-12\n")
             netlist_text = in_port_order(arguments.netlist.read_text())
             if arguments.ideal_switches:
-                netlist_text = replace_subckt(netlist_text, "tgate_hv_n0p3x0p45_p0p3x0p45", IDEAL_TG)
+                netlist_text = ideal_switches(netlist_text, arguments.ideal_switches.split(","))
             if arguments.options:
                 deck = deck.replace(".option method = trap", f".option method = trap\n.option {arguments.options}")
             if arguments.tmax:
@@ -658,13 +661,26 @@ def in_port_order(text):
             + f"Xlayout {' '.join(port.upper() for port in ports)} {BLOCK}_layout\n.ends {BLOCK}\n")
 
 
-def replace_subckt(text, name, replacement):
-    """text with the .subckt name ... .ends block swapped for replacement"""
-    pattern = re.compile(rf"^\.subckt\s+{name}\b.*?^\.ends\b[^\n]*\n", re.IGNORECASE | re.MULTILINE | re.DOTALL)
-    new, count = pattern.subn(replacement, text)
-    if count != 1:
-        raise Refused(f"the netlist defines {name} {count} times, not once")
-    return new
+def ideal_switches(text, names):
+    """text with the named switches of ramp_gen (s1 to s4) drawn as ideal ones"""
+    lines = logical_lines(text)
+    inside = False
+    for name in names:
+        if name.lower() not in SWITCHES:
+            raise Refused(f"no switch {name}; the switches are {', '.join(SWITCHES)}")
+    for index, line in enumerate(lines):
+        words = line.split()
+        if words[0].lower() == ".subckt":
+            inside = len(words) > 1 and words[1].lower() == BLOCK
+        elif inside and words[0].lower() in (f"x{name.lower()}" for name in names):
+            if words[-1].lower() != SWITCH_CELL:
+                raise Refused(f"{words[0]} is a {words[-1]}, not a {SWITCH_CELL}")
+            lines[index] = " ".join(words[:-1] + ["tgate_ideal"])
+    replaced = sum(1 for line in lines if line.split()[-1] == "tgate_ideal")
+    if replaced != len(set(name.lower() for name in names)):
+        raise Refused(f"{BLOCK} holds {replaced} of the switches {', '.join(names)}; ideal switches need a "
+                      "schematic netlist, where each is an instance")
+    return "\n".join(lines) + "\n" + IDEAL_TG
 
 
 if __name__ == "__main__":

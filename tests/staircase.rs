@@ -526,6 +526,34 @@ fn an_exponent_marker_without_digits_is_not_a_number() {
     }
 }
 
+#[test]
+fn ideal_switches_replace_only_the_instances_named() {
+    let netlist = case("staircase_switches.spice").display().to_string();
+    let (output, text) = python(&format!("print(staircase.ideal_switches(open({netlist:?}).read(), ['s3']))"), "ideal_s3");
+    assert!(output.status.success());
+    assert!(text.lines().any(|line| line == "Xs3 VL B P1E P1EB VDD VSS tgate_ideal"), "{text}");
+    for other in ["Xs1 ", "Xs2 ", "Xs4 "] {
+        let line = text.lines().find(|line| line.starts_with(other)).unwrap();
+        assert!(line.ends_with(" tgate_hv_n0p3x0p45_p0p3x0p45"), "{line}");
+    }
+    assert!(text.contains(".subckt tgate_ideal A B EN ENB VDD VSS"), "{text}");
+
+    // all four, as the option gives them by default
+    let (output, text) =
+        python(&format!("print(staircase.ideal_switches(open({netlist:?}).read(), staircase.SWITCHES))"), "ideal_all");
+    assert!(output.status.success());
+    assert_eq!(text.lines().filter(|line| line.starts_with("Xs") && line.ends_with(" tgate_ideal")).count(), 4, "{text}");
+
+    // a name that is no switch, the reset switch, and a netlist where the switches are not instances
+    for (names, words) in [("['s5']", "no switch s5"), ("['reset']", "no switch reset")] {
+        let (output, _) = python(&format!("staircase.ideal_switches(open({netlist:?}).read(), {names})"), "ideal_bad");
+        assert!(String::from_utf8_lossy(&output.stderr).contains(words), "{names}");
+    }
+    let flat = case("staircase_stub_block.spice").display().to_string();
+    let (output, _) = python(&format!("staircase.ideal_switches(open({flat:?}).read(), ['s1'])"), "ideal_flat");
+    assert!(String::from_utf8_lossy(&output.stderr).contains("need a schematic netlist"));
+}
+
 /// Runs the bench outside signoff on the stand-in block with a fake ngspice that behaves as told for
 /// each integration method
 fn fake_run(name: &str, trap: &str, gear: &str) -> (Output, PathBuf) {
