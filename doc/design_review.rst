@@ -676,8 +676,10 @@ Review of the staircase bench
      - signoff cannot judge spec:swing under cs_unit_dropped, because the
        fault's extraction no longer matches the schematic.
      - minor
-     - None here; a ``tool:`` row in ``signoff/pending``.
-     - The gallery's run of the same patch, caught by LVS.
+     - A ``tool:`` row in ``signoff/pending``, and an own check that stands
+       in for the row (row 57).
+     - The gallery's run of the same patch, caught by LVS, and the fault
+       entry cs_unit_dropped_swing.
 
 Review of the grid at odd sizes
 -------------------------------
@@ -734,3 +736,40 @@ wherever a length that is an odd multiple of 5 nm was halved.
      - The page gives 1e9 H, its reactance at the sweep's start and its
        resonance with Ci.
      - None: a description.
+
+Review of the sign-off time and the staircase's open items
+----------------------------------------------------------
+
+These rows cover the staircase bench's cost and open items, and what the
+sign-off run leaves to the project's own checks.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 57
+     - The fault cs_unit_dropped had no check of the swing. signoff will not
+       simulate spec:swing on the faulted extraction, because its layout
+       holds one Cs unit where the schematic holds two, so a halved step
+       could pass unseen.
+     - serious
+     - A second fault entry, cs_unit_dropped_swing, plants the same patch
+       and build and runs ``benches/swing_check.py``. The script runs 64
+       steps of the staircase at tt on the extracted block, projects the
+       mean step over 1024 steps, and fails with "projected swing outside
+       the specification" when the projection lies outside the swing row's
+       limits. A reads file, limits file or staircase run that it cannot
+       use fails it too. Under the fault each step is 0.52 of an ideal
+       step, just above the half step below which the staircase stops
+       counting, so a larger loss of Cs would make the staircase refuse the
+       run and the entry would fail without its phrase.
+     - ``tests/swing_check.rs`` (projections just past and just inside
+       each limit, unequal steps in both orders, missing and garbled
+       configuration, limits and reads files) and the fault entry
+       cs_unit_dropped_swing in the sign-off run of
+       ``signoff/ramp_gen.toml``.
