@@ -96,12 +96,22 @@ The staircase bench (`benches/staircase.sp`) resets the block, runs one whole
 ramp into the 5 pF column load and reads OUT just before each rising edge of
 CLK, then resets it for the minimum RST width with CLK stopped low and releases
 it twice more with CLK running. `benches/staircase.py` writes the deck's run
-folder, combining each set of parallel devices of the extracted block into one,
-runs ngspice and measures the waveform: steps, swing, peak DNL and INL, and the
-supply current while ramping, by the rules of `doc/ramp_gen.rst`. signoff runs
-it at every corner and over 40 samples. On a netlist of your choice:
+folder, runs ngspice and measures the waveform: steps, swing, peak DNL and INL,
+and the supply current while ramping, by the rules of `doc/ramp_gen.rst`. In the
+netlist that it writes, each set of parallel MOS fingers of the extracted block
+becomes one device and each set of cap_cmim units between the same two nets
+becomes one unit of the same area and perimeter; devices and units with every
+terminal on one net are left out. signoff runs it at every corner and over 40
+samples. On a netlist of your choice:
 
     python3 benches/staircase.py --netlist build/pex/ramp_gen.spice --corner tt --steps 64
+
+`--keep-units` keeps the MIM units apart, `--keep-parallel` keeps every device
+apart, `--sample N` runs Monte Carlo sample N with the kit's mismatch sections,
+and `--ideal-switches s3,s4` puts ideal switches in place of the named ones in
+a schematic netlist. `benches/swing_check.py` runs 64 steps at tt and projects
+the mean step over 1024 steps against the swing row's limits; the sign-off run
+uses it as the own check of the fault `cs_unit_dropped`.
 
 After a sign-off run of the ramp, `make staircase-report` writes the staircase
 rows into `doc/ramp_gen_staircase.rst`, the table of the samples into
@@ -150,7 +160,7 @@ line of its output is signed off.
 | Configuration | What it signs off |
 |---|---|
 | `signoff/primitives.toml` | The gallery: DRC, LVS, LEF, the KLayout extraction, the transmission-gate rows `tg_ron` and `tg_leak`, the ramp array's rows `array_ratio` and `array_ratio_mc` (stretch), the committed views, and the faults `ntap_ring_removed` and `cs_unit_dropped` |
-| `signoff/ramp_gen.toml` | The ramp generator: DRC, LVS, LEF and the KLayout extraction of the whole block and of each of its cells, the amplifier's and the clock generator's own rows, the staircase rows (steps, swing, DNL, INL and the stretch row power) at every corner and over 40 samples, and the faults. The wakeup, powerdown and noise benches are not built yet, so the run ends in `SIGNOFF OPEN` |
+| `signoff/ramp_gen.toml` | The ramp generator: DRC, LVS, LEF and the KLayout extraction of the whole block and of each of its cells, the amplifier's and the clock generator's own rows, the staircase rows (steps, swing, DNL, INL and the stretch row power) at every corner and over 40 samples, and the faults, among them `cs_unit_dropped_swing`, which stands in for the swing row that signoff will not simulate on the faulted extraction. The wakeup, powerdown and noise benches are not built yet, so the run ends in `SIGNOFF OPEN` |
 
 Every figure of the specification that is not met yet, and every cell and
 fault that is not built yet, is a row of `signoff/pending` with its reason.
