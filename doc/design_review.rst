@@ -584,8 +584,8 @@ with CLK running, and a wake at every corner. Rows 44 to 47 are its findings.
      - The staircase rule now also holds the first read after the
        minimum-width reset within 0.1 LSB of the first read after a long
        reset at the same corner.
-     - The staircase bench (not yet run); a 0.2 us pulse at ss_hot must be
-       refused.
+     - The staircase bench at every corner and sample; the planted 0.2 us
+       pulse at ss_hot was run and not refused (row 63).
    * - 46
      - Node B carries 10.4 fF of wiring besides its 1.0 fF to SUM, where the
        array alone has 7.0 fF. Each step carries (Cs + C_B) Vos rather than
@@ -773,3 +773,66 @@ sign-off run leaves to the project's own checks.
        configuration, limits and reads files) and the fault entry
        cs_unit_dropped_swing in the sign-off run of
        ``signoff/ramp_gen.toml``.
+   * - 58
+     - The staircase bench wrote each of the block's 621 cap_cmim units as
+       the kit's subcircuit, a 55 mOhm resistor and a capacitor with a node
+       between, 106 of them dummies with both plates on VSS, and 12 dummy
+       MOS fingers with every terminal on one net, all simulated in each of
+       the 46 runs of a sign-off.
+     - minor
+     - Units between the same two nets are written as one unit of the same
+       total area and perimeter, which keeps the kit's spread, and dummies
+       are left out; the equations fall from 1624 to 971. Over the whole
+       ramp at tt the deck's error on the swing moves from -0.03 % with the
+       units apart to +0.04 % with them combined, against Gear at reltol
+       1e-5 (``doc/ramp_gen.rst``, Combined devices and the solver).
+     - ``mim_units_on_each_net_pair_become_one_with_their_area_and_perimeter``,
+       ``mim_units_can_be_kept_apart``,
+       ``a_rectangle_whose_perimeter_is_too_small_for_its_area_is_refused``,
+       ``a_garbled_mim_unit_is_refused``; runs with the units apart and
+       combined at tt and in sample 1 on commits f2a4349 and 872d4e5.
+   * - 59
+     - Where the trapezoidal rule stopped, the Gear rerun wrote over its log,
+       so the time and node of the stop were lost.
+     - minor
+     - Each method keeps its log, and the stop's lines are printed in the
+       run's output.
+     - ``gear_runs_only_where_trapezoidal_integration_stops``.
+   * - 60
+     - The netlist reader read ``1e`` as 1.0.
+     - minor
+     - An exponent marker with no digits after it is refused.
+     - ``an_exponent_marker_without_digits_is_not_a_number``,
+       ``a_garbled_mim_unit_is_refused``.
+   * - 61
+     - The run folder's netlist said that devices were combined in a run
+       with ``--keep-parallel``, where none were.
+     - minor
+     - Its first line gives what was combined, kept apart and left out.
+     - ``the_run_folder_says_what_was_combined``.
+   * - 62
+     - With the deck's settings, the whole ramp on the schematic steps
+       +0.98 % at tt and -0.35 % at ss_hot away from the same ramp
+       with ideal switches in place of S1 to S4, against the plan's 0.2 %
+       for charge injection; the drawn switches at ff_cold stop on a time
+       step too small with both methods.
+     - minor
+     - None in the design: with Gear at reltol 1e-5 and a 1 ns cap, 64
+       steps differ by -0.04 %, -0.01 % and -0.08 % at tt, ss_hot and
+       ff_cold, and the whole ramp at tt by -0.04 %, within the budget. The
+       whole-ramp difference is the deck's solver error on the schematic
+       netlist, and the deck's settings are to be chosen again.
+     - Runs outside signoff on commits f2a4349 and 872d4e5
+       (``doc/ramp_gen.rst``, Charge injection).
+   * - 63
+     - Row 45's planted reset of 0.2 us at ss_hot was never run.
+     - minor
+     - Run as a recorded run on a copy of the bench
+       (``tests/cases/staircase_short_reset.patch``). The bench did not
+       refuse it: the first read after it lay 0.044 LSB from the ramp's
+       own, because the internal reset lasts until the falling edge of CLK
+       a period after RST falls, so Ci discharges for about 0.3 us. The case
+       stays as a listed miss. A reset of one period (0.1 us) was refused
+       on the 1 LSB rule, and one of 0.05 us on the count of reads, because
+       half a period restarts CLK in a high phase.
+     - Recorded runs on commit 872d4e5 (``doc/ramp_gen.rst``, Staircase).

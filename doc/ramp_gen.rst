@@ -350,6 +350,35 @@ The run is refused, and its figures are not given, unless
 * each short ramp counts all 4 of its steps, so that its first step follows
   the release at the falling edge, with CLK running or restarted.
 
+Design review row 45 plants a reset of 0.2 us at ss_hot, which the bench
+should refuse. It was run as a recorded run rather than a test, because one
+run of the extracted block at ss_hot takes over five minutes. Each patch below
+was applied to a copy of ``benches/`` and the bench run from that copy on
+``build/pex/ramp_gen.spice`` at ss_hot (commit 872d4e5):
+
+.. code-block:: sh
+
+   mkdir copy && cp -r benches copy/
+   cd copy && patch -p1 < ../tests/cases/staircase_short_reset.patch
+   PDK=ihp-sg13g2 python3 benches/staircase.py --netlist ../build/pex/ramp_gen.spice --corner ss_hot
+
+=====================================  ===========  =========================================================
+Patch (``tests/cases/``)               RST width    Outcome
+=====================================  ===========  =========================================================
+``staircase_short_reset.patch``        0.2 us       Not refused: first read 0.044 LSB from the ramp's own
+``staircase_reset_one_period.patch``   0.1 us       Refused: first read 2.195 LSB from the settled reset level
+``staircase_shorter_reset.patch``      0.05 us      Refused on the count of reads (6 where 5 are due)
+=====================================  ===========  =========================================================
+
+The 0.2 us reset is a miss of the planted case, not of the bench. The
+internal reset stays high until the falling edge of CLK a period after RST
+falls, so Ci discharges for about 0.3 us, longer than the 236 ns that OUT
+needed at ss_hot in the reset probe, and the block recovers. The case stays
+listed as a miss (review row 63). One period of RST leaves about 0.2 us of
+internal reset, and the bench refuses it on its 1 LSB rule. Half a period
+restarts CLK in a high phase, so that run tests the deck's timing rather than
+the reset rule.
+
 The tests in ``tests/staircase.rs`` feed the measurement waveforms written in
 the test: a four-step ramp whose step, DNL and INL are written in the test from the definitions above
 (0.975 mV, -0.17949 LSB at code 2, -0.15385 LSB at code 2), staircases just
@@ -357,85 +386,223 @@ past each limit, two unequal DNL and INL peaks in both orders, a stalled step,
 first reads just inside and just outside each rule, a short ramp whose first
 step comes a period late, and missing, truncated and garbled waveforms.
 
+Swing check of the Cs fault
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The fault ``cs_unit_dropped`` leaves one of the two Cs units out of the layout.
+signoff will not simulate the swing row on that extraction, because it no
+longer matches the schematic, so the row stays open with a ``tool:`` reason in
+``signoff/pending`` and an own check stands in for it.
+``benches/swing_check.py`` runs 64 steps of the staircase at tt on
+``build/pex/ramp_gen.spice``, takes the mean step from the first and last
+reads, and projects it over 1024 steps. It fails with "projected swing outside
+the specification" when the projection lies outside the limits of the swing
+row, which it reads from the limits file that ``signoff/ramp_gen.toml``
+includes. The sign-off run plants the fault and runs the check as the entry
+``cs_unit_dropped_swing``.
+
+In the sign-off run on commit 0a7b528 the check projected 0.998607 V on the
+clean copy, 0.016 % above the whole ramp at tt in the same run (0.998448 V),
+and 0.519655 V on the faulted copy, whose steps are 0.52 of an ideal step. One
+run of the check takes about 26 s of analysis. ``tests/swing_check.rs`` holds
+its judgement to projections just past and just inside each limit, unequal
+steps in both orders, and missing or garbled configuration, limits and reads
+files.
+
 Combined devices and the solver
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The extracted block lists every finger as a device: 297 MOS devices, of which
-the clock generator holds 176. ``benches/staircase.py`` writes each set of
-fingers that share gate, bulk, model, size and both channel nets as one device
-with ``m`` set to their count, with the drain and source areas and perimeters
-summed on each net and divided by ``m``; 126 devices remain and the equations
-fall from 2817 to 1624. The kit scales the HV devices' threshold and mobility
-mismatch by 1/sqrt(m w l), so a combined device draws the spread of the mean of
-its fingers; its width and length mismatch, a few nm, is drawn once for all its
-fingers. The combining is checked in ``tests/staircase.rs`` against fingers that
-face both ways, and on the block by a run that keeps the fingers apart (below).
+The extracted block lists every finger and every capacitor unit as a device of
+its own. ``benches/staircase.py`` writes a smaller netlist of the same circuit
+into the run folder, and its first line says what was combined:
+
+==================================  ========  =======================================
+Devices                             Before    Written
+==================================  ========  =======================================
+MOS fingers                         297       121, 12 dummy fingers left out
+cap_cmim units                      621       3, 106 dummy units left out
+Circuit equations                   2817      971
+==================================  ========  =======================================
+
+Each set of MOS fingers that share gate, bulk, model, size and both channel
+nets becomes one device with ``m`` set to their count, with the drain and
+source areas and perimeters summed on each net and divided by ``m``. The kit
+scales the HV devices' threshold and mobility mismatch by 1/sqrt(m w l), so a
+combined device draws the spread of the mean of its fingers. Its width and
+length mismatch, a few nm, is drawn once for all its fingers. A dummy finger
+with all four terminals on one net carries no current and no charge, so it is
+left out.
+
+Each set of cap_cmim units between the same two nets, in the same
+orientation, becomes one unit with the same total area and the same total
+perimeter: the 512 Ci units between SUM and OUT, and the two Cs units between
+A and B. The compensation capacitor stays as it is, and the 106 dummy units,
+whose plates are both on VSS, are left out. The kit draws each unit as the
+subcircuit ``cap_cmim`` of its capacitor mismatch library
+(``capacitors_mod_mismatch.lib``): a 55 mOhm resistor in series with a
+capacitor of CJ w l + CJSW 2 (w + l), so every unit adds a node. The
+capacitance is linear in area and perimeter, so the combined unit keeps the
+nominal value with its perimeter term. Its spread is kept too. The library
+scales each unit by 1 + (g - 1)/sqrt(w l), w and l in um, with a draw g of its
+own (sigma 1 %). N units of area a then spread by sigma C/sqrt(N a) in sum,
+which is what one unit of area N a draws. The combined rectangle is the one
+whose area and half perimeter are the sums, so it is long and narrow (the Ci
+unit is 1.50 um by 3070 um), and a set whose perimeter is too small for its
+area would be refused. The series resistance of Ci becomes 55 mOhm in place of
+0.1 mOhm, which moves its time constant by under 1 ps.
+
+The combined devices are written after the other lines of each subcircuit, the
+MOS devices first, so that the MOS devices draw the same mismatch whether or
+not the units are combined. ``tests/staircase.rs`` holds the combining to
+fingers that face both ways, units on two net pairs with one of unequal size,
+units and devices with every terminal on one net, a rectangle that cannot
+exist and garbled unit lines.
+
+Combining the units shortens a run by about 14 % (see Run time). Most of what
+is left is the PSP evaluation of the 121 MOS devices in the matrix load.
+
+The units apart and combined were compared on the whole ramp at tt and on
+Monte Carlo sample 1 (seed 1), in runs of ``benches/staircase.py`` outside
+signoff on commit 872d4e5 with the deck's settings, the units kept apart with
+``--keep-units``. In sample 1 the combined Cs draws once where the two units
+drew twice, so the ratio Cs/Ci that ngspice gives for the two netlists
+(``show c`` after an operating point of the same deck and seed) is set beside
+the swing:
+
+=========================  ==========  ==========  =======  =======  ==========
+Run                        Cs/Ci       Swing V     DNL      INL      Time
+=========================  ==========  ==========  =======  =======  ==========
+tt, units apart            1/256       0.997438    0.0050   0.0306   447 s
+tt, units combined         1/256       0.998448    0.0050   0.0221   408 s
+Sample 1, units apart      0.00389462  1.000160    0.0053   0.0419   451 s
+Sample 1, units combined   0.00390048  1.002550    0.0047   0.0349   411 s
+=========================  ==========  ==========  =======  =======  ==========
+
+At tt the capacitors are the same and the combined netlist reads 0.10 % more
+swing. In sample 1 the ratio of the two draws accounts for 0.15 % of its
+0.24 %, which leaves 0.09 %. DNL moves by under 0.001 LSB and INL by up to
+0.009 LSB. Both
+reset levels agree to 10 uV, so the MOS devices drew alike. The times are
+analysis times on one core with seven other runs on the machine.
+
+The 0.1 % is the solver's. On 16 steps at tt the deck's settings give the
+combined netlist a mean step 0.11 % above the netlist with the units apart
+(0.975417 mV against 0.974350 mV), while Gear at reltol 1e-5 and a 1 ns cap
+gives the two within 0.027 % (0.974515 mV against 0.974250 mV). Over the whole
+ramp the same Gear setting gives swings within 0.032 % (0.998038 V combined,
+0.997716 V apart), DNL within 0.0001 LSB and INL within 0.0002 LSB, and the
+deck's settings read the swing 0.041 % high with the units combined and 0.028 %
+low with them apart. Those Gear runs are on commit f2a4349, whose netlist still
+held the 12 dummy fingers. What is left between the two netlists lies within
+the reference's own error: with every device apart, Gear at reltol 1e-6 and a
+0.5 ns cap reads the 16-step staircase's step 0.040 % above Gear at 1e-5 and
+1 ns.
 
 The deck integrates with the trapezoidal rule at the default reltol, trtol 10,
 node and current tolerances of 10 uV and 0.1 nA, and a maximum time step of
 5 ns, which still resolves the charge that the reset switch leaves on Ci.
 Where the trapezoidal rule stops on a time step too small, the runner runs the
-deck again with Gear; runs on the schematic stopped so at ff_cold, and the
-extracted block at ss_hot. The choice came from 16-step staircases at tt,
-compared step by step with Gear at reltol 1e-5 and a 1 ns cap, which itself
-agrees with Gear at reltol 1e-6 and a 0.5 ns cap within 0.6 uV:
+deck again with Gear, and keeps each method's log (``staircase_trap.log`` and
+``staircase_gear.log``) with the time and node where the first stopped. On 16
+steps at tt, compared step by step with Gear at reltol 1e-5 and a 1 ns cap
+(runs outside signoff on commit 872d4e5, units combined unless stated):
 
-============================================  ========  ========================  =============
-Setting (16 steps, tt, combined devices)      Points    Largest step error         First read
-============================================  ========  ========================  =============
-Gear, reltol 1e-5, cap 1 ns (reference)       51,119    --                        --
-Trapezoidal, reltol 1e-3, cap 2 ns            7,738     3.2 uV (mean +2.5 uV)     -0.2 uV
-Trapezoidal, 10 uV / 0.1 nA, cap 4 ns         6,673     2.4 uV (mean +1.7 uV)     -0.6 uV
-The deck: as above, trtol 10, cap 5 ns        5,448     2.7 uV (mean +0.2 uV)     -1.6 uV
-============================================  ========  ========================  =============
+==============================================  ========  ========================  ==========
+Setting (16 steps, tt)                          Points    Largest step error        First read
+==============================================  ========  ========================  ==========
+Gear, reltol 1e-5, cap 1 ns (reference)         46,280    --                        --
+Gear, reltol 1e-5, cap 1 ns, units apart        46,267    -0.3 uV (mean -0.3 uV)    -0.3 uV
+The deck: trapezoidal, trtol 10, cap 5 ns       5,447     +3.3 uV (mean +0.9 uV)    -0.9 uV
+The deck, units apart                           5,450     +2.4 uV (mean -0.2 uV)    -1.8 uV
+The deck with a 4 ns cap                        5,679     +5.2 uV (mean +2.2 uV)    -0.3 uV
+The deck at reltol 1e-4 (ran with Gear)         19,879    -5.7 uV (mean -0.3 uV)    +6.4 uV
+==============================================  ========  ========================  ==========
 
-On the whole ramp at tt (runs of ``benches/staircase.py`` outside signoff, on the
-extracted block of commit 41da01f):
+At reltol 1e-4 the trapezoidal rule stopped on a time step too small and the
+runner finished with Gear. Gear at reltol 1e-6 stopped on a time step too small
+at the first edge of CLK, 0.2 us into the run, with the units combined (at a
+0.5 ns and at a 1 ns cap) and with them apart (at 0.5 ns). The reference is
+therefore checked only with every device kept apart (``--keep-parallel``),
+where Gear at 1e-6 and 0.5 ns ran and read the step 0.040 % (0.39 uV) above
+Gear at 1e-5 and 1 ns on the same netlist.
 
-=================================================  ========  =======  =======  ==========
-Run of the whole ramp at tt                        Swing V   DNL      INL      Time
-=================================================  ========  =======  =======  ==========
-Gear, reltol 1e-5, cap 1 ns, combined devices      0.997654  0.0038   0.0273   3686 s
-Trapezoidal, reltol 1e-3, cap 2 ns, combined       1.000548  0.0044   0.2028   420 s
-The same with the fingers kept apart               0.996212  0.0128   0.0813   922 s
-The deck (sign-off run on commit e79334c)          0.997446  0.0049   0.0377   332 s
-=================================================  ========  =======  =======  ==========
+On the whole ramp at tt (runs outside signoff; commit named in each row):
+
+=================================================  ========  =======  =======  ========  =======
+Run of the whole ramp at tt                        Swing V   DNL      INL      Time      Commit
+=================================================  ========  =======  =======  ========  =======
+Gear, reltol 1e-5, cap 1 ns, units combined        0.998038  0.0038   0.0260   2502 s    f2a4349
+Gear, reltol 1e-5, cap 1 ns, units apart           0.997716  0.0037   0.0262   2805 s    f2a4349
+The deck, units combined                           0.998448  0.0050   0.0221   408 s     872d4e5
+The deck, units apart                              0.997438  0.0050   0.0306   447 s     872d4e5
+The deck, every device apart                       0.989009  0.0194   0.2896   876 s     872d4e5
+The deck, the sign-off run's tt                    0.998448  0.0050   0.0221   317 s     0a7b528
+=================================================  ========  =======  =======  ========  =======
 
 The times are ngspice's analysis times on one core while other runs shared the
-machine's eight. Settings of the same accuracy on 16 steps scatter by up to
-0.4 % of the swing and 0.2 LSB of INL over the whole ramp, and combining the
-fingers moved the swing by less than that scatter, so the swing, DNL and INL
-above carry about that much of the solver. A run at reltol 1e-6 over the whole
-ramp was started and stopped: the combined netlist stops on a time step too
-small at the first edge of CLK at that tolerance, and with the fingers apart it
-would take about 2.5 hours. A 128-step run at reltol 1e-6 was also not
-finished, so the comparison with 1e-6 stands only on 16 steps (against Gear at
-0.5 ns: 0.6 uV for Gear at 1e-5).
+machine's eight. With the deck's settings the swing moves by 0.95 % and INL by
+0.27 LSB between two netlists of the same circuit, every device apart and
+combined, where Gear at reltol 1e-5 puts the two within 0.10 % on 16 steps
+(0.973507 mV and 0.974515 mV). The swing, DNL and INL of the sign-off run
+therefore carry up to about that much of the solver, and the settings are to
+be chosen again by a comparison at every corner.
 
 Run time
 ~~~~~~~~
 
-One run of the bench on the extracted block took 332 s of analysis at tt and
-331 s to 356 s at the other corners and samples (sign-off run on commit
-e79334c, eight runs at a time on eight cores). At ss_hot the trapezoidal rule
-stopped at 100.7 us, on the output stage's bias node, and the rerun with Gear
-took 509 s, about 13.5 minutes for that corner in all. The plan's 60 s is not
-met. A period of CLK costs about 100 accepted and 25 rejected time points at
-the edges of the clock generator's chain of gates, each of about four Newton
-iterations over 126 PSP devices; three attempts are recorded above: tolerances
-and the time-step cap, the combining of fingers (2.1 times faster), and the
-integration method with its local error tolerance (together about 4.6 times
-faster than the probe's 1542 s).
+One run of the bench on the extracted block took 317 s of analysis at tt and
+297 s to 352 s at the other corners and samples (median 326 s) in the
+sign-off run on commit 0a7b528, eight runs at a time on eight cores, and no
+run needed Gear. Before the MIM units were combined, the same runs took 350 s
+to 419 s (median 379 s) in the CI run on commit a61adf0. The spec group of the
+ramp's sign-off took 1979 s against 2324 s then, and the whole sign-off run of
+the ramp 2132 s. On an otherwise idle machine, 16 steps at tt took 11.9 s to
+12.1 s of analysis with the units combined and 13.5 s to 15.1 s with them
+apart (three runs each, commit 0a7b528).
+
+The matrix load is 83 % of a run's analysis time (``rusage all`` on 16 steps at
+tt on an idle machine, commit 0a7b528: 9.58 s of 11.55 s over 21,098
+iterations), and it is the PSP evaluation of the 121 MOS devices, about 4 us a
+device and Newton iteration. A period of CLK costs about 100 accepted and 25
+rejected time points at the edges of the clock generator's chain of gates, each
+of about four Newton iterations. The plan's 60 s is not met. Four attempts are
+recorded: tolerances and the time-step cap, the combining of fingers (2.1 times
+faster), the integration method with its local error tolerance (together about
+4.6 times faster than the probe's 1542 s), and the combining of MIM units with
+the dummies left out (about 14 % on an idle core and by the median run of the
+sign-off).
 
 Charge injection
 ~~~~~~~~~~~~~~~~
 
-Not run in this issue: the staircase with ideal switches in place of S1 to S4
-was started on the schematic at every corner and stopped to leave the machine
-to the sign-off run. An earlier 64-step run of it with the deck's first
-settings gave the drawn switches' step -0.80 % (tt) to +0.33 % (ss_hot) from
-the ideal ones, against the plan's 0.2 % budget, while the whole extracted ramp
-at tt lands within 0.3 % of the ideal swing; it stays open.
+S1 to S4 open while their nodes sit at VL, VH or the virtual VL, so the charge
+that they inject is the same in every period and changes the step by a fixed
+fraction. The plan budgets 0.2 % of the step for S3 and S4. The staircase was
+run on the block's schematic netlist, the one that signoff writes for the
+bench, once with the drawn switches and once with ideal ones in their place
+(``--ideal-switches``, a voltage-controlled switch of 1 kOhm with no charge or
+capacitance). Runs outside signoff:
+
+=========  ====================================  ====================================
+Corner     Whole ramp, the deck's settings       64 steps, Gear at 1e-5 and 1 ns
+           (drawn, ideal, difference)            (drawn, ideal, difference)
+=========  ====================================  ====================================
+tt         0.98613, 0.97655 mV, +0.981 %         0.976203, 0.976614 mV, -0.042 %
+ss_hot     0.97332, 0.97675 mV, -0.351 %         0.976765, 0.976819 mV, -0.006 %
+ff_cold    stopped, 0.97631 mV                   0.975571, 0.976392 mV, -0.084 %
+=========  ====================================  ====================================
+
+The whole ramps ran on commit f2a4349 and the 64-step runs on 872d4e5; the
+figure is the mean step. With the deck's settings the drawn switches differ
+from the ideal ones by up to 1 %, and at ff_cold the drawn switches stop on a
+time step too small at 0.95 us with both methods (node ``xdut.pdb``). With Gear
+at reltol 1e-5 every corner lies within the budget, and the charge is the same
+in every period, so 64 steps give it. The whole ramp at tt with the same Gear
+setting agrees: 0.976145 mV drawn against 0.976551 mV ideal, -0.042 % (commit
+872d4e5). The whole-ramp differences are therefore the deck's solver error on
+the schematic netlist, not charge injection, and no budget row is needed. The
+schematic's solver error is larger than the extracted block's (0.04 % of the
+swing at tt, above).
 
 Figures
 ~~~~~~~
