@@ -311,35 +311,41 @@ def combined_mim(units):
 
 # Waveform and figures
 
-def read_waveform(path):
-    """Columns time, v(out), v(clk), v(rst), i(vvdd) of the deck's wrdata file"""
+def read_table(path, columns, what):
+    """Rows of numbers under a header line that names columns, each row finite"""
     if not path.is_file():
-        raise Refused(f"no waveform at {path}")
+        raise Refused(f"no {what} at {path}")
     lines = path.read_text(errors="replace").splitlines()
     if not lines:
         raise Refused(f"{path} is empty")
     header = lines[0].split()
-    expected = ["time", "v(out)", "v(clk)", "v(rst)", "i(vvdd)"]
-    if [word.lower() for word in header] != expected:
-        raise Refused(f"{path} has columns {' '.join(header)}, not {' '.join(expected)}")
-    columns = [[] for _ in expected]
+    if [word.lower() for word in header] != columns:
+        raise Refused(f"{path} has columns {' '.join(header)}, not {' '.join(columns)}")
+    rows = []
     for number, line in enumerate(lines[1:], start=2):
         words = line.split()
-        if len(words) != len(expected):
-            raise Refused(f"{path} line {number} has {len(words)} values, not {len(expected)}")
+        if len(words) != len(columns):
+            raise Refused(f"{path} line {number} has {len(words)} values, not {len(columns)}")
         try:
             values = [float(word) for word in words]
         except ValueError:
             raise Refused(f"{path} line {number} is not numeric: {line.strip()}") from None
         if not all(math.isfinite(value) for value in values):
             raise Refused(f"{path} line {number} holds a value that is not finite")
-        if columns[0] and values[0] < columns[0][-1]:
+        rows.append(values)
+    return rows
+
+
+def read_waveform(path):
+    """Columns time, v(out), v(clk), v(rst), i(vvdd) of the deck's wrdata file"""
+    expected = ["time", "v(out)", "v(clk)", "v(rst)", "i(vvdd)"]
+    rows = read_table(path, expected, "waveform")
+    for number, (before, after) in enumerate(zip(rows, rows[1:]), start=3):
+        if after[0] < before[0]:
             raise Refused(f"{path} line {number}: time runs backwards")
-        for column, value in zip(columns, values):
-            column.append(value)
-    if len(columns[0]) < 2:
+    if len(rows) < 2:
         raise Refused(f"{path} holds fewer than two points")
-    return columns
+    return [list(column) for column in zip(*rows)]
 
 
 def crossings(time, values, level, rising):

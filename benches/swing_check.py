@@ -9,6 +9,8 @@ import time
 import tomllib
 from pathlib import Path
 
+import staircase
+
 KIT = "ihp-sg13g2"
 REPOSITORY = Path(__file__).resolve().parent.parent
 CONFIG = REPOSITORY / "signoff" / "ramp_gen.toml"
@@ -85,32 +87,18 @@ def swing_limits(config_path):
 
 
 def read_reads(path):
-    if not path.is_file():
-        raise Unusable(f"no reads file at {path}")
-    lines = path.read_text(errors="replace").splitlines()
-    if not lines:
-        raise Unusable(f"the reads file {path} is empty")
-    if lines[0].split() != HEADER:
-        raise Unusable(f"the reads file {path} has the header '{lines[0].strip()}', not '{' '.join(HEADER)}'")
+    try:
+        rows = staircase.read_table(path, HEADER, "reads file")
+    except staircase.Refused as refusal:
+        raise Unusable(str(refusal)) from None
 
-    # Read one line per code, in order
-    reads = []
-    for number, line in enumerate(lines[1:], start=2):
-        words = line.split()
-        if len(words) != len(HEADER):
-            raise Unusable(f"the reads file {path} has {len(words)} values on line {number}, not {len(HEADER)}")
-        try:
-            values = [float(word) for word in words]
-        except ValueError:
-            raise Unusable(f"the reads file {path} is not numeric on line {number}: {line.strip()}") from None
-        if not all(math.isfinite(value) for value in values):
-            raise Unusable(f"the reads file {path} holds a value that is not finite on line {number}")
-        if values[0] != len(reads):
-            raise Unusable(f"the reads file {path} gives code {words[0]} on line {number}, where {len(reads)} is due")
-        reads.append(values[1])
-    if len(reads) != STEPS + 1:
-        raise Unusable(f"the reads file {path} holds {len(reads)} reads, where {STEPS} steps give {STEPS + 1}")
-    return reads
+    # One line per code, in order
+    for number, row in enumerate(rows):
+        if row[0] != number:
+            raise Unusable(f"{path} line {number + 2} gives code {row[0]:g}, where {number} is due")
+    if len(rows) != STEPS + 1:
+        raise Unusable(f"the reads file {path} holds {len(rows)} reads, where {STEPS} steps give {STEPS + 1}")
+    return [row[1] for row in rows]
 
 
 def run_staircase():

@@ -221,11 +221,11 @@ fn a_missing_or_garbled_reads_file_fails() {
         copy.join("\n") + "\n"
     };
     let cases = [
-        ("word", edited(20, "19 1.01855x 0 0"), "not numeric on line 21"),
-        ("nan", edited(20, "19 nan 0 0"), "not finite on line 21"),
-        ("short", edited(20, "19 1.0185546875"), "has 2 values on line 21"),
-        ("header", edited(0, "code read_v"), "has the header"),
-        ("code", edited(20, "20 1.0185546875 0 0"), "gives code 20 on line 21"),
+        ("word", edited(20, "19 1.01855x 0 0"), "line 21 is not numeric"),
+        ("nan", edited(20, "19 nan 0 0"), "line 21 holds a value that is not finite"),
+        ("short", edited(20, "19 1.0185546875"), "line 21 has 2 values"),
+        ("header", edited(0, "code read_v"), "has columns code read_v"),
+        ("code", edited(20, "20 1.0185546875 0 0"), "line 21 gives code 20, where 19 is due"),
         ("fewer", lines[..lines.len() - 1].join("\n") + "\n", "holds 64 reads, where 64 steps give 65"),
         ("more", good.clone() + "65 1.0634765625 0 0\n", "holds 66 reads"),
         ("empty", String::new(), "is empty"),
