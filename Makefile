@@ -64,7 +64,9 @@ $(KPEX):
 # top cell, which float at DC, and orders a shared subcell's pins afresh for each top cell,
 # so two netlists in one deck disagree; the flat netlist has neither fault. The generator's
 # flat GDS keeps one order of shapes, so the devices, and with them the Monte Carlo draws
-# that each device gets, come out in the same order in every run.
+# that each device gets, come out in the same order in every run. The internal nets' numbers
+# and the order of the parasitic capacitors can change from run to run, which moves a
+# simulation's figures by the solver's scatter.
 # PEX_CELLS narrows the run to the cells named, as a fault that changes one cell needs. The cells
 # are extracted side by side, PEX_JOBS at a time, each on one thread.
 PEX_CELLS ?=

@@ -519,6 +519,7 @@ def run_deck(folder, header, netlist_text, deck_text, label, mos=True, units=Tru
     if shutil.which("ngspice") is None:
         raise Refused("ngspice is not on the PATH")
     environment = dict(os.environ, PDK=KIT, OMP_NUM_THREADS="1")
+    where = ""
 
     # trapezoidal integration first; Gear where it stops on a time step too small. Each method
     # keeps its own log, so the time and node where the first one stopped stay in the folder.
@@ -528,7 +529,7 @@ def run_deck(folder, header, netlist_text, deck_text, label, mos=True, units=Tru
             if text == deck_text:
                 raise Refused("the deck has no '.option method = trap' line to change")
             (folder / "staircase.sp").write_text(text)
-            print("staircase: trapezoidal integration stopped on a time step too small; running the deck "
+            print(f"staircase: trapezoidal integration stopped on a time step too small{where}; running the deck "
                   "again with Gear")
         log_path = folder / f"staircase_{method}.log"
         with open(log_path, "w") as log:
@@ -536,9 +537,12 @@ def run_deck(folder, header, netlist_text, deck_text, label, mos=True, units=Tru
                                     stdin=subprocess.DEVNULL, stdout=log, stderr=subprocess.STDOUT).returncode
         text = log_path.read_text(errors="replace")
         if method == "trap" and "Timestep too small" in text:
-            for line in text.splitlines():
-                if re.search(r"Timestep too small|trouble with", line):
-                    print(f"staircase: trap: {line.strip()}")
+            # say where it stopped in words of our own, since signoff voids a run whose output
+            # carries ngspice's error text, even where the rerun passes
+            stop = re.search(r"Timestep too small; time = (\S+?),", text)
+            node = re.search(r'trouble with node "([^"]+)"', text)
+            where = f" at {float(stop.group(1)) * 1e6:.6g} us" if stop else ""
+            where += f" on node {node.group(1)}" if node else ""
             continue
         if status != 0 or re.search(r"simulation\(s\) aborted|Timestep too small|^Error", text, re.MULTILINE):
             raise Refused(f"ngspice failed (exit {status}); see {log_path}")

@@ -795,9 +795,12 @@ sign-off run leaves to the project's own checks.
      - Where the trapezoidal rule stopped, the Gear rerun wrote over its log,
        so the time and node of the stop were lost.
      - minor
-     - Each method keeps its log, and the stop's lines are printed in the
-       run's output.
-     - ``gear_runs_only_where_trapezoidal_integration_stops``.
+     - Each method keeps its log, and the run's output gives the time and
+       node of the stop in words of its own. A first version echoed
+       ngspice's error line, and signoff voided a sample whose Gear rerun
+       had passed (sample 32 of the CI run on d9d8282).
+     - ``gear_runs_only_where_trapezoidal_integration_stops``, which also
+       holds ngspice's error text out of the output.
    * - 60
      - The netlist reader read ``1e`` as 1.0.
      - minor
@@ -836,3 +839,15 @@ sign-off run leaves to the project's own checks.
        on the 1 LSB rule, and one of 0.05 us on the count of reads, because
        half a period restarts CLK in a high phase.
      - Recorded runs on commit 872d4e5 (``doc/ramp_gen.rst``, Staircase).
+   * - 64
+     - KLayout-PEX numbers the block's internal nets and orders its
+       parasitic capacitors differently from build to build (the same 666
+       capacitors and 1101.116 fF in all), so ngspice meets the same
+       circuit in another order, and a run near the trapezoidal rule's
+       limit can stop in one build and not in another. Sample 32 ran
+       through with the trapezoidal rule in the sign-off run on 0a7b528 and
+       stopped at 85.25 us in the CI run on d9d8282.
+     - minor
+     - None in the extraction. The Gear rerun finishes such a run, and its
+       figures move by the solver's scatter.
+     - The two runs; ``make pex`` says it beside the extraction.
