@@ -501,19 +501,25 @@ def write_reads(path, main, figures):
 
 # Running the deck
 
-def run_deck(folder, header, netlist_text, deck_text, label, mos=True, units=True):
+def run_deck(folder, header, netlist_text, deck_text, label, mos=True, units=True, bench="staircase", extra=None):
+    """Writes the run folder of a bench (its deck as BENCH.sp, the corner as BENCH_models.spice and
+    the block, its parallel devices combined, as BENCH_dut.spice), runs ngspice on it and returns
+    the waveform BENCH.txt that the deck writes. extra, where given, rewrites the combined netlist
+    before it is written, as the powerdown bench's ammeters do."""
     folder.mkdir(parents=True, exist_ok=True)
     combined, counts = combine_devices(netlist_text, mos=mos, units=units)
-    (folder / "staircase_models.spice").write_text(header)
-    (folder / "staircase_dut.spice").write_text(
-        f"* {label}: {counts.describe(mos, units)} (benches/staircase.py)\n" + combined)
-    (folder / "staircase.sp").write_text(deck_text)
+    if extra is not None:
+        combined = extra(combined)
+    (folder / f"{bench}_models.spice").write_text(header)
+    (folder / f"{bench}_dut.spice").write_text(
+        f"* {label}: {counts.describe(mos, units)} (benches/{bench}.py)\n" + combined)
+    (folder / f"{bench}.sp").write_text(deck_text)
     spiceinit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / KIT / "libs.tech" / "ngspice" / ".spiceinit"
     if not spiceinit.is_file():
         raise Refused(f"{KIT} is incomplete: {spiceinit} is missing")
     shutil.copyfile(spiceinit, folder / ".spiceinit")
-    waveform = folder / "staircase.txt"
-    for stale in [waveform] + [folder / f"staircase_{method}.log" for method in ("trap", "gear")]:
+    waveform = folder / f"{bench}.txt"
+    for stale in [waveform] + [folder / f"{bench}_{method}.log" for method in ("trap", "gear")]:
         if stale.exists():
             stale.unlink()
     if shutil.which("ngspice") is None:
@@ -528,12 +534,12 @@ def run_deck(folder, header, netlist_text, deck_text, label, mos=True, units=Tru
             text = deck_text.replace(".option method = trap", ".option method = gear")
             if text == deck_text:
                 raise Refused("the deck has no '.option method = trap' line to change")
-            (folder / "staircase.sp").write_text(text)
-            print(f"staircase: trapezoidal integration stopped on a time step too small{where}; running the deck "
+            (folder / f"{bench}.sp").write_text(text)
+            print(f"{bench}: trapezoidal integration stopped on a time step too small{where}; running the deck "
                   "again with Gear")
-        log_path = folder / f"staircase_{method}.log"
+        log_path = folder / f"{bench}_{method}.log"
         with open(log_path, "w") as log:
-            status = subprocess.run(["ngspice", "-b", "staircase.sp"], cwd=folder, env=environment,
+            status = subprocess.run(["ngspice", "-b", f"{bench}.sp"], cwd=folder, env=environment,
                                     stdin=subprocess.DEVNULL, stdout=log, stderr=subprocess.STDOUT).returncode
         text = log_path.read_text(errors="replace")
         if method == "trap" and "Timestep too small" in text:
@@ -548,13 +554,29 @@ def run_deck(folder, header, netlist_text, deck_text, label, mos=True, units=Tru
             raise Refused(f"ngspice failed (exit {status}); see {log_path}")
         break
     # a run outside signoff may set the method in its own options line, which then decides
-    chosen = re.findall(r"^\.option\b.*\bmethod\s*=\s*(\w+)", (folder / "staircase.sp").read_text(),
+    chosen = re.findall(r"^\.option\b.*\bmethod\s*=\s*(\w+)", (folder / f"{bench}.sp").read_text(),
                         re.MULTILINE | re.IGNORECASE)
-    print(f"staircase: integration {chosen[-1].lower() if chosen else method}")
+    print(f"{bench}: integration {chosen[-1].lower() if chosen else method}")
     for line in text.splitlines():
         if re.search(r"Transient (time ?points|iterations)|Accepted|Rejected|analysis time|Equations", line):
-            print(f"staircase: {line.strip()}")
+            print(f"{bench}: {line.strip()}")
     return waveform
+
+
+def corner_header(corner, sample=None, steps=1024):
+    """The models, seed, temperature and parameters of a corner of the specification, for a run
+    outside signoff, and its supply; sample N takes the kit's mismatch sections and seed N"""
+    sections, vdd, temperature = CORNERS[corner]
+    seed = 1
+    if sample is not None:
+        sections = [f"{section}_mismatch" for section in sections]
+        seed = sample
+    ngspice = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / KIT / "libs.tech" / "ngspice" / "models"
+    header = (f"* {corner}, outside signoff\n"
+              + "".join(f".lib {ngspice / library} {section}\n" for library, section in zip(LIBRARIES, sections))
+              + f".option seed={seed}\n.temp {temperature}\n.param vdd={vdd}\n"
+              + f".param fclk=10e6\n.param steps={steps}\n.param cload=5e-12\n")
+    return header, vdd
 
 
 def print_figures(figures):
@@ -615,21 +637,12 @@ def main():
         else:
             if not arguments.netlist.is_file():
                 fail(f"no netlist at {arguments.netlist}")
-            sections, vdd, temperature = CORNERS[arguments.corner]
             steps = arguments.steps or 1024
             if steps < 2:
                 fail("--steps must be 2 or more")
-            seed = 1
-            if arguments.sample is not None:
-                if arguments.sample < 1:
-                    fail("--sample must be 1 or more")
-                sections = [f"{section}_mismatch" for section in sections]
-                seed = arguments.sample
-            ngspice = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / KIT / "libs.tech" / "ngspice" / "models"
-            header = (f"* {arguments.corner}, outside signoff\n"
-                      + "".join(f".lib {ngspice / library} {section}\n" for library, section in zip(LIBRARIES, sections))
-                      + f".option seed={seed}\n.temp {temperature}\n.param vdd={vdd}\n"
-                      + f".param fclk=10e6\n.param steps={steps}\n.param cload=5e-12\n")
+            if arguments.sample is not None and arguments.sample < 1:
+                fail("--sample must be 1 or more")
+            header, vdd = corner_header(arguments.corner, arguments.sample, steps)
             netlist_text = in_port_order(arguments.netlist.read_text())
             if arguments.ideal_switches:
                 netlist_text = ideal_switches(netlist_text, arguments.ideal_switches.split(","))

@@ -1,0 +1,276 @@
+"""Power-down bench of the ramp generator: runs benches/powerdown.sp and prints its figures
+
+signoff runs it as a command bench, once for each corner and sample, with SIGNOFF_HEADER,
+SIGNOFF_NETLIST and SIGNOFF_DIR set. Outside signoff it takes a netlist and a corner of its own:
+
+    python3 benches/powerdown.py --netlist NETLIST --corner tt [--sample N] [--out DIR]
+    python3 benches/powerdown.py --measure powerdown.txt --branches powerdown_branches.txt --vdd 3.3
+"""
+
+import argparse
+import os
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import staircase  # noqa: E402
+from staircase import BLOCK, Refused, at, crossings  # noqa: E402
+
+DECK = staircase.REPOSITORY / "benches" / "powerdown.sp"
+
+# The deck's settling time and averaging window
+SETTLE = 2e-6
+WINDOW = 10e-6
+
+# Nets whose sources the figure sums, and terminals of the kit's devices in netlist order
+SUPPLIES = ["VDD", "VH", "VL"]
+TERMINALS = {"sg13_hv_nmos": 4, "sg13_hv_pmos": 4, "rppd": 3, "cap_cmim": 2}
+AMMETER = "VBRANCH"
+
+# The block, and the extraction inside it where its ports had to be put in the schematic's order
+INSTRUMENTED = (BLOCK.lower(), f"{BLOCK.lower()}_layout")
+
+
+def fail(message):
+    print(f"powerdown: error: {message}", file=sys.stderr)
+    sys.exit(1)
+
+
+class Branch:
+    """A device terminal on a supply net, with the ammeter placed in series with it"""
+
+    def __init__(self, ammeter, device, model, terminal, net, line, path):
+        self.ammeter = ammeter
+        self.path = path
+        self.device = device
+        self.model = model
+        self.terminal = terminal
+        self.net = net
+        self.line = line
+
+
+def add_ammeters(text):
+    """text with an ammeter in series with every terminal on VDD, VH or VL of each device of the
+    block's subcircuit, and the branches so made. An instance of another subcircuit on a supply
+    net is refused, since its current would be missed."""
+    lines = staircase.logical_lines(text)
+    out = []
+    branches = []
+    inside = False
+    for line in lines:
+        words = line.split()
+        head = words[0].lower()
+        if head == ".subckt":
+            inside = len(words) > 1 and words[1].lower() in INSTRUMENTED
+            # the bench places the block as xdut, and a wrapped extraction as xlayout inside it
+            path = "v.xdut." + ("xlayout." if inside and words[1].lower() != BLOCK.lower() else "")
+            out.append(line)
+            continue
+        if head == ".ends":
+            inside = False
+        if not inside or head.startswith(("c", "r", ".")):
+            out.append(line)
+            continue
+        lowered = [word.lower() for word in words]
+        models = [index for index, word in enumerate(lowered) if word in TERMINALS]
+        if head.startswith("x") and models:
+            count = TERMINALS[lowered[models[0]]]
+            if models[0] != count + 1:
+                raise Refused(f"{words[0]} has {models[0] - 1} terminals before its model, not {count}")
+            for index in range(1, count + 1):
+                net = words[index].upper()
+                if net in SUPPLIES:
+                    ammeter = f"{AMMETER}{len(branches) + 1}"
+                    node = f"{words[index]}_branch{len(branches) + 1}"
+                    branches.append(Branch(ammeter, words[0], lowered[models[0]], index, net, line,
+                                           path + ammeter.lower()))
+                    out.append(f"{ammeter} {words[index]} {node} 0")
+                    words[index] = node
+            out.append(" ".join(words))
+            continue
+        if any(word.upper() in SUPPLIES for word in words[1:]) and lowered[-1] not in INSTRUMENTED:
+            raise Refused(f"{words[0]} is on a supply net but is not a device that the bench knows: {line}")
+        out.append(line)
+    if not branches:
+        raise Refused(f"no device of {BLOCK} is on VDD, VH or VL")
+    return "\n".join(out) + "\n", branches
+
+
+def branch_deck(deck_text, branches):
+    """The deck with each ammeter's current saved, and written at DC with CLK low and high"""
+    names = " ".join(f"i({branch.path})" for branch in branches)
+    for marker, addition in (("* branch currents\n", f"save {names}\n"),
+                             ("* static branches, CLK low\n", f"wrdata powerdown_low.txt v(clk) {names}\n"),
+                             ("* static branches, CLK high\n", f"wrdata powerdown_high.txt v(clk) {names}\n")):
+        if deck_text.count(marker) != 1:
+            raise Refused(f"the deck has {deck_text.count(marker)} '{marker.strip()}' lines, not one")
+        deck_text = deck_text.replace(marker, marker + addition)
+    return deck_text
+
+
+def average(time, values, start, stop):
+    """Mean of values between two instants, trapezoidal"""
+    if not time[0] <= start < stop <= time[-1]:
+        raise Refused(f"the averaging window {start * 1e6:.4g} us to {stop * 1e6:.4g} us lies outside the waveform")
+    points = [(start, at(time, values, start))]
+    points += [(t, v) for t, v in zip(time, values) if start < t < stop]
+    points.append((stop, at(time, values, stop)))
+    return sum((t1 - t0) * (v0 + v1) / 2 for (t0, v0), (t1, v1) in zip(points, points[1:])) / (stop - start)
+
+
+def read_columns(path, columns, what):
+    rows = staircase.read_table(path, columns, what)
+    if len(rows) < 2:
+        raise Refused(f"{path} holds fewer than two points")
+    for number, (before, after) in enumerate(zip(rows, rows[1:]), start=3):
+        if after[0] < before[0]:
+            raise Refused(f"{path} line {number}: time runs backwards")
+    return [list(column) for column in zip(*rows)]
+
+
+def window(time, clk, vdd):
+    """The averaging window: from the first rising edge of CLK after the settling time, over a
+    whole number of periods that fill the window"""
+    rises = crossings(time, clk, vdd / 2, True)
+    after = [edge for edge in rises if edge >= SETTLE]
+    if len(after) < 2:
+        raise Refused("CLK does not run through the averaging window")
+    start = after[0]
+    inside = [edge for edge in after if edge - start <= WINDOW + 1e-12]
+    if inside[-1] - start < 0.9 * WINDOW:
+        raise Refused(f"CLK runs for {(inside[-1] - start) * 1e6:.4g} us of the {WINDOW * 1e6:.3g} us window")
+    return start, inside[-1]
+
+
+def read_branches(path, branches=None):
+    """Branch currents by name from a one-row table that the deck writes at DC, after its scale
+    and v(clk); where the branches are known, the table must hold exactly theirs"""
+    if not path.is_file():
+        raise Refused(f"no branch table at {path}")
+    lines = path.read_text(errors="replace").splitlines()
+    header = [word.lower() for word in lines[0].split()] if lines else []
+    names = header[2:]
+    if header[1:2] != ["v(clk)"] or not names:
+        raise Refused(f"{path} has columns {' '.join(header)}, not a scale, v(clk) and branch currents")
+    if branches is not None and names != [f"i({branch.path})" for branch in branches]:
+        raise Refused(f"{path} holds {len(names)} branch currents that are not the netlist's {len(branches)} ammeters")
+    rows = staircase.read_table(path, header, "branch table")
+    if len(rows) != 1:
+        raise Refused(f"{path} holds {len(rows)} rows, not one")
+    return rows[0][1], dict(zip(names, rows[0][2:]))
+
+
+def measure(waveform, vdd, tables=(), branches=None):
+    """Figures of one run: the current from VDD, VH and VL averaged with CLK running, and each
+    source's; from the branch tables at DC with CLK low and high, where given, the current from
+    the three nets and the device that draws most"""
+    time, clk, vdd_current, vh_current, vl_current = read_columns(
+        waveform, ["time", "v(clk)", "i(vvdd)", "i(vvh)", "i(vvl)"], "waveform")
+    start, stop = window(time, clk, vdd)
+
+    # ngspice gives a source's current flowing into its positive end, so a delivered current is negative
+    delivered = {name: -average(time, values, start, stop)
+                 for name, values in zip(SUPPLIES, (vdd_current, vh_current, vl_current))}
+    figures = {
+        "current_ua": sum(abs(value) for value in delivered.values()) * 1e6,
+        "vdd_ua": delivered["VDD"] * 1e6,
+        "vh_ua": delivered["VH"] * 1e6,
+        "vl_ua": delivered["VL"] * 1e6,
+    }
+    if not tables:
+        return figures, None
+
+    # branches summed by device, since a device can have two terminals on one supply
+    device_of = {f"i({branch.path})": branch.device for branch in branches or []}
+    net_of = {f"i({branch.path})": branch.net for branch in branches or []}
+    worst = None
+    static = 0.0
+    for path, level in zip(tables, ("low", "high")):
+        clk_level, currents = read_branches(path, branches)
+        if abs(clk_level - (0 if level == "low" else vdd)) > 0.01 * vdd:
+            raise Refused(f"{path} has CLK at {clk_level:.4g} V, not {level}")
+        per_device = {}
+        per_net = {}
+        for name, value in currents.items():
+            device = device_of.get(name, name)
+            per_device[device] = per_device.get(device, 0.0) + value
+            per_net[net_of.get(name)] = per_net.get(net_of.get(name), 0.0) + value
+        static = max(static, sum(abs(value) for value in per_net.values()))
+        largest = max(per_device, key=lambda device: abs(per_device[device]))
+        if worst is None or abs(per_device[largest]) > abs(worst[1]):
+            worst = (largest, per_device[largest], level)
+    figures["static_ua"] = static * 1e6
+    figures["branch_max_ua"] = abs(worst[1]) * 1e6
+    return figures, worst
+
+
+def describe(device, branches):
+    """Words that name a device: its instance, model, size and terminal nets"""
+    line = next(branch.line for branch in branches if branch.device == device)
+    words = line.split()
+    count = TERMINALS[next(branch.model for branch in branches if branch.device == device)]
+    sizes = [word for word in words[count + 2:] if word.split("=")[0].lower() in ("w", "l", "m", "ng")]
+    return f"{device} {words[count + 1]} {' '.join(sizes)} on {' '.join(words[1:count + 1])}"
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Power-down bench of ramp_gen")
+    parser.add_argument("--netlist", type=Path, help="a netlist holding ramp_gen, for a run outside signoff")
+    parser.add_argument("--corner", choices=sorted(staircase.CORNERS), default="tt")
+    parser.add_argument("--sample", type=int,
+                        help="outside signoff, Monte Carlo sample N: the kit's mismatch sections and seed N")
+    parser.add_argument("--out", type=Path, default=staircase.REPOSITORY / "build" / "powerdown", help="run folder")
+    parser.add_argument("--measure", type=Path, help="only read this waveform and print its figures")
+    parser.add_argument("--static", type=Path, nargs=2, metavar=("LOW", "HIGH"),
+                        help="with --measure, the branch tables at DC with CLK low and high")
+    parser.add_argument("--vdd", type=float, help="supply of the waveform given to --measure")
+    arguments = parser.parse_args()
+
+    try:
+        if arguments.measure:
+            if arguments.vdd is None:
+                fail("--measure needs --vdd")
+            figures, worst = measure(arguments.measure, arguments.vdd, arguments.static or ())
+            staircase.print_figures(figures)
+            if worst:
+                print(f"powerdown: largest branch {worst[0]} with CLK {worst[2]}")
+            return
+
+        if arguments.netlist is None:
+            for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD"):
+                if not os.environ.get(name):
+                    fail(f"{name} is not set; give --netlist for a run outside signoff")
+            if arguments.sample is not None:
+                fail("--sample is for runs outside signoff, with --netlist")
+            folder = Path(os.environ["SIGNOFF_DIR"])
+            header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
+            netlist_text = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+            vdd = float(os.environ["SIGNOFF_VDD"])
+            label = f"{os.environ['SIGNOFF_NETLIST']} at {os.environ.get('SIGNOFF_CORNER', '?')}"
+        else:
+            if not arguments.netlist.is_file():
+                fail(f"no netlist at {arguments.netlist}")
+            if arguments.sample is not None and arguments.sample < 1:
+                fail("--sample must be 1 or more")
+            header, vdd = staircase.corner_header(arguments.corner, arguments.sample)
+            netlist_text = staircase.in_port_order(arguments.netlist.read_text())
+            folder = arguments.out
+            label = f"{arguments.netlist} at {arguments.corner}"
+            if arguments.sample is not None:
+                label += f", sample {arguments.sample}"
+
+        # the ammeters go in after combining, so that a combined device keeps one branch
+        _, branches = add_ammeters(staircase.combine_devices(netlist_text)[0])
+        deck = branch_deck(DECK.read_text(), branches)
+        waveform = staircase.run_deck(folder, header, netlist_text, deck, label, bench="powerdown",
+                                      extra=lambda combined: add_ammeters(combined)[0])
+        static = (folder / "powerdown_low.txt", folder / "powerdown_high.txt")
+        figures, worst = measure(waveform, vdd, static, branches)
+        staircase.print_figures(figures)
+        print(f"powerdown: largest branch {describe(worst[0], branches)} with CLK {worst[2]}")
+    except Refused as refusal:
+        fail(str(refusal))
+
+
+if __name__ == "__main__":
+    main()

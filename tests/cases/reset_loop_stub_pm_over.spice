@@ -1,0 +1,7 @@
+* Amplifier stub with 60.7 degrees of phase margin in the reset loop
+
+.include amp_stub_model.spice
+
+.subckt amplifier INP INN OUT IBIAS PD PDB VDD VSS
+Xstub INP INN OUT IBIAS PD PDB VDD VSS amp_stub gm1=150u
+.ends amplifier
