@@ -4,11 +4,13 @@ signoff runs it as a command bench, once for each corner and sample, with SIGNOF
 SIGNOFF_NETLIST and SIGNOFF_DIR set. Outside signoff it takes a netlist and a corner of its own:
 
     python3 benches/powerdown.py --netlist NETLIST --corner tt [--sample N] [--out DIR]
-    python3 benches/powerdown.py --measure powerdown.txt --branches powerdown_branches.txt --vdd 3.3
+    python3 benches/powerdown.py --measure powerdown.txt --vdd 3.3 [--log LOG --netlist NETLIST]
 """
 
 import argparse
+import math
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -97,11 +99,13 @@ def add_ammeters(text):
 
 
 def branch_deck(deck_text, branches):
-    """The deck with each ammeter's current saved, and written at DC with CLK low and high"""
-    names = " ".join(f"i({branch.path})" for branch in branches)
-    for marker, addition in (("* branch currents\n", f"save {names}\n"),
-                             ("* static branches, CLK low\n", f"wrdata powerdown_low.txt v(clk) {names}\n"),
-                             ("* static branches, CLK high\n", f"wrdata powerdown_high.txt v(clk) {names}\n")):
+    """The deck with each ammeter's current saved, and read at the ends of the last low and high
+    phases of CLK"""
+    names = [f"i({branch.path})" for branch in branches]
+    reads = "".join(f"meas tran {level}_{branch.ammeter.lower()} avg {name} from=$&{level}_from to=$&{level}_to\n"
+                    for level in ("low", "high") for branch, name in zip(branches, names))
+    for marker, addition in (("* branch currents\n", f"save {' '.join(names)}\n"),
+                             ("* branches at the ends of the phases\n", reads)):
         if deck_text.count(marker) != 1:
             raise Refused(f"the deck has {deck_text.count(marker)} '{marker.strip()}' lines, not one")
         deck_text = deck_text.replace(marker, marker + addition)
@@ -129,41 +133,45 @@ def read_columns(path, columns, what):
 
 
 def window(time, clk, vdd):
-    """The averaging window: from the first rising edge of CLK after the settling time, over a
-    whole number of periods that fill the window"""
+    """The averaging window: from the first rising edge of CLK after the settling time, over the
+    whole periods that fill 10 us"""
     rises = crossings(time, clk, vdd / 2, True)
     after = [edge for edge in rises if edge >= SETTLE]
     if len(after) < 2:
         raise Refused("CLK does not run through the averaging window")
     start = after[0]
+    period = after[1] - after[0]
     inside = [edge for edge in after if edge - start <= WINDOW + 1e-12]
-    if inside[-1] - start < 0.9 * WINDOW:
+    if inside[-1] - start < WINDOW - period / 2:
         raise Refused(f"CLK runs for {(inside[-1] - start) * 1e6:.4g} us of the {WINDOW * 1e6:.3g} us window")
     return start, inside[-1]
 
 
-def read_branches(path, branches=None):
-    """Branch currents by name from a one-row table that the deck writes at DC, after its scale
-    and v(clk); where the branches are known, the table must hold exactly theirs"""
-    if not path.is_file():
-        raise Refused(f"no branch table at {path}")
-    lines = path.read_text(errors="replace").splitlines()
-    header = [word.lower() for word in lines[0].split()] if lines else []
-    names = header[2:]
-    if header[1:2] != ["v(clk)"] or not names:
-        raise Refused(f"{path} has columns {' '.join(header)}, not a scale, v(clk) and branch currents")
-    if branches is not None and names != [f"i({branch.path})" for branch in branches]:
-        raise Refused(f"{path} holds {len(names)} branch currents that are not the netlist's {len(branches)} ammeters")
-    rows = staircase.read_table(path, header, "branch table")
-    if len(rows) != 1:
-        raise Refused(f"{path} holds {len(rows)} rows, not one")
-    return rows[0][1], dict(zip(names, rows[0][2:]))
+def read_branches(log, level, names):
+    """CLK and each branch's current at the end of the last low or high phase, from the lines
+    that the deck's measurements print in its log; every name must be there exactly once"""
+    if not log.is_file():
+        raise Refused(f"no log at {log}")
+    text = log.read_text(errors="replace")
+    values = {}
+    for name in ["clk"] + names:
+        key = f"{level}_{name}"
+        found = re.findall(rf"^{re.escape(key)}\s*=\s*(\S+)", text, re.MULTILINE | re.IGNORECASE)
+        if len(found) != 1:
+            raise Refused(f"{log} gives {key} {len(found)} times, not once")
+        try:
+            values[name] = float(found[0])
+        except ValueError:
+            raise Refused(f"{log} gives {key} as {found[0]}, not a number") from None
+        if not math.isfinite(values[name]):
+            raise Refused(f"{log} gives {key} as {found[0]}")
+    return values.pop("clk"), values
 
 
-def measure(waveform, vdd, tables=(), branches=None):
+def measure(waveform, vdd, log=None, branches=None):
     """Figures of one run: the current from VDD, VH and VL averaged with CLK running, and each
-    source's; from the branch tables at DC with CLK low and high, where given, the current from
-    the three nets and the device that draws most"""
+    source's; where the log and the branches are given, the current from the three nets at the
+    end of the last low and high phase of CLK, and the device that draws most there"""
     time, clk, vdd_current, vh_current, vl_current = read_columns(
         waveform, ["time", "v(clk)", "i(vvdd)", "i(vvh)", "i(vvl)"], "waveform")
     start, stop = window(time, clk, vdd)
@@ -177,24 +185,24 @@ def measure(waveform, vdd, tables=(), branches=None):
         "vh_ua": delivered["VH"] * 1e6,
         "vl_ua": delivered["VL"] * 1e6,
     }
-    if not tables:
+    if log is None:
         return figures, None
 
     # branches summed by device, since a device can have two terminals on one supply
-    device_of = {f"i({branch.path})": branch.device for branch in branches or []}
-    net_of = {f"i({branch.path})": branch.net for branch in branches or []}
+    names = [branch.ammeter.lower() for branch in branches]
+    device_of = {branch.ammeter.lower(): branch.device for branch in branches}
+    net_of = {branch.ammeter.lower(): branch.net for branch in branches}
     worst = None
     static = 0.0
-    for path, level in zip(tables, ("low", "high")):
-        clk_level, currents = read_branches(path, branches)
+    for level in ("low", "high"):
+        clk_level, currents = read_branches(log, level, names)
         if abs(clk_level - (0 if level == "low" else vdd)) > 0.01 * vdd:
-            raise Refused(f"{path} has CLK at {clk_level:.4g} V, not {level}")
+            raise Refused(f"{log} has CLK at {clk_level:.4g} V where it must be {level}")
         per_device = {}
         per_net = {}
         for name, value in currents.items():
-            device = device_of.get(name, name)
-            per_device[device] = per_device.get(device, 0.0) + value
-            per_net[net_of.get(name)] = per_net.get(net_of.get(name), 0.0) + value
+            per_device[device_of[name]] = per_device.get(device_of[name], 0.0) + value
+            per_net[net_of[name]] = per_net.get(net_of[name], 0.0) + value
         static = max(static, sum(abs(value) for value in per_net.values()))
         largest = max(per_device, key=lambda device: abs(per_device[device]))
         if worst is None or abs(per_device[largest]) > abs(worst[1]):
@@ -221,8 +229,8 @@ def main():
                         help="outside signoff, Monte Carlo sample N: the kit's mismatch sections and seed N")
     parser.add_argument("--out", type=Path, default=staircase.REPOSITORY / "build" / "powerdown", help="run folder")
     parser.add_argument("--measure", type=Path, help="only read this waveform and print its figures")
-    parser.add_argument("--static", type=Path, nargs=2, metavar=("LOW", "HIGH"),
-                        help="with --measure, the branch tables at DC with CLK low and high")
+    parser.add_argument("--log", type=Path,
+                        help="with --measure and --netlist, the run's log, whose measurements give the branches")
     parser.add_argument("--vdd", type=float, help="supply of the waveform given to --measure")
     arguments = parser.parse_args()
 
@@ -230,10 +238,16 @@ def main():
         if arguments.measure:
             if arguments.vdd is None:
                 fail("--measure needs --vdd")
-            figures, worst = measure(arguments.measure, arguments.vdd, arguments.static or ())
+            branches = None
+            if arguments.log is not None:
+                if arguments.netlist is None:
+                    fail("--log needs the --netlist that the run used")
+                branches = add_ammeters(staircase.combine_devices(
+                    staircase.in_port_order(arguments.netlist.read_text()))[0])[1]
+            figures, worst = measure(arguments.measure, arguments.vdd, arguments.log, branches)
             staircase.print_figures(figures)
             if worst:
-                print(f"powerdown: largest branch {worst[0]} with CLK {worst[2]}")
+                print(f"powerdown: largest branch {describe(worst[0], branches)} with CLK {worst[2]}")
             return
 
         if arguments.netlist is None:
@@ -264,8 +278,8 @@ def main():
         deck = branch_deck(DECK.read_text(), branches)
         waveform = staircase.run_deck(folder, header, netlist_text, deck, label, bench="powerdown",
                                       extra=lambda combined: add_ammeters(combined)[0])
-        static = (folder / "powerdown_low.txt", folder / "powerdown_high.txt")
-        figures, worst = measure(waveform, vdd, static, branches)
+        logs = [folder / f"powerdown_{method}.log" for method in ("gear", "trap")]
+        figures, worst = measure(waveform, vdd, next(log for log in logs if log.is_file()), branches)
         staircase.print_figures(figures)
         print(f"powerdown: largest branch {describe(worst[0], branches)} with CLK {worst[2]}")
     except Refused as refusal:

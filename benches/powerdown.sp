@@ -10,16 +10,18 @@
 .param vhigh = 1.25
 .param period = {1 / fclk}
 .param edge = 1n
-* settling, then the window that the current is averaged over
+* settling, then the window that the current is averaged over, which starts at a rising edge of
+* CLK, so the run lasts one period longer
 .param settle = 2u
 .param window = 10u
-.param stop = {settle + window}
+.param stop = {settle + window + period}
 .csparam stop = {stop}
-.csparam period = {period}
-.csparam half = {period / 2}
-.csparam width = {period / 2 - edge}
-.csparam edge = {edge}
-.csparam supply = {vdd}
+* the branches are averaged over the last 40 ns before the last rising and the last falling edge
+* of CLK, where the trapezoidal rule's ringing of some nA cancels
+.csparam low_from = {stop - period / 2 - 42n}
+.csparam low_to = {stop - period / 2 - 2n}
+.csparam high_from = {stop - period - 42n}
+.csparam high_to = {stop - period - 2n}
 
 * Solver: reltol 1e-5, since at the default 1e-3 the charge that the edges of CLK move through
 * VDD is integrated with errors of some nA, which at ff_hot gave -9.5 nA against the 2.3 nA that
@@ -44,23 +46,21 @@ VCLK CLK 0 pulse(0 {vdd} {period / 2} {edge} {edge} {period / 2 - edge} {period}
 .control
 set num_threads=1
 set noinit
-set wr_singlescale
-set wr_vecnames
 save v(clk) i(vvdd) i(vvh) i(vvl)
 * branch currents
-
-* each branch at DC with CLK low and then high, for the device that leaks most
-op
-* static branches, CLK low
-
-alter @vclk[pulse] = [ $&supply $&supply $&half $&edge $&edge $&width $&period ]
-op
-* static branches, CLK high
-alter @vclk[pulse] = [ 0 $&supply $&half $&edge $&edge $&width $&period ]
-
 tran 1n $&stop 0 $&tmax
 rusage tranpoints accept rejected totiter trantime equations
+
+* The operating point with CLK low failed with gmin and source stepping at ss, -40 C and 3.0 V,
+* and the transient fallback left some uA flowing into the inputs, so each branch is taken from
+* the end of the last low and high phase of the run instead.
+meas tran low_clk avg v(clk) from=$&low_from to=$&low_to
+meas tran high_clk avg v(clk) from=$&high_from to=$&high_to
+* branches at the ends of the phases
+
 * the currents for benches/powerdown.py, which averages them and prints the figures
+set wr_singlescale
+set wr_vecnames
 wrdata powerdown.txt v(clk) i(vvdd) i(vvh) i(vvl)
 .endc
 

@@ -18,9 +18,10 @@ from staircase import IDEAL_STEP, READ_LEAD, VL, Refused, at, crossings  # noqa:
 
 DECK = staircase.REPOSITORY / "benches" / "wakeup.sp"
 
-# The deck's timing: steps of each ramp, reset before the settled ramp, PD falling to RST falling
+# The deck's timing: steps of each ramp, power-down, reset before the settled ramp, PD falling to RST falling
 # before the first ramp, and RST falling this long into a high phase of CLK
 RAMP_STEPS = 64
+OFF = 5e-6
 HOLD = 20e-6
 WAKE = 2e-6
 RELEASE_PHASE = 25e-9
@@ -100,6 +101,9 @@ def measure(waveform, vdd):
         raise Refused(f"RST rises {len(rst_rise)} times and PD {len(pd_rise)} times, where the deck has one of each")
     if not pd_fall[0] < rst_fall[0] < rst_rise[0] < pd_rise[0] < pd_fall[1] < rst_fall[1]:
         raise Refused("PD and RST do not come in the deck's order")
+    for name, off in (("first", pd_fall[0] - time[0]), ("second", pd_fall[1] - pd_rise[0])):
+        if off < OFF - TIMING_TOLERANCE:
+            raise Refused(f"the {name} power-down lasts {off * 1e6:.6g} us, short of {OFF * 1e6:.3g} us")
     hold = rst_fall[0] - pd_fall[0]
     if hold < HOLD - TIMING_TOLERANCE:
         raise Refused(f"the reset before the settled ramp lasts {hold * 1e6:.6g} us, short of {HOLD * 1e6:.3g} us")

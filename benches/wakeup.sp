@@ -18,8 +18,8 @@
 
 * CLK runs throughout, falling at every whole period and rising at every half. PD falls, and RST
 * falls before each ramp, 25 ns into a high phase of CLK, so the release follows at the next
-* falling edge. RST rises again 0.25 periods after the ramp's last read, and PD a quarter period
-* later, in a low phase.
+* falling edge. RST rises again a quarter period after the rising edge of the ramp's last read,
+* and PD half a period after RST, in a low phase.
 .param pd1 = {(floor(off * fclk + 0.5) + 0.5) * period + 25n}
 .param rst1 = {pd1 + hold}
 .param rise1 = {rst1 - 25n + (ramp_steps + 1.25) * period}

@@ -113,6 +113,24 @@ a schematic netlist. `benches/swing_check.py` runs 64 steps at tt and projects
 the mean step over 1024 steps against the swing row's limits; the sign-off run
 uses it as the own check of the fault `cs_unit_dropped`.
 
+The wakeup bench (`benches/wakeup.sp`, run by `benches/wakeup.py`) holds the
+block in power-down for 5 us with CLK running, resets it for 20 us, runs a
+settled 64-step ramp, powers it down again and runs a second ramp from RST
+falling 2 us after PD. It prints `settle_us` and `first_ramp_error_lsb`, and
+refuses both unless the settled reset level lies within 10 mV of VL and both
+ramps work. The powerdown bench (`benches/powerdown.sp`, run by
+`benches/powerdown.py`) averages the current from VDD, VH and VL over 10 us
+with PD high and CLK running, and names the device that draws most at DC with
+CLK low and high. Both runners combine the block's parallel devices as the
+staircase's does, and take the same `--netlist`, `--corner`, `--sample` and
+`--out` options outside signoff, for example
+
+    python3 benches/wakeup.py --netlist build/pex/ramp_gen.spice --corner ss_hot
+
+`signoff/crossings.toml` runs the shortest benches at the corner crossings
+that the specification's ranges allow, outside CI (`doc/ramp_gen.rst`,
+Crossing corners).
+
 After a sign-off run of the ramp, `make staircase-report` writes the staircase
 rows into `doc/ramp_gen_staircase.rst`, the table of the samples into
 `doc/ramp_gen_samples.rst` and the plot `doc/ramp_gen_staircase.png`. The plot
@@ -160,7 +178,7 @@ line of its output is signed off.
 | Configuration | What it signs off |
 |---|---|
 | `signoff/primitives.toml` | The gallery: DRC, LVS, LEF, the KLayout extraction, the transmission-gate rows `tg_ron` and `tg_leak`, the ramp array's rows `array_ratio` and `array_ratio_mc` (stretch), the committed views, and the faults `ntap_ring_removed` and `cs_unit_dropped` |
-| `signoff/ramp_gen.toml` | The ramp generator: DRC, LVS, LEF and the KLayout extraction of the whole block and of each of its cells, the amplifier's and the clock generator's own rows, the staircase rows (steps, swing, DNL, INL and the stretch row power) at every corner and over 40 samples, and the faults, among them `cs_unit_dropped_swing`, which stands in for the swing row that signoff will not simulate on the faulted extraction. The wakeup, powerdown and noise benches are not built yet, so the run ends in `SIGNOFF OPEN` |
+| `signoff/ramp_gen.toml` | The ramp generator: DRC, LVS, LEF and the KLayout extraction of the whole block and of each of its cells, the amplifier's and the clock generator's own rows, the reset-phase loop (`reset_pm`, an own row), the staircase rows (steps, swing, DNL, INL and the stretch row power), the wake and power-down rows at every corner and over 40 samples, and the faults, among them `cs_unit_dropped_swing`, which stands in for the swing row that signoff will not simulate on the faulted extraction. The noise bench is not built yet, so the run ends in `SIGNOFF OPEN` |
 
 Every figure of the specification that is not met yet, and every cell and
 fault that is not built yet, is a row of `signoff/pending` with its reason.
