@@ -579,6 +579,29 @@ def corner_header(corner, sample=None, steps=1024):
     return header, vdd
 
 
+def command_inputs(arguments):
+    """Run folder, corner, netlist, supply and label of a command bench's run: from signoff's
+    environment, or outside signoff from --netlist, --corner, --sample and --out"""
+    if arguments.netlist is None:
+        for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD"):
+            if not os.environ.get(name):
+                raise Refused(f"{name} is not set; give --netlist for a run outside signoff")
+        if arguments.sample is not None:
+            raise Refused("--sample is for runs outside signoff, with --netlist")
+        return (Path(os.environ["SIGNOFF_DIR"]), Path(os.environ["SIGNOFF_HEADER"]).read_text(),
+                Path(os.environ["SIGNOFF_NETLIST"]).read_text(), float(os.environ["SIGNOFF_VDD"]),
+                f"{os.environ['SIGNOFF_NETLIST']} at {os.environ.get('SIGNOFF_CORNER', '?')}")
+    if not arguments.netlist.is_file():
+        raise Refused(f"no netlist at {arguments.netlist}")
+    if arguments.sample is not None and arguments.sample < 1:
+        raise Refused("--sample must be 1 or more")
+    header, vdd = corner_header(arguments.corner, arguments.sample)
+    label = f"{arguments.netlist} at {arguments.corner}"
+    if arguments.sample is not None:
+        label += f", sample {arguments.sample}"
+    return arguments.out, header, in_port_order(arguments.netlist.read_text()), vdd, label
+
+
 def print_figures(figures):
     for name, value in figures.items():
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")

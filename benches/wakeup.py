@@ -8,7 +8,6 @@ SIGNOFF_NETLIST and SIGNOFF_DIR set. Outside signoff it takes a netlist and a co
 """
 
 import argparse
-import os
 import sys
 from pathlib import Path
 
@@ -171,28 +170,7 @@ def main():
             staircase.print_figures(figures)
             return
 
-        if arguments.netlist is None:
-            for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD"):
-                if not os.environ.get(name):
-                    fail(f"{name} is not set; give --netlist for a run outside signoff")
-            if arguments.sample is not None:
-                fail("--sample is for runs outside signoff, with --netlist")
-            folder = Path(os.environ["SIGNOFF_DIR"])
-            header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
-            netlist_text = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
-            vdd = float(os.environ["SIGNOFF_VDD"])
-            label = f"{os.environ['SIGNOFF_NETLIST']} at {os.environ.get('SIGNOFF_CORNER', '?')}"
-        else:
-            if not arguments.netlist.is_file():
-                fail(f"no netlist at {arguments.netlist}")
-            if arguments.sample is not None and arguments.sample < 1:
-                fail("--sample must be 1 or more")
-            header, vdd = staircase.corner_header(arguments.corner, arguments.sample)
-            netlist_text = staircase.in_port_order(arguments.netlist.read_text())
-            folder = arguments.out
-            label = f"{arguments.netlist} at {arguments.corner}"
-            if arguments.sample is not None:
-                label += f", sample {arguments.sample}"
+        folder, header, netlist_text, vdd, label = staircase.command_inputs(arguments)
 
         waveform = staircase.run_deck(folder, header, netlist_text, DECK.read_text(), label, bench="wakeup")
         figures, errors = measure(waveform, vdd)

@@ -4,9 +4,8 @@ mod common;
 
 use std::collections::BTreeMap;
 use std::f64::consts::PI;
-use std::ops::{Add, Div, Mul};
 
-use common::{assert_close, first_half, kit_ngspice, pairs, project, read, spice_number, Run};
+use common::{assert_close, assert_refused, first_half, kit_ngspice, pairs, project, read, real, spice_number, Complex, Run};
 
 const VDD: f64 = 3.3;
 const CLOAD: f64 = 5e-12;
@@ -103,19 +102,6 @@ fn passing(label: &str, bench: &str, amplifier: &str, bias: &str) -> Run {
     run
 }
 
-/// Check that a run failed, printed none of the named figures and gave the reason
-fn assert_refused(label: &str, run: &Run, figures: &[&str], reason: &str) {
-    assert!(!run.exited_cleanly, "{label}: ngspice exited cleanly:\n{}", run.log);
-    for name in figures {
-        assert!(
-            !run.figures.contains_key(*name),
-            "{label}: printed {name} although it failed:\n{}",
-            run.log
-        );
-    }
-    assert!(run.log.contains(reason), "{label}: failed for another reason:\n{}", run.log);
-    println!("{label}: refused with \"{reason}\"");
-}
 
 /// Parameters of a stub: the model's defaults, overridden on the stub's instance line
 fn stub_parameters(model: &str, model_name: &str, stub: &str) -> BTreeMap<String, f64> {
@@ -154,54 +140,6 @@ fn element(stub: &str, name: &str) -> f64 {
     spice_number(line.split_whitespace().nth(3).expect("element without a value"))
 }
 
-#[derive(Clone, Copy, Debug)]
-struct Complex {
-    re: f64,
-    im: f64,
-}
-
-impl Complex {
-    fn new(re: f64, im: f64) -> Self {
-        Complex { re, im }
-    }
-
-    fn abs(self) -> f64 {
-        self.re.hypot(self.im)
-    }
-
-    fn inverse(self) -> Self {
-        let norm = self.re * self.re + self.im * self.im;
-        Complex::new(self.re / norm, -self.im / norm)
-    }
-}
-
-impl Add for Complex {
-    type Output = Complex;
-    fn add(self, other: Complex) -> Complex {
-        Complex::new(self.re + other.re, self.im + other.im)
-    }
-}
-
-impl Mul for Complex {
-    type Output = Complex;
-    fn mul(self, other: Complex) -> Complex {
-        Complex::new(
-            self.re * other.re - self.im * other.im,
-            self.re * other.im + self.im * other.re,
-        )
-    }
-}
-
-impl Div for Complex {
-    type Output = Complex;
-    fn div(self, other: Complex) -> Complex {
-        self * other.inverse()
-    }
-}
-
-fn real(value: f64) -> Complex {
-    Complex::new(value, 0.0)
-}
 
 /// Return ratio of the first stage of a stub in the integrate-phase loop
 ///

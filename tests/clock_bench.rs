@@ -4,7 +4,7 @@ mod common;
 
 use std::collections::BTreeMap;
 
-use common::{first_half, kit_ngspice, pairs, project, read, Run};
+use common::{assert_refused, first_half, kit_ngspice, pairs, project, read, Run};
 
 const BENCH: &str = "benches/clock.sp";
 const GATE: &str = "spice/tgate_hv_n0p3x0p45_p0p3x0p45.spice";
@@ -173,20 +173,6 @@ fn assert_past(label: &str, run: &Run, name: &str, limit: f64, below: bool, marg
     println!("{label}: {name} {measured} against the limit of {limit}");
     assert!(past > 0.0, "{label}: {name} {measured} does not pass the limit of {limit}");
     assert!(past <= margin, "{label}: {name} {measured} is not just past {limit}");
-}
-
-/// Check that a run failed, printed no figure and gave the reason
-fn assert_refused(label: &str, run: &Run, reason: &str) {
-    assert!(!run.exited_cleanly, "{label}: ngspice exited cleanly:\n{}", run.log);
-    for name in FIGURES {
-        assert!(
-            !run.figures.contains_key(name),
-            "{label}: printed {name} although it failed:\n{}",
-            run.log
-        );
-    }
-    assert!(run.log.contains(reason), "{label}: failed for another reason:\n{}", run.log);
-    println!("{label}: refused with \"{reason}\"");
 }
 
 /// Check a stub past one limit, with all its figures as set
@@ -366,43 +352,43 @@ fn release_that_is_not_retimed_reads_negative() {
 #[test]
 fn phase_stuck_low_fails() {
     let run = simulate("p1e-stuck", "tests/cases/clock_stub_p1e_stuck.spice", FCLK);
-    assert_refused("p1e-stuck", &run, "error: p1e does not close its switch");
+    assert_refused("p1e-stuck", &run, &FIGURES, "error: p1e does not close its switch");
 }
 
 #[test]
 fn early_copy_that_never_falls_fails() {
     let run = simulate("p2e-latched", "tests/cases/clock_stub_p2e_latched.spice", FCLK);
-    assert_refused("p2e-latched", &run, "error: p2e does not");
+    assert_refused("p2e-latched", &run, &FIGURES, "error: p2e does not");
 }
 
 #[test]
 fn reset_that_never_rises_fails() {
     let run = simulate("rsti-stuck", "tests/cases/clock_stub_rsti_stuck.spice", FCLK);
-    assert_refused("rsti-stuck", &run, "error: RSTI does not");
+    assert_refused("rsti-stuck", &run, &FIGURES, "error: RSTI does not");
 }
 
 #[test]
 fn pdb_that_stays_high_fails() {
     let run = simulate("pdb-stuck", "tests/cases/clock_stub_pdb_stuck.spice", FCLK);
-    assert_refused("pdb-stuck", &run, "error: PDB rises");
+    assert_refused("pdb-stuck", &run, &FIGURES, "error: PDB rises");
 }
 
 #[test]
 fn power_down_without_reset_fails() {
     let run = simulate("pd-no-reset", "tests/cases/clock_stub_pd_no_reset.spice", FCLK);
-    assert_refused("pd-no-reset", &run, "error: RSTI falls");
+    assert_refused("pd-no-reset", &run, &FIGURES, "error: RSTI falls");
 }
 
 #[test]
 fn p2_low_when_pd_rises_fails() {
     let run = simulate("p2-late", "tests/cases/clock_stub_p2_late.spice", FCLK);
-    assert_refused("p2-late", &run, "error: P2 is not high when PD rises");
+    assert_refused("p2-late", &run, &FIGURES, "error: P2 is not high when PD rises");
 }
 
 #[test]
 fn missing_clock_generator_fails() {
     let run = common::simulate("missing-clock", &deck(true), &header(FCLK, &[GATE]));
-    assert_refused("missing-clock", &run, "unknown subckt");
+    assert_refused("missing-clock", &run, &FIGURES, "unknown subckt");
 }
 
 #[test]

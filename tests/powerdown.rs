@@ -1,6 +1,8 @@
 //! Measurement of the power-down bench (benches/powerdown.py) on waveforms and branch tables
 //! written here, and the ammeters that it puts in the block's netlist
 
+mod common;
+
 use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
 use std::process::{Command, Output};
@@ -91,13 +93,7 @@ fn run(args: &[&Path], vdd: f64) -> (Output, BTreeMap<String, f64>, String) {
     let stdout = String::from_utf8_lossy(&output.stdout).to_string();
     println!("{}", stdout.trim());
     println!("{}", String::from_utf8_lossy(&output.stderr).trim());
-    let figures = stdout
-        .lines()
-        .filter_map(|line| {
-            let (name, value) = line.trim().split_once(" = ")?;
-            Some((name.to_string(), value.trim().parse::<f64>().ok()?))
-        })
-        .collect();
+    let figures = common::parse_figures(&stdout);
     let largest = stdout.lines().find(|line| line.starts_with("powerdown: largest branch")).unwrap_or("").to_string();
     (output, figures, largest)
 }

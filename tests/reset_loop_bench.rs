@@ -4,9 +4,8 @@ mod common;
 
 use std::collections::BTreeMap;
 use std::f64::consts::PI;
-use std::ops::{Add, Div, Mul};
 
-use common::{assert_close, first_half, kit_ngspice, pairs, project, read, spice_number, Run};
+use common::{assert_close, assert_refused, first_half, kit_ngspice, pairs, project, read, real, spice_number, Complex, Run};
 
 const VDD: f64 = 3.3;
 const CLOAD: f64 = 5.2e-12;
@@ -66,19 +65,6 @@ fn passing(label: &str, amplifier: &str, array: &str) -> Run {
     run
 }
 
-/// Check that a run failed, printed no figure and gave the reason
-fn assert_refused(label: &str, run: &Run, reason: &str) {
-    assert!(!run.exited_cleanly, "{label}: ngspice exited cleanly:\n{}", run.log);
-    for name in FIGURES {
-        assert!(
-            !run.figures.contains_key(name),
-            "{label}: printed {name} although it failed:\n{}",
-            run.log
-        );
-    }
-    assert!(run.log.contains(reason), "{label}: failed for another reason:\n{}", run.log);
-    println!("{label}: refused with \"{reason}\"");
-}
 
 /// Parameters of a stub: the model's defaults, overridden on the stub's instance line
 fn amplifier_parameters(stub: &str) -> BTreeMap<String, f64> {
@@ -115,58 +101,6 @@ fn element(array: &str, name: &str) -> f64 {
     spice_number(line.split_whitespace().nth(3).expect("element without a value"))
 }
 
-#[derive(Clone, Copy, Debug)]
-struct Complex {
-    re: f64,
-    im: f64,
-}
-
-impl Complex {
-    fn new(re: f64, im: f64) -> Self {
-        Complex { re, im }
-    }
-
-    fn abs(self) -> f64 {
-        self.re.hypot(self.im)
-    }
-
-    fn degrees(self) -> f64 {
-        self.im.atan2(self.re).to_degrees()
-    }
-
-    fn inverse(self) -> Self {
-        let norm = self.re * self.re + self.im * self.im;
-        Complex::new(self.re / norm, -self.im / norm)
-    }
-}
-
-impl Add for Complex {
-    type Output = Complex;
-    fn add(self, other: Complex) -> Complex {
-        Complex::new(self.re + other.re, self.im + other.im)
-    }
-}
-
-impl Mul for Complex {
-    type Output = Complex;
-    fn mul(self, other: Complex) -> Complex {
-        Complex::new(
-            self.re * other.re - self.im * other.im,
-            self.re * other.im + self.im * other.re,
-        )
-    }
-}
-
-impl Div for Complex {
-    type Output = Complex;
-    fn div(self, other: Complex) -> Complex {
-        self * other.inverse()
-    }
-}
-
-fn real(value: f64) -> Complex {
-    Complex::new(value, 0.0)
-}
 
 /// Return ratio of the stub's first stage in the reset loop
 ///
@@ -269,19 +203,19 @@ fn reset_pm_just_over_its_limit() {
 #[test]
 fn positive_feedback_is_refused() {
     let run = simulate("reset-positive", None, POSITIVE, ARRAY, SWITCH);
-    assert_refused("reset-positive", &run, "error: the reset loop gain is not negative feedback");
+    assert_refused("reset-positive", &run, &FIGURES, "error: the reset loop gain is not negative feedback");
 }
 
 #[test]
 fn loop_without_unity_crossing_is_refused() {
     let run = simulate("reset-no-crossing", None, NO_CROSSING, ARRAY, SWITCH);
-    assert_refused("reset-no-crossing", &run, "error: the reset loop gain never crosses unity");
+    assert_refused("reset-no-crossing", &run, &FIGURES, "error: the reset loop gain never crosses unity");
 }
 
 #[test]
 fn open_switch_is_refused() {
     let run = simulate("reset-switch-open", None, TWO_POLE, ARRAY, SWITCH_OPEN);
-    assert_refused("reset-switch-open", &run, "error: the reset switch does not hold SUM at OUT");
+    assert_refused("reset-switch-open", &run, &FIGURES, "error: the reset switch does not hold SUM at OUT");
 }
 
 #[test]
@@ -293,7 +227,7 @@ fn switch_turned_off_is_refused() {
         text = text.replace(from, to);
     }
     let run = simulate("reset-switch-off", Some(&text), TWO_POLE, ARRAY, SWITCH);
-    assert_refused("reset-switch-off", &run, "error: the reset switch does not hold SUM at OUT");
+    assert_refused("reset-switch-off", &run, &FIGURES, "error: the reset switch does not hold SUM at OUT");
 }
 
 #[test]

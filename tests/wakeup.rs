@@ -1,6 +1,8 @@
 //! Measurement of the wake-up bench (benches/wakeup.py) on waveforms written here: the settling
 //! time from PD falling, the first ramp against the settled one, and every refusal
 
+mod common;
+
 use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
 use std::process::{Command, Output};
@@ -157,13 +159,7 @@ fn measure_file(path: &Path) -> (Output, BTreeMap<String, f64>) {
         .expect("python3 must be on the PATH");
     println!("{}", String::from_utf8_lossy(&output.stdout).trim());
     println!("{}", String::from_utf8_lossy(&output.stderr).trim());
-    let figures = String::from_utf8_lossy(&output.stdout)
-        .lines()
-        .filter_map(|line| {
-            let (name, value) = line.trim().split_once(" = ")?;
-            Some((name.to_string(), value.trim().parse::<f64>().ok()?))
-        })
-        .collect();
+    let figures = common::parse_figures(&String::from_utf8_lossy(&output.stdout));
     (output, figures)
 }
 

@@ -4,6 +4,7 @@
 
 use std::collections::BTreeMap;
 use std::env;
+use std::ops::{Add, Div, Mul};
 use std::fs;
 use std::path::{Path, PathBuf};
 use std::process::{Command, Stdio};
@@ -165,4 +166,72 @@ pub fn pairs<'a>(lines: impl Iterator<Item = &'a str>) -> BTreeMap<String, f64> 
         .filter_map(|word| word.split_once('='))
         .map(|(name, value)| (name.to_string(), spice_number(value)))
         .collect()
+}
+
+/// A complex number for hand calculations of loop gains
+#[derive(Clone, Copy, Debug)]
+pub struct Complex {
+    pub re: f64,
+    pub im: f64,
+}
+
+impl Complex {
+    pub fn new(re: f64, im: f64) -> Self {
+        Complex { re, im }
+    }
+
+    pub fn abs(self) -> f64 {
+        self.re.hypot(self.im)
+    }
+
+    pub fn degrees(self) -> f64 {
+        self.im.atan2(self.re).to_degrees()
+    }
+
+    pub fn inverse(self) -> Self {
+        let norm = self.re * self.re + self.im * self.im;
+        Complex::new(self.re / norm, -self.im / norm)
+    }
+}
+
+impl Add for Complex {
+    type Output = Complex;
+    fn add(self, other: Complex) -> Complex {
+        Complex::new(self.re + other.re, self.im + other.im)
+    }
+}
+
+impl Mul for Complex {
+    type Output = Complex;
+    fn mul(self, other: Complex) -> Complex {
+        Complex::new(
+            self.re * other.re - self.im * other.im,
+            self.re * other.im + self.im * other.re,
+        )
+    }
+}
+
+impl Div for Complex {
+    type Output = Complex;
+    fn div(self, other: Complex) -> Complex {
+        self * other.inverse()
+    }
+}
+
+pub fn real(value: f64) -> Complex {
+    Complex::new(value, 0.0)
+}
+
+/// Check that a run failed, printed none of the named figures and gave the reason
+pub fn assert_refused(label: &str, run: &Run, figures: &[&str], reason: &str) {
+    assert!(!run.exited_cleanly, "{label}: ngspice exited cleanly:\n{}", run.log);
+    for name in figures {
+        assert!(
+            !run.figures.contains_key(*name),
+            "{label}: printed {name} although it failed:\n{}",
+            run.log
+        );
+    }
+    assert!(run.log.contains(reason), "{label}: failed for another reason:\n{}", run.log);
+    println!("{label}: refused with \"{reason}\"");
 }
