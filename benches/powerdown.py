@@ -222,15 +222,9 @@ def describe(device, branches):
 
 def main():
     parser = argparse.ArgumentParser(description="Power-down bench of ramp_gen")
-    parser.add_argument("--netlist", type=Path, help="a netlist holding ramp_gen, for a run outside signoff")
-    parser.add_argument("--corner", choices=sorted(staircase.CORNERS), default="tt")
-    parser.add_argument("--sample", type=int,
-                        help="outside signoff, Monte Carlo sample N: the kit's mismatch sections and seed N")
-    parser.add_argument("--out", type=Path, default=staircase.REPOSITORY / "build" / "powerdown", help="run folder")
-    parser.add_argument("--measure", type=Path, help="only read this waveform and print its figures")
+    staircase.add_run_options(parser, "powerdown")
     parser.add_argument("--log", type=Path,
                         help="with --measure and --netlist, the run's log, whose measurements give the branches")
-    parser.add_argument("--vdd", type=float, help="supply of the waveform given to --measure")
     arguments = parser.parse_args()
 
     try:

@@ -579,6 +579,18 @@ def corner_header(corner, sample=None, steps=1024):
     return header, vdd
 
 
+def add_run_options(parser, bench):
+    """The options that every command bench takes: a netlist, corner, sample and run folder for a
+    run outside signoff, and a waveform to measure alone with its supply"""
+    parser.add_argument("--netlist", type=Path, help="a netlist holding ramp_gen, for a run outside signoff")
+    parser.add_argument("--corner", choices=sorted(CORNERS), default="tt")
+    parser.add_argument("--sample", type=int,
+                        help="outside signoff, Monte Carlo sample N: the kit's mismatch sections and seed N")
+    parser.add_argument("--out", type=Path, default=REPOSITORY / "build" / bench, help="run folder")
+    parser.add_argument("--measure", type=Path, help="only read this waveform and print its figures")
+    parser.add_argument("--vdd", type=float, help="supply of the waveform given to --measure")
+
+
 def command_inputs(arguments):
     """Run folder, corner, netlist, supply and label of a command bench's run: from signoff's
     environment, or outside signoff from --netlist, --corner, --sample and --out"""

@@ -153,13 +153,7 @@ def measure(waveform, vdd):
 
 def main():
     parser = argparse.ArgumentParser(description="Wake-up bench of ramp_gen")
-    parser.add_argument("--netlist", type=Path, help="a netlist holding ramp_gen, for a run outside signoff")
-    parser.add_argument("--corner", choices=sorted(staircase.CORNERS), default="tt")
-    parser.add_argument("--sample", type=int,
-                        help="outside signoff, Monte Carlo sample N: the kit's mismatch sections and seed N")
-    parser.add_argument("--out", type=Path, default=staircase.REPOSITORY / "build" / "wakeup", help="run folder")
-    parser.add_argument("--measure", type=Path, help="only read this waveform and print its figures")
-    parser.add_argument("--vdd", type=float, help="supply of the waveform given to --measure")
+    staircase.add_run_options(parser, "wakeup")
     arguments = parser.parse_args()
 
     try:

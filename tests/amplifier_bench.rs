@@ -5,7 +5,7 @@ mod common;
 use std::collections::BTreeMap;
 use std::f64::consts::PI;
 
-use common::{assert_close, assert_refused, first_half, kit_ngspice, pairs, project, read, real, spice_number, Complex, Run};
+use common::{assert_close, assert_refused, first_half, pairs, project, read, real, spice_number, Complex, Run};
 
 const VDD: f64 = 3.3;
 const CLOAD: f64 = 5e-12;
@@ -55,22 +55,7 @@ fn figures_of(bench: &str) -> &'static [&'static str] {
 
 /// Models, seed, temperature and parameters of the typical corner, then the cells
 fn header(cells: &[&str]) -> String {
-    let models = kit_ngspice().join("models");
-    let mut text = String::new();
-    for (library, section) in [
-        ("cornerMOShv.lib", "mos_tt"),
-        ("cornerCAP.lib", "cap_typ"),
-        ("cornerRES.lib", "res_typ"),
-    ] {
-        text.push_str(&format!(".lib {} {section}\n", models.join(library).display()));
-    }
-    text.push_str(&format!(
-        ".option seed=1\n.temp 27\n.param vdd={VDD} cload={CLOAD} fclk=10e6 steps=1024\n"
-    ));
-    for cell in cells {
-        text.push_str(&format!(".include {}\n", project(cell).display()));
-    }
-    text
+    common::typical_header(&format!("vdd={VDD} cload={CLOAD} fclk=10e6 steps=1024"), cells)
 }
 
 /// Run a bench, or the given text of it, on an amplifier and a bias stub

@@ -235,3 +235,21 @@ pub fn assert_refused(label: &str, run: &Run, figures: &[&str], reason: &str) {
     assert!(run.log.contains(reason), "{label}: failed for another reason:\n{}", run.log);
     println!("{label}: refused with \"{reason}\"");
 }
+
+/// Models, seed and temperature of the typical corner, the parameters given, then the cells
+pub fn typical_header(parameters: &str, cells: &[&str]) -> String {
+    let models = kit_ngspice().join("models");
+    let mut text = String::new();
+    for (library, section) in [
+        ("cornerMOShv.lib", "mos_tt"),
+        ("cornerCAP.lib", "cap_typ"),
+        ("cornerRES.lib", "res_typ"),
+    ] {
+        text.push_str(&format!(".lib {} {section}\n", models.join(library).display()));
+    }
+    text.push_str(&format!(".option seed=1\n.temp 27\n.param {parameters}\n"));
+    for cell in cells {
+        text.push_str(&format!(".include {}\n", project(cell).display()));
+    }
+    text
+}
