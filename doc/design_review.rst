@@ -91,7 +91,8 @@ Review of the plan
      - serious
      - settle_us is measured against the same sample's settled reset level;
        wake_ramp covers the offset.
-     - Wakeup bench over 40 samples (not yet run).
+     - The wakeup bench at every corner and over 40 samples in the sign-off
+       run; ``settling_and_first_ramp_error_match_a_hand_calculation``.
    * - 8
      - The noise bench has no DC operating point: with the reset switch open
        the summing node floats and an operating point put OUT at -0.49 V.
@@ -153,8 +154,10 @@ case stands in ``signoff/pending``.
        within 10 mV of VL, the settled ramp rises by at least 32 ideal steps
        and both ramps have 64 steps (the 2 % tolerance first proposed was
        replaced after row 20).
-     - Wakeup bench with a dead-bias case (not yet run); pending row
-       case:wake_dead_bias.
+     - ``a_bias_without_start_up_is_refused_at_the_reset_level``, which
+       applies ``tests/cases/wake_dead_bias.patch`` to a copy and runs the
+       bench on it, and ``the_same_assembly_unpatched_passes``; the gates'
+       own cases in ``tests/wakeup.rs``.
    * - 13
      - RST does nothing while CLK is stopped. After 1024 steps OUT is at
        2.0 V; a RST pulse with CLK stopped low never closes the reset switch,
@@ -245,7 +248,9 @@ elements. Every case below holds for the amended rules; the rules in
      - minor
      - A rise of at least 32 ideal steps from the first read after release,
        and 64 steps counted by the staircase rule on both ramps.
-     - Wakeup bench (not yet run); pending row case:wake_gate.
+     - ``settled_rise_just_inside_and_just_past_32_steps``,
+       ``a_step_under_half_an_ideal_step_is_refused_in_either_ramp`` and
+       ``each_ramp_needs_65_reads``.
    * - 21
      - The phase of the RST release for the wakeup ramps is not defined; a
        release at a falling edge may land a period early or late at some
@@ -254,7 +259,9 @@ elements. Every case below holds for the amended rules; the rules in
      - minor
      - Release RST 25 ns into a high phase for both ramps and compare them
        by step index.
-     - Wakeup bench (not yet run); pending row case:wake_release_phase.
+     - ``rst_must_fall_25_ns_into_a_high_phase_before_each_ramp``,
+       ``the_first_ramp_starts_2_us_after_pd`` and
+       ``the_larger_error_is_picked_in_either_order``.
 
 Not checked in that review: transistor-level behaviour, metastability of the
 retiming flop, runt P2 pulses near RST edges, the reset switch's size, the
@@ -451,7 +458,9 @@ are its findings; the figures after "now" are from the run named in
      - minor
      - The step is now 1 ns. The wake through the reset switch is the
        block's wakeup bench.
-     - The wakeup bench (not yet run).
+     - The wakeup bench at every corner and over 40 samples; its settle_us
+       is the first read after amp_settle at each corner
+       (``doc/ramp_gen.rst``, Power-down and wake).
    * - 39
      - The amplifier and bias draw 228.8 uA at ff_hot, which leaves 21 uA of
        the block's 250 uA stretch for the clock generator and the switch
@@ -851,3 +860,132 @@ sign-off run leaves to the project's own checks.
      - None in the extraction. The Gear rerun finishes such a run, and its
        figures move by the solver's scatter.
      - The two runs; ``make pex`` says it beside the extraction.
+
+Review of the wake-up and power-down benches
+--------------------------------------------
+
+The wakeup, powerdown and reset-loop benches of commit 811d6e8 were read
+against the specification's rows and the plan alone, with synthetic waveforms
+and tables run through their measurement code and small ngspice stand-ins.
+Rows 65 to 69 were found while the benches were written and run at the corners
+and crossings, and rows 70 to 77 in that review; the measurement's tests found
+row 70 as well. Row 78 is the CI time that followed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 65
+     - At the default reltol of 1e-3 the power-down average carried errors of
+       some nA from the charge that the edges of CLK move through VDD: -9.5 nA
+       at ff_hot against 2.27 nA at reltol 1e-6 and 2.27 nA of DC leakage.
+     - minor
+     - The deck runs at reltol 1e-5, which reads 2.18 nA there.
+     - Runs outside signoff on the working tree of commit 811d6e8
+       (``doc/ramp_gen.rst``, Power-down and wake).
+   * - 66
+     - The largest branch averaged over the whole run named the CLK input's
+       PMOS with 7.3 nA at tt, charge that its neighbour returns to VDD each
+       period, while the block drew 1.1 nA.
+     - minor
+     - Branches are taken at the end of a low and a high phase of CLK.
+     - ``terminals_of_one_device_are_summed_and_nets_kept_apart``.
+   * - 67
+     - The DC operating point with CLK low, first used for the branches,
+       failed with gmin and source stepping at ss, -40 C and 3.0 V, and the
+       transient fallback left 1.65 uA flowing into PD, so static_ua read
+       2.09 uA. A current sampled at one instant of the transient rang by
+       about 2 nA from one time point to the next.
+     - minor
+     - Each branch is averaged over the last 40 ns of the run's last low and
+       high phase. The same crossing then reads 1.62 nA against 1.67 nA
+       averaged over the window.
+     - The crossing run (``doc/ramp_gen.rst``, Crossing corners).
+   * - 68
+     - The reset phase closes the amplifier as a follower through the reset
+       switch with Ci shorted, and no row covered its loop: 62.4 degrees of
+       phase margin at ff_cold on the extracted cells.
+     - minor
+     - The own row reset_pm holds it to 60 degrees with 5.2 pF on OUT at the
+       six corners.
+     - The row reset_pm; ``tests/reset_loop_bench.rs``.
+   * - 69
+     - An open reset switch passed the reset-loop deck: SUM floated, ngspice
+       found an operating point without an error and the figures looked
+       plausible (68.9 degrees).
+     - minor
+     - The deck refuses a switch that leaves SUM more than 1 mV from OUT at
+       the operating point.
+     - ``open_switch_is_refused``, ``switch_turned_off_is_refused``.
+   * - 70
+     - The power-down average covered 99 periods, 9.9 us, because the run
+       stopped at 12 us, and the window's gate took 90 % of 10 us.
+     - minor
+     - The run lasts one period longer and the window must span 10 us less
+       half a period.
+     - ``a_waveform_that_cannot_be_averaged_is_refused`` (a run one period
+       short).
+   * - 71
+     - The wakeup measurement did not check how long PD stays high, so a
+       second power-down of 150 ns was measured as a wake.
+     - minor
+     - Both power-downs must last 5 us within 2 ns.
+     - ``each_power_down_lasts_5_us``.
+   * - 72
+     - pd_current is measured with RST low only, while the wakeup bench holds
+       RST high in power-down.
+     - minor
+     - None: PD closes the reset switch and gates CLK whatever RST does. With
+       RST high the figure read 2.32 nA against 2.18 nA at ff_hot.
+     - A run outside signoff on the working tree of commit 811d6e8.
+   * - 73
+     - A first ramp whose first step is under half an ideal step is refused,
+       although its error against the settled ramp would read about 0.6 LSB.
+     - minor
+     - None: a lost step must not pass, and one lost step reads exactly 1.0
+       LSB, which meets the row's limit.
+     - ``a_step_under_half_an_ideal_step_is_refused_in_either_ramp``.
+   * - 74
+     - current_ua sums the magnitudes of the three supplies' currents, so a
+       current that flows in at VH and out at VL counts twice.
+     - minor
+     - None: the figure errs on the safe side, and the page says so.
+     - ``a_source_that_sinks_counts_by_its_magnitude``.
+   * - 75
+     - The powerdown runner refuses a hierarchical netlist, since a
+       subcircuit instance on a supply would hide its devices' currents.
+     - minor
+     - None: signoff gives it the flat extraction. The configuration says so.
+     - ``a_supply_terminal_that_cannot_be_measured_is_refused``.
+   * - 76
+     - The 10 mV gate on the settled level would refuse a good sample whose
+       offset exceeded 10 mV.
+     - minor
+     - None: the offset rows hold 0.5 mV systematic and 0.8 mV sigma, so
+       10 mV lies beyond 12 sigma.
+     - The offset rows over 40 and 200 samples.
+   * - 77
+     - The wakeup deck runs at the default reltol, where reltol times 1 V is
+       about 1 LSB, the size of both wake limits.
+     - minor
+     - None: at tt, Gear at reltol 1e-5 with a 1 ns cap gives the same
+       settle_us (0.174 us) and settled level (1.000029 V), and a
+       first_ramp_error_lsb of 0.00005 against the deck's 0.0047 LSB, so the
+       deck's error is under 0.5 % of the limit. The settled ramp's rise
+       differs by 0.06 %.
+     - A run outside signoff on the working tree of commit 811d6e8.
+   * - 78
+     - With the wakeup and powerdown benches the CI job took 3455 s on a
+       clean clone of commit 8f4e5d0, against the plan's 45 minutes, which
+       leaves under 3 minutes of the 60-minute bound for Phase 2.
+     - serious
+     - None in this change. The staircase takes three quarters of the spec
+       group's time (46 runs of 373 s median), so a cheaper staircase setting
+       is the place to save; the wakeup bench's 20 us reset is the plan's
+       definition of the settled level.
+     - The CI run's time, given in every closing note.

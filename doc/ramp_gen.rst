@@ -578,6 +578,13 @@ faster), the integration method with its local error tolerance (together about
 the dummies left out (about 14 % on an idle core and by the median run of the
 sign-off).
 
+In the CI run on a clean clone of commit 8f4e5d0, with other simulations
+sharing the machine, one staircase run took 346 s to 443 s of analysis (median
+373 s), one wakeup run 65 s to 91 s (median 77 s) and one powerdown run 21 s to
+34 s (median 24 s). The spec group of the ramp's sign-off took 2897 s and the
+whole job 3455 s, against the plan's 45 minutes, and the staircase is three
+quarters of the spec group's work.
+
 Charge injection
 ~~~~~~~~~~~~~~~~
 
@@ -627,24 +634,252 @@ PD gates CLK, turns off the bias core, closes the reset switch and pulls OUT to
 VSS. When PD falls with RST high, the bias starts and OUT settles to its reset
 level, VL plus the amplifier's offset.
 
-The wakeup bench measures ``settle_us`` against the same sample's settled
-reset level (OUT after 20 us in reset) and ``first_ramp_error_lsb`` as the
-largest difference, step by step, between a 64-step ramp started 2 us after PD
-falls and one started after the block has settled. RST is released 25 ns into
-a high phase of CLK for both ramps, and the ramps are compared by step index,
-not by time.
+Wake-up
+~~~~~~~
+
+The wakeup bench (``benches/wakeup.sp``, run by ``benches/wakeup.py``, which
+combines the block's parallel devices as the staircase's runner does) runs
+CLK at 10 MHz throughout:
+
+#. PD high for 5 us with RST high.
+#. PD falls 25 ns into a high phase of CLK, and RST stays high for 20 us. OUT
+   at the last read before RST falls is the settled reset level.
+#. RST falls 25 ns into a high phase, and a settled ramp of 64 steps follows.
+#. PD high again for 5 us, with RST high.
+#. RST falls exactly 2 us after PD falls, 25 ns into a high phase, and the
+   first ramp of 64 steps follows.
+
+Reads are taken as in the staircase bench, 1 ns before each rising edge of CLK.
+``settle_us`` is the time from the first fall of PD to the first read from
+which OUT stays within 1 LSB of the settled reset level until RST falls, so it
+moves in steps of one period. ``first_ramp_error_lsb`` is the largest
+difference between the first and the settled ramp at the same read index,
+their first reads included, in ideal steps.
 
 Both figures are refused, and the run fails, unless
 
 * the settled reset level lies within 10 mV of VL,
 * the settled ramp rises by at least 32 ideal steps (31.3 mV) from its first
-  read after release, and
-* each of the two ramps has 64 steps by the staircase rule.
+  read after release,
+* each of the two ramps has 65 reads and counts 64 steps by the staircase
+  rule, and
+* the deck's timing holds: both power-downs last 5 us, the reset before the
+  settled ramp 20 us, RST falls 2 us after PD before the first ramp and 25 ns
+  into a high phase before each ramp, within 2 ns.
+
+The deck uses the staircase bench's solver settings. At tt, Gear at reltol
+1e-5 with a 1 ns cap gave the same ``settle_us`` and settled level and a
+``first_ramp_error_lsb`` of 0.00005 LSB against the deck's 0.0047 LSB, in
+548 s against 78 s of analysis (runs outside signoff on the working tree of
+commit 811d6e8).
 
 A sample whose bias never leaves its zero-current state gives a flat output
 near VSS, which would otherwise read as settled at once. The rise is bounded
 below only, because a tolerance as tight as the swing row's would refuse a
-good sample at the edge of the swing.
+good sample at the edge of the swing. With 64 counted steps the rise cannot be
+under 32 steps, so that gate is the one that catches a ramp whose steps are
+all too small by the same amount. A first ramp that loses one step is refused
+even though its error would read 1.0 LSB.
+
+Power-down current
+~~~~~~~~~~~~~~~~~~
+
+The powerdown bench (``benches/powerdown.sp``, run by
+``benches/powerdown.py``) holds PD high and RST low with CLK running at 10 MHz,
+and averages the current of each of VDD, VH and VL from the first rising edge
+of CLK after 2 us over 100 whole periods, 10 us. ``current_ua`` is the sum of
+the three averages' magnitudes, so a current that flows in at VH and out at VL
+counts twice. A run with RST high in place of RST low read 2.32 nA against
+2.18 nA at ff_hot (outside signoff, on the working tree of commit 811d6e8),
+because PD closes the reset switch and gates CLK whatever RST does.
+
+The runner puts a 0 V source in series with every device terminal on VDD, VH
+and VL of the extracted block, after combining, and averages each over the
+last 40 ns of the run's last low and last high phase of CLK. ``static_ua`` is
+the larger of the two sums over the three nets, and ``branch_max_ua`` the
+largest current of one device, its terminals summed; the run's output names
+that device. The currents are averaged because the trapezoidal rule rings by
+about 2 nA from one time point to the next on the CLK input's nodes long after
+an edge. The DC operating point is not used for this, because with CLK low it
+fails at ss, -40 C and 3.0 V and ngspice's transient fallback then leaves some
+uA flowing into the inputs.
+
+The deck runs at reltol 1e-5. At the default 1e-3 the charge that the edges of
+CLK move through VDD is integrated with errors of some nA: at ff_hot the
+average read -9.5 nA from VDD against +2.18 nA at 1e-5 and +2.27 nA at 1e-6,
+and the DC leakage of the operating point is 2.27 nA. At tt the figures are
+at the solver's floor, -10 pA at 1e-5 and +35 pA at 1e-6 from VDD against 22
+pA of leakage (runs outside signoff on the working tree of commit 811d6e8).
+
+Reset-phase loop
+~~~~~~~~~~~~~~~~
+
+In reset the amplifier is a follower through the closed reset switch, with
+Ci shorted and S4 open, so Cs is off the summing node. Wake-up settles through
+this loop, which the specification's loop rows do not cover, so the own row
+``reset_pm`` holds it to the 60 degrees of amp_pm with 5.2 pF on OUT.
+``benches/reset_loop.sp`` places the extracted bias, amplifier, array and reset
+switch, breaks the loop at INN with Tian's injection as the integrate-phase
+bench does, and refuses a switch that does not hold SUM at OUT at the
+operating point, because an open switch leaves SUM floating and ngspice then
+finds an operating point without an error.
+
+Wake and power-down figures
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The figures below are from the sign-off run of the CI job on a clean clone of
+commit 8f4e5d0 (signoff 1.6c, 2026-12-24), on the extracted block. No run
+needed Gear.
+
+=========  =========  ===========  ============  ===========  ===========  ============  ========
+Corner     settle_us  first ramp   settled       current_ua   static_ua    largest       reset_pm
+                      error (LSB)  level (V)     (pA)         (pA)         branch (pA)   (deg)
+=========  =========  ===========  ============  ===========  ===========  ============  ========
+tt         0.174      0.0047       1.00003       15           38           15 (a)        68.1
+ss_hot     0.274      0.0119       1.00010       81           124          33 (b)        72.4
+ff_cold    0.174      0.0078       0.99997       120          177          92 (b)        62.4
+ff_hot     0.174      0.0044       1.00003       2175         2294         692 (b)       65.4
+sf         0.174      0.0086       1.00004       46           90           38 (b)        67.5
+fs         0.174      0.0013       1.00002       11           24           15 (a)        68.7
+=========  =========  ===========  ============  ===========  ===========  ============  ========
+
+The largest branch is (a) the PMOS of the clock generator's input NAND (two
+fingers of 0.6 um by 0.45 um) whose gate is PDB, low in power-down, which
+holds the NAND's output at VDD while CLK toggles the other input, or (b) the
+amplifier's output PMOS M7, 52 um wide. Both draw from VDD. Over 40 samples at tt, settle_us is 0.174
+us in every sample, first_ramp_error_lsb lies between 0.0007 and 0.094 LSB
+(mean 0.020, sample 37 the largest), and current_ua between 2.3 pA and 83 pA.
+The rows wake, wake_mc, wake_ramp, wake_ramp_mc, pd_current, pd_current_mc
+and reset_pm are met with margins of 1.7 us, 0.9 LSB and 0.998 uA, and 2.4
+degrees at ff_cold. At tt the power-down figures lie at the solver's floor of
+some tens of pA, so current_ua and static_ua there say only that the leakage
+is that small.
+
+Two second simulations hold the figures that the benches compute. The
+amplifier's own supply bench closes the follower with an ideal source and
+reads its settling continuously (amp_settle). At every corner the block's
+settle_us is the first read at or after that time, reads falling 0.074 us,
+0.174 us and 0.274 us after PD:
+
+=========  ====================  ==================
+Corner     amp_settle (us)       settle_us (us)
+=========  ====================  ==================
+tt         0.130                 0.174
+ss_hot     0.193                 0.274
+ff_cold    0.080                 0.174
+ff_hot     0.095                 0.174
+sf         0.119                 0.174
+fs         0.138                 0.174
+=========  ====================  ==================
+
+The amp_settle column is from signoff sim on the working tree of commit
+811d6e8. The averaged power-down current is held by the branches at the end of
+the phases, a separate measurement of the same run that sums every device's
+terminals instead of the sources' currents: 2175 pA against 2294 pA at ff_hot,
+where the leakage lies well above the solver's floor. At ff_hot the DC
+operating point, where it converges, gave 2268 pA and the same device, 692 pA
+(runs outside signoff on the working tree of commit 811d6e8). The amplifier and
+bias alone draw 968 pA there in power-down (amp_pd_current), so the rest of
+the block adds about as much again.
+
+Crossing corners
+----------------
+
+The ranges of the specification allow four crossings of process, supply,
+temperature and passives that none of its six corners runs. They are run
+outside CI from ``signoff/crossings.toml``, which holds the same cells and
+benches as ``signoff/ramp_gen.toml`` without its fault entries and includes a
+copy of the specification's limits with these corners added
+(``signoff/crossings.limits.toml``). Every corner carries the parameters of the
+specification's own corners: a 10 MHz clock, 1024 steps and 5 pF on OUT.
+
+===========  ===  =====  ===========  =================
+Corner       MOS  VDD    Temperature  MIM and resistors
+===========  ===  =====  ===========  =================
+ss_cold_3v0  ss   3.0 V  -40 C        wcs
+ff_hot_3v0   ff   3.0 V  85 C         bcs
+ss_bcs       ss   3.3 V  27 C         bcs
+ff_wcs       ff   3.3 V  27 C         wcs
+===========  ===  =====  ===========  =================
+
+The figures below are from signoff sim on commit 73d9409 with the benches of
+commit 811d6e8 in its working tree, on the extracted netlists, one run of each bench at each
+corner without Monte Carlo samples. The loop benches ran with 5.2 pF on OUT, as
+their rows ask. The staircase ran in its short form of 64 steps, so its swing
+is the mean step times 1024, as in the swing check of the Cs fault, and its DNL
+and INL peaks cover 64 codes. You can repeat a run from the project's root:
+
+.. code-block:: sh
+
+   PDK=ihp-sg13g2 signoff sim signoff/crossings.toml reset_loop --corner ss_bcs --samples 0 --at cload=5.2p -j 1
+   PDK=ihp-sg13g2 signoff sim signoff/crossings.toml staircase --corner ss_bcs --samples 0 --at steps=64 -j 1
+
+===================  ===============================  =============  =====  ===========  ==========  =======  =======
+Row                  Figure                           Limit          Unit   ss_cold_3v0  ff_hot_3v0  ss_bcs   ff_wcs
+===================  ===============================  =============  =====  ===========  ==========  =======  =======
+amp_ugf              ``amp_loop.loop_ugf_mhz``        20 or more     MHz    27.09        27.42       29.50    26.41
+amp_pm               ``amp_loop.pm_deg``              60 or more     deg    70.52        67.31       66.68    71.07
+reset_pm             ``reset_loop.reset_pm_deg``      60 or more     deg    69.49        66.27       65.53    69.96
+clock_dead_rise      ``clock.dead_rise_ns``           1 or more      ns     2.280        2.850       2.562    2.146
+clock_dead_fall      ``clock.dead_fall_ns``           1 or more      ns     2.590        3.243       2.920    2.436
+clock_lead_p1e       ``clock.lead_p1e_ns``            0.5 or more    ns     2.221        2.826       2.507    2.108
+clock_lead_p2e       ``clock.lead_p2e_ns``            0.5 or more    ns     2.222        2.834       2.516    2.118
+clock_p2_width       ``clock.p2_min_ns``              40 or more     ns     45.31        44.20       44.73    45.68
+clock_reset_low      ``clock.reset_low_ns``           10 or less     ns     1.557        1.516       1.625    1.235
+clock_reset_high     ``clock.reset_high_ns``          10 or less     ns     1.708        1.674       1.798    1.366
+clock_reset_p2_off   ``clock.reset_p2_off_ns``        10 or less     ns     5.592        6.108       6.058    4.778
+clock_release_early  ``clock.release_min_ns``         0 or more      ns     1.896        1.849       1.988    1.519
+clock_release_late   ``clock.release_max_ns``         10 or less     ns     1.899        1.850       1.993    1.522
+clock_release_p2     ``clock.p2_release_min_ns``      40 or more     ns     45.31        44.20       44.73    45.68
+clock_pd_p2_off      ``clock.pd_p2_off_ns``           10 or less     ns     4.425        4.968       4.834    3.846
+clock_pd_p2          ``clock.pd_p2_peak_v``           -0.33 to 0.33  V      7.16e-6      8.04e-6     8.19e-6  8.07e-6
+steps                ``staircase.steps``              all 64         steps  64           64          64       64
+swing                mean step x 1024                 0.98 to 1.02   V      0.999494     1.00194     1.00034  1.00357
+dnl                  ``staircase.dnl_peak_lsb``       0.75 or less   LSB    3.54e-3      3.99e-3     9.90e-3  7.49e-3
+inl                  ``staircase.inl_peak_lsb``       1 or less      LSB    3.63e-3      0.01037     0.02180  8.78e-3
+                     ``staircase.first_read_lsb``     1 or less      LSB    0.1867       0.2570      0.2723   0.2538
+                     ``staircase.reset_level_v``                     V      1.00003      1.00003     1.00005  1.00001
+power                ``staircase.active_current_ua``  250 or less    uA     152.0        243.9       227.1    180.0
+wake                 ``wakeup.settle_us``             2 or less      us     0.174        0.174       0.174    0.174
+wake_ramp            ``wakeup.first_ramp_error_lsb``  1 or less      LSB    0.01693      3.61e-3     0.02929  6.79e-3
+pd_current           ``powerdown.current_ua``         1 or less      uA     1.67e-3      1.47e-3     2.66e-5  3.07e-4
+===================  ===============================  =============  =====  ===========  ==========  =======  =======
+
+The pd_current row comes from runs of the bench of commit 8f4e5d0 at the same
+corners, since the bench was mended after the crossing run (review row 67).
+
+No row is missed at any crossing. The smallest margins are those of the two
+loops at ss_bcs, 5.5 degrees for reset_pm and 6.7 degrees for amp_pm, and
+6.4 MHz for amp_ugf at ff_wcs. The stretch row power comes within 6.0 uA of its
+limit at ff_hot_3v0. The supply current follows the resistors more than the
+transistors, so ss_bcs draws 227 uA while ramping and ff_wcs 180 uA, against
+199 uA at tt in the sign-off run on commit 0a7b528.
+
+signoff judges the rows steps and swing on the whole ramp, so it reports the
+short form as missing them. The short form counts all 64 of its steps, and its
+projected swing lies within the swing row at every crossing. The DNL and INL
+of 64 codes do not show the bow of the whole ramp (0.286 LSB of INL at ff_cold
+over 1024 codes), so the rows dnl and inl still need whole ramps at these
+corners. The first read of every ramp lies within the staircase bench's limit
+of 1 LSB from the settled reset level.
+
+The wakeup bench reads OUT every 100 ns, so 0.174 us is its first read after
+PD falls. The waveform itself stays within 1 LSB of the settled level from
+0.12 us to 0.14 us after PD falls.
+
+The power-down currents are a few pA to a few nA. At ss_bcs the current from
+VDD reads -25 pA, which lies at the solver's floor of some tens of pA. At
+ss_cold_3v0 the first version of the bench took its branches from the DC
+operating point, which ngspice found there only by its transient fallback, and
+read 2.09 uA with 1.65 uA flowing into PD (review row 67). With the branches
+taken from the transient, the same corner reads 1.62 nA in ``static_ua``
+against 1.67 nA in ``current_ua``, and its largest branch is the gate of the
+input device on VL, 0.38 nA. At ff_hot_3v0 and ff_wcs the largest branch is
+the amplifier's output PMOS, as at the specification's corners.
+
+The amplifier's gain, supply and offset benches and the Monte Carlo rows were
+not run at these corners. Each run took 4 s to 97 s, two at a time on one core
+each, and the wakeup bench took longest.
 
 Noise
 -----
