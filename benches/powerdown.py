@@ -111,26 +111,6 @@ def branch_deck(deck_text, branches):
     return deck_text
 
 
-def average(time, values, start, stop):
-    """Mean of values between two instants, trapezoidal"""
-    if not time[0] <= start < stop <= time[-1]:
-        raise Refused(f"the averaging window {start * 1e6:.4g} us to {stop * 1e6:.4g} us lies outside the waveform")
-    points = [(start, at(time, values, start))]
-    points += [(t, v) for t, v in zip(time, values) if start < t < stop]
-    points.append((stop, at(time, values, stop)))
-    return sum((t1 - t0) * (v0 + v1) / 2 for (t0, v0), (t1, v1) in zip(points, points[1:])) / (stop - start)
-
-
-def read_columns(path, columns, what):
-    rows = staircase.read_table(path, columns, what)
-    if len(rows) < 2:
-        raise Refused(f"{path} holds fewer than two points")
-    for number, (before, after) in enumerate(zip(rows, rows[1:]), start=3):
-        if after[0] < before[0]:
-            raise Refused(f"{path} line {number}: time runs backwards")
-    return [list(column) for column in zip(*rows)]
-
-
 def window(time, clk, vdd):
     """The averaging window: from the first rising edge of CLK after the settling time, over the
     whole periods that fill 10 us"""
@@ -171,12 +151,12 @@ def measure(waveform, vdd, log=None, branches=None):
     """Figures of one run: the current from VDD, VH and VL averaged with CLK running, and each
     source's; where the log and the branches are given, the current from the three nets at the
     end of the last low and high phase of CLK, and the device that draws most there"""
-    time, clk, vdd_current, vh_current, vl_current = read_columns(
+    time, clk, vdd_current, vh_current, vl_current = staircase.read_columns(
         waveform, ["time", "v(clk)", "i(vvdd)", "i(vvh)", "i(vvl)"], "waveform")
     start, stop = window(time, clk, vdd)
 
     # ngspice gives a source's current flowing into its positive end, so a delivered current is negative
-    delivered = {name: -average(time, values, start, stop)
+    delivered = {name: -staircase.average(time, values, start, stop)
                  for name, values in zip(SUPPLIES, (vdd_current, vh_current, vl_current))}
     figures = {
         "current_ua": sum(abs(value) for value in delivered.values()) * 1e6,

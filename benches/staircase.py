@@ -336,16 +336,21 @@ def read_table(path, columns, what):
     return rows
 
 
-def read_waveform(path):
-    """Columns time, v(out), v(clk), v(rst), i(vvdd) of the deck's wrdata file"""
-    expected = ["time", "v(out)", "v(clk)", "v(rst)", "i(vvdd)"]
-    rows = read_table(path, expected, "waveform")
+def read_columns(path, columns, what):
+    """Columns of a wrdata table under the header given, at least two points, time never running
+    backwards"""
+    rows = read_table(path, columns, what)
+    if len(rows) < 2:
+        raise Refused(f"{path} holds fewer than two points")
     for number, (before, after) in enumerate(zip(rows, rows[1:]), start=3):
         if after[0] < before[0]:
             raise Refused(f"{path} line {number}: time runs backwards")
-    if len(rows) < 2:
-        raise Refused(f"{path} holds fewer than two points")
     return [list(column) for column in zip(*rows)]
+
+
+def read_waveform(path):
+    """Columns time, v(out), v(clk), v(rst), i(vvdd) of the deck's wrdata file"""
+    return read_columns(path, ["time", "v(out)", "v(clk)", "v(rst)", "i(vvdd)"], "waveform")
 
 
 def crossings(time, values, level, rising):
@@ -429,17 +434,20 @@ def staircase(levels, ideal_step):
     }
 
 
-def average_current(columns, start, stop):
-    """Mean current drawn from VDD between two instants, trapezoidal, in A"""
-    time, _, _, _, current = columns
+def average(time, values, start, stop):
+    """Mean of values between two instants, trapezoidal"""
     if not time[0] <= start < stop <= time[-1]:
-        raise Refused("the averaging window lies outside the waveform")
-    points = [(start, at(time, current, start))]
-    points += [(t, i) for t, i in zip(time, current) if start < t < stop]
-    points.append((stop, at(time, current, stop)))
-    charge = sum((t1 - t0) * (i0 + i1) / 2 for (t0, i0), (t1, i1) in zip(points, points[1:]))
+        raise Refused(f"the averaging window {start * 1e6:.4g} us to {stop * 1e6:.4g} us lies outside the waveform")
+    points = [(start, at(time, values, start))]
+    points += [(t, v) for t, v in zip(time, values) if start < t < stop]
+    points.append((stop, at(time, values, stop)))
+    return sum((t1 - t0) * (v0 + v1) / 2 for (t0, v0), (t1, v1) in zip(points, points[1:])) / (stop - start)
+
+
+def average_current(columns, start, stop):
+    """Mean current drawn from VDD between two instants, in A"""
     # ngspice gives a source's current flowing into its positive end, so the supply's is negative
-    return -charge / (stop - start)
+    return -average(columns[0], columns[4], start, stop)
 
 
 def measure(waveform, vdd, steps, ideal_step=IDEAL_STEP, shorts=SHORTS):

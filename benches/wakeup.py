@@ -39,13 +39,7 @@ def fail(message):
 
 def read_waveform(path):
     """Columns time, v(out), v(clk), v(rst), v(pd) of the deck's wrdata file"""
-    rows = staircase.read_table(path, ["time", "v(out)", "v(clk)", "v(rst)", "v(pd)"], "waveform")
-    if len(rows) < 2:
-        raise Refused(f"{path} holds fewer than two points")
-    for number, (before, after) in enumerate(zip(rows, rows[1:]), start=3):
-        if after[0] < before[0]:
-            raise Refused(f"{path} line {number}: time runs backwards")
-    return [list(column) for column in zip(*rows)]
+    return staircase.read_columns(path, ["time", "v(out)", "v(clk)", "v(rst)", "v(pd)"], "waveform")
 
 
 def reads_between(time, out, clk_rise, start, stop):

@@ -156,17 +156,7 @@ fn hand_loop(stub: &str) -> (f64, f64, f64) {
     let parameters = amplifier_parameters(stub);
     let magnitude = |frequency: f64| return_ratio(&parameters, frequency).abs();
 
-    // bisect the crossing on a log scale
-    let (mut low, mut high) = (1e3_f64, 1e10_f64);
-    assert!(magnitude(low) > 1.0 && magnitude(high) < 1.0, "{stub} does not cross unity");
-    for _ in 0..200 {
-        let middle = (low * high).sqrt();
-        if magnitude(middle) > 1.0 {
-            low = middle;
-        } else {
-            high = middle;
-        }
-    }
+    let low = common::unity_crossing(magnitude, stub);
     let crossing = return_ratio(&parameters, low);
     let phase_margin = 180.0 + crossing.im.atan2(crossing.re).to_degrees();
     let low_frequency_db = 20.0 * magnitude(100.0).log10();

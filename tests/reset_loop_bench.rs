@@ -119,17 +119,7 @@ fn hand_loop(stub: &str, array: &str) -> (f64, f64, f64) {
     let switch_ohm = subckt_defaults(SWITCH, "tgate_hv_n1x0p45_p1x0p45")["ron"];
     let magnitude = |frequency: f64| return_ratio(&parameters, array, switch_ohm, frequency).abs();
 
-    // bisect the crossing on a log scale
-    let (mut low, mut high) = (1e3_f64, 1e10_f64);
-    assert!(magnitude(low) > 1.0 && magnitude(high) < 1.0, "{stub} does not cross unity");
-    for _ in 0..200 {
-        let middle = (low * high).sqrt();
-        if magnitude(middle) > 1.0 {
-            low = middle;
-        } else {
-            high = middle;
-        }
-    }
+    let low = common::unity_crossing(magnitude, stub);
     let phase_margin = 180.0 + return_ratio(&parameters, array, switch_ohm, low).degrees();
     let low_frequency_db = 20.0 * magnitude(100.0).log10();
     (low / 1e6, phase_margin, low_frequency_db)

@@ -253,3 +253,19 @@ pub fn typical_header(parameters: &str, cells: &[&str]) -> String {
     }
     text
 }
+
+/// The frequency at which a falling magnitude crosses unity between 1 kHz and 10 GHz, bisected on
+/// a log scale
+pub fn unity_crossing(magnitude: impl Fn(f64) -> f64, what: &str) -> f64 {
+    let (mut low, mut high) = (1e3_f64, 1e10_f64);
+    assert!(magnitude(low) > 1.0 && magnitude(high) < 1.0, "{what} does not cross unity");
+    for _ in 0..200 {
+        let middle = (low * high).sqrt();
+        if magnitude(middle) > 1.0 {
+            low = middle;
+        } else {
+            high = middle;
+        }
+    }
+    low
+}
