@@ -85,13 +85,22 @@ pex: views $(KPEX)
 	    --out-dir $(BUILD)/pex/run/CELL --out-netlist $(BUILD)/pex/CELL.spice \
 	    > $(BUILD)/pex/CELL.log 2>&1 || { tail -20 $(BUILD)/pex/CELL.log; exit 1; }'
 
-# Unit tests, then both sign-off runs; every run is printed before the verdict
+# Unit tests and both sign-off runs. The tests and the gallery's run go beside the ramp's run,
+# which keeps every core busy for most of an hour, and their output is printed after it, each
+# under its own heading.
+TEST_LOGS := $(BUILD)/test-logs
 test: pex schematics
-	@status=0; \
-	$(CARGO) test --release --locked || status=1; \
+	@status=0; mkdir -p $(TEST_LOGS); rm -f $(TEST_LOGS)/*; \
+	( $(CARGO) test --release --locked > $(TEST_LOGS)/cargo.out 2>&1; echo $$? > $(TEST_LOGS)/cargo.status ) & \
+	( signoff run signoff/primitives.toml > $(TEST_LOGS)/primitives.out 2>&1; echo $$? > $(TEST_LOGS)/primitives.status ) & \
 	echo "== signoff/pending"; cat signoff/pending; \
-	signoff run signoff/primitives.toml || status=1; \
+	echo "== signoff run signoff/ramp_gen.toml"; \
 	signoff run signoff/ramp_gen.toml || status=1; \
+	wait; \
+	for part in cargo primitives; do \
+	  echo "== $$part"; cat $(TEST_LOGS)/$$part.out; \
+	  test "$$(cat $(TEST_LOGS)/$$part.status 2>/dev/null)" = 0 || { echo "test: $$part failed"; status=1; }; \
+	done; \
 	exit $$status
 
 # Write the sizing study of the ramp's capacitors to doc/sizing.rst at the command's default offset

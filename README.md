@@ -144,7 +144,7 @@ the IHP SG13G2 kit under `PDK_ROOT`, Rust, Python 3.12 from pyenv for
 KLayout-PEX, and the `signoff` command. From a fresh clone:
 
     make         # builds the generator, build/gds (the merged block too), build/lef, build/spice and the schematic netlists
-    make test    # cargo test, extraction, then signoff on the gallery and the ramp
+    make test    # extraction, then signoff on the ramp with cargo test and signoff on the gallery beside it
 
 `make pex` creates `.venv/kpex` with klayout-pex 0.6.12 on first use and
 extracts every cell from the flat GDS that the generator writes to
