@@ -981,11 +981,15 @@ row 70 as well. Row 78 is the CI time that followed.
      - A run outside signoff on the working tree of commit 811d6e8.
    * - 78
      - With the wakeup and powerdown benches the CI job took 3455 s on a
-       clean clone of commit 8f4e5d0, against the plan's 45 minutes, which
-       leaves under 3 minutes of the 60-minute bound for Phase 2.
+       clean clone of commit 8f4e5d0, with other work on the machine, and
+       3695 s on commit ec21597 alone, over the 60-minute bound and against
+       the plan's 45 minutes. Nothing is left for Phase 2.
      - serious
-     - None in this change. The staircase takes three quarters of the spec
-       group's time (46 runs of 373 s median), so a cheaper staircase setting
-       is the place to save; the wakeup bench's 20 us reset is the plan's
-       definition of the settled level.
+     - ``make test`` now runs cargo test and the gallery's sign-off beside
+       the ramp's, which saves about 200 s. That leaves the job near the
+       bound. The staircase takes three quarters of the spec group's time
+       (46 runs of 390 s median on ec21597), so a cheaper staircase setting
+       is the place to save, and loosening chgtol is not one: at 1e-13 in
+       place of 1e-14 the step moved by 1.2 % on 16 steps at tt. The wakeup
+       bench's 20 us reset is the plan's definition of the settled level.
      - The CI run's time, given in every closing note.

@@ -583,7 +583,10 @@ sharing the machine, one staircase run took 346 s to 443 s of analysis (median
 373 s), one wakeup run 65 s to 91 s (median 77 s) and one powerdown run 21 s to
 34 s (median 24 s). The spec group of the ramp's sign-off took 2897 s and the
 whole job 3455 s, against the plan's 45 minutes, and the staircase is three
-quarters of the spec group's work.
+quarters of the spec group's work. On commit ec21597, alone on the machine,
+the medians were 390 s, 88 s and 27 s, one staircase sample needed Gear, and
+the job took 3695 s, so ``make test`` now runs the unit tests and the
+gallery's sign-off beside the ramp's (review row 78).
 
 Charge injection
 ~~~~~~~~~~~~~~~~
